@@ -1,0 +1,1 @@
+"""MOIDC measurement and trim tools."""

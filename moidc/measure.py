@@ -1,0 +1,408 @@
+"""Duty, lock and loop figures."""
+
+import argparse
+import math
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+
+from moidc import raw as rawfile
+
+VC_START_DELAY = 2e-9
+
+
+class MeasureError(Exception):
+    """A record that cannot give the requested figure."""
+
+
+def edges(t, v, threshold):
+    """Rising and falling threshold crossings, each linearly interpolated."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.ndim != 1:
+        raise MeasureError(f"time and signal differ in shape: {t.shape} and {v.shape}")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError("NaN or infinite value in the record")
+    # A sample exactly at the threshold counts as low.
+    high = v > threshold
+    rise = np.flatnonzero(~high[:-1] & high[1:])
+    fall = np.flatnonzero(high[:-1] & ~high[1:])
+    return _cross(t, v, threshold, rise), _cross(t, v, threshold, fall)
+
+
+def _cross(t, v, threshold, before):
+    t0, t1 = t[before], t[before + 1]
+    v0, v1 = v[before], v[before + 1]
+    return t0 + (t1 - t0) * (threshold - v0) / (v1 - v0)
+
+
+def duty_from_edges(rising, falling):
+    """Per-cycle duty from edge lists; a cycle without exactly one falling edge is NaN."""
+    rising = np.asarray(rising, dtype=float)
+    falling = np.asarray(falling, dtype=float)
+    starts = rising[:-1]
+    ends = rising[1:]
+    first = np.searchsorted(falling, starts, side="left")
+    count = np.searchsorted(falling, ends, side="left") - first
+    duty = np.full(starts.shape, np.nan)
+    good = (count == 1) & (ends > starts)
+    fall = falling[first[good]]
+    duty[good] = 100.0 * (fall - starts[good]) / (ends[good] - starts[good])
+    return starts, duty
+
+
+def cycle_duty(t, v, threshold, name="signal"):
+    """Cycle start times and duty in % (NaN marks a glitch cycle)."""
+    rising, duty = _cycles(t, v, threshold, name)
+    return rising[:-1], duty
+
+
+def _cycles(t, v, threshold, name):
+    rising, falling = edges(t, v, threshold)
+    if rising.size == 0 and falling.size == 0:
+        raise MeasureError(
+            f"no edges: {name} never crosses {threshold:.4f} V "
+            f"(min {np.min(v):.4f} V, max {np.max(v):.4f} V)"
+        )
+    if rising.size < 2:
+        raise MeasureError(f"{name}: {rising.size} rising edge(s), a cycle needs 2")
+    _, duty = duty_from_edges(rising, falling)
+    return rising, duty
+
+
+def lock_time(starts, duty, t_en, band_pct=1.0):
+    """Time from t_en to the first cycle after which every cycle stays in the band."""
+    starts = np.asarray(starts, dtype=float)
+    duty = np.asarray(duty, dtype=float)
+    after = starts >= t_en
+    starts, duty = starts[after], duty[after]
+    if starts.size == 0:
+        return None
+    with np.errstate(invalid="ignore"):
+        outside = ~(np.abs(duty - 50.0) <= band_pct)
+    if outside[-1]:
+        return None
+    last_out = np.flatnonzero(outside)
+    first_in = int(last_out[-1]) + 1 if last_out.size else 0
+    return float(starts[first_in] - t_en)
+
+
+def later(a, b):
+    """The worse (later) of two lock times; None when either never locks."""
+    if a is None or b is None:
+        return None
+    return max(a, b)
+
+
+@dataclass
+class LoopResult:
+    locked: bool
+    reason: str
+    lock_s: float | None
+    lock_p_s: float | None
+    lock_n_s: float | None
+    duty_p_pct: float
+    duty_n_pct: float
+    common_pct: float
+    window_start: float
+    window_end: float
+    power_mw: float | None = None
+    vc_start: float | None = None
+    vbn: float | None = None
+    vc_lock: float | None = None
+    vc_ripple_mv: float | None = None
+
+    def lines(self):
+        lines = []
+        if self.locked:
+            lines += [
+                f"duty_pct = {self.duty_p_pct:.4f}",
+                f"duty_pct = {self.duty_n_pct:.4f}",
+                f"duty_p_pct = {self.duty_p_pct:.4f}",
+                f"duty_n_pct = {self.duty_n_pct:.4f}",
+                f"common_pct = {self.common_pct:.4f}",
+                f"lock_ns = {self.lock_s * 1e9:.3f}",
+            ]
+        lines.append(f"locked = {int(self.locked)}")
+        figures = [
+            ("power_mw", self.power_mw, "{:.3f}"),
+            ("vc_start", self.vc_start, "{:.4f}"),
+            ("vbn", self.vbn, "{:.4f}"),
+            ("vc_lock", self.vc_lock, "{:.4f}"),
+            ("vc_ripple_mv", self.vc_ripple_mv, "{:.3f}"),
+        ]
+        lines += [f"{name} = {form.format(value)}" for name, value, form in figures if value is not None]
+        return lines
+
+    def summary(self):
+        if self.locked:
+            return (
+                f"locked in {self.lock_s * 1e9:.3f} ns: duty CKP {self.duty_p_pct:.4f} %, "
+                f"CKN {self.duty_n_pct:.4f} %, common {self.common_pct:.4f} %"
+            )
+        return f"not locked: {self.reason}"
+
+
+def _vector(raw, name):
+    try:
+        values = raw[name]
+    except KeyError as error:
+        raise MeasureError(str(error)) from None
+    if np.iscomplexobj(values):
+        raise MeasureError(f"{name} is complex: a transient record is needed")
+    if not np.all(np.isfinite(values)):
+        bad = int(np.flatnonzero(~np.isfinite(values))[0])
+        raise MeasureError(f"NaN or infinite value in {name} at point {bad}")
+    return values
+
+
+def _mean_over(t, y, a, b):
+    """Time-weighted mean of y over [a, b]."""
+    inside = (t > a) & (t < b)
+    times = np.concatenate(([a], t[inside], [b]))
+    values = np.concatenate(([np.interp(a, t, y)], y[inside], [np.interp(b, t, y)]))
+    return float(np.trapezoid(values, times) / (b - a))
+
+
+def _span(t, y, a, b):
+    """Peak-to-peak of y over [a, b], ends interpolated."""
+    inside = y[(t > a) & (t < b)]
+    values = np.concatenate(([np.interp(a, t, y), np.interp(b, t, y)], inside))
+    return float(values.max() - values.min())
+
+
+def _last_out(starts, duty, t_en, band_pct):
+    after = starts >= t_en
+    starts, duty = starts[after], duty[after]
+    with np.errstate(invalid="ignore"):
+        outside = np.flatnonzero(~(np.abs(duty - 50.0) <= band_pct))
+    if outside.size == 0:
+        return None
+    k = int(outside[-1])
+    return starts[k], duty[k]
+
+
+def analyse_loop(
+    raw,
+    vdd,
+    t_en,
+    p="v(ckp_out)",
+    n="v(ckn_out)",
+    vc="v(vc)",
+    vbn="v(vbn)",
+    supply="i(vdd_src)",
+    window_cycles=200,
+    band_pct=1.0,
+    settle_pct=0.05,
+    supply_sign=-1.0,
+):
+    """Lock and window figures of the loop (vc, vbn or supply may be None).
+
+    supply_sign turns the supply current into delivered current: -1 for an
+    ngspice voltage-source current, which is negative when it delivers power.
+    """
+    if not vdd > 0:
+        raise MeasureError(f"vdd must be positive, got {vdd}")
+    if window_cycles < 4:
+        raise MeasureError(f"window of {window_cycles} cycles has no quarters")
+    t = _vector(raw, "time")
+    threshold = vdd / 2.0
+    outputs = {}
+    for label, name in (("p", p), ("n", n)):
+        rising, duty = _cycles(t, _vector(raw, name), threshold, name)
+        starts = rising[:-1]
+        after = np.count_nonzero(starts >= t_en)
+        if after < window_cycles:
+            raise MeasureError(
+                f"record ends before a full window: {name} has {after} complete cycles "
+                f"after t_en = {t_en * 1e9:.3f} ns, the window needs {window_cycles}"
+            )
+        outputs[label] = {
+            "name": name,
+            "starts": starts,
+            "ends": rising[1:],
+            "duty": duty,
+            "window": slice(len(starts) - window_cycles, len(starts)),
+            "lock": lock_time(starts, duty, t_en, band_pct),
+        }
+    lock = later(outputs["p"]["lock"], outputs["n"]["lock"])
+
+    # The window of each output must start at or after the lock point of the pair.
+    reason = ""
+    if lock is None or any(
+        output["starts"][output["window"]][0] - t_en < lock for output in outputs.values()
+    ):
+        reason = _band_reason(outputs, t_en, band_pct, lock)
+    means = {}
+    for label, output in outputs.items():
+        window_duty = output["duty"][output["window"]]
+        means[label] = float(np.mean(window_duty))
+        quarter = window_cycles // 4
+        first = float(np.mean(window_duty[:quarter]))
+        last = float(np.mean(window_duty[-quarter:]))
+        if not reason and not abs(first - last) <= settle_pct:
+            reason = (
+                f"{output['name']} window quarters differ by {abs(first - last):.4f} % "
+                f"(first {first:.4f} %, last {last:.4f} %, limit {settle_pct} %)"
+            )
+
+    ckp = outputs["p"]
+    window_start = float(ckp["starts"][ckp["window"]][0])
+    window_end = float(ckp["ends"][ckp["window"]][-1])
+    result = LoopResult(
+        locked=not reason,
+        reason=reason,
+        lock_s=lock,
+        lock_p_s=outputs["p"]["lock"],
+        lock_n_s=outputs["n"]["lock"],
+        duty_p_pct=means["p"],
+        duty_n_pct=means["n"],
+        common_pct=(means["p"] + means["n"] - 100.0) / 2.0,
+        window_start=window_start,
+        window_end=window_end,
+    )
+    if supply is not None:
+        current = _mean_over(t, _vector(raw, supply), window_start, window_end)
+        result.power_mw = supply_sign * vdd * current * 1e3
+    if vc is not None:
+        control = _vector(raw, vc)
+        start = t_en + VC_START_DELAY
+        if t[0] <= start <= t[-1]:
+            result.vc_start = float(np.interp(start, t, control))
+        result.vc_lock = _mean_over(t, control, window_start, window_end)
+        cycles = zip(ckp["starts"][ckp["window"]], ckp["ends"][ckp["window"]])
+        result.vc_ripple_mv = 1e3 * max(_span(t, control, a, b) for a, b in cycles)
+    if vbn is not None:
+        result.vbn = _mean_over(t, _vector(raw, vbn), window_start, window_end)
+    return result
+
+
+def _band_reason(outputs, t_en, band_pct, lock):
+    worst = None
+    for output in outputs.values():
+        found = _last_out(output["starts"], output["duty"], t_en, band_pct)
+        if found and (worst is None or found[0] > worst[1]):
+            worst = (output, found[0], found[1])
+    if worst is None:
+        output = outputs["p"]
+        return (
+            f"window starts at {output['starts'][output['window']][0] * 1e9:.3f} ns, "
+            f"before the lock point at {(t_en + lock) * 1e9:.3f} ns"
+        )
+    output, start, duty = worst
+    window_start = output["starts"][output["window"]][0]
+    shown = "glitch" if math.isnan(duty) else f"duty {duty:.4f} %"
+    return (
+        f"{output['name']} left the 50 +-{band_pct} % band last in the cycle at "
+        f"{start * 1e9:.3f} ns ({shown}), window starts at {window_start * 1e9:.3f} ns"
+    )
+
+
+def _cycles_after(record, arguments):
+    """Cycle starts, ends and duty of one node for cycles starting at or after --from."""
+    name = arguments.node
+    rising, duty = _cycles(_vector(record, "time"), _vector(record, name), arguments.vdd / 2.0, name)
+    keep = rising[:-1] >= arguments.start
+    if not np.any(keep):
+        raise MeasureError(f"{name}: no complete cycle starts after {arguments.start * 1e9:.3f} ns")
+    return rising[:-1][keep], rising[1:][keep], duty[keep]
+
+
+def _command_loop(arguments):
+    record = rawfile.read(arguments.raw)
+    optional = [None if name.lower() == "none" else name for name in (arguments.vc, arguments.vbn, arguments.supply)]
+    result = analyse_loop(
+        record,
+        arguments.vdd,
+        arguments.t_en,
+        p=arguments.p,
+        n=arguments.n,
+        vc=optional[0],
+        vbn=optional[1],
+        supply=optional[2],
+        window_cycles=arguments.window,
+        band_pct=arguments.band,
+        settle_pct=arguments.settle,
+        supply_sign=arguments.supply_sign,
+    )
+    print("\n".join(result.lines()))
+    print(result.summary(), file=sys.stderr)
+    return 0 if result.locked else 3
+
+
+def _command_duty(arguments):
+    record = rawfile.read(arguments.raw)
+    _, _, duty = _cycles_after(record, arguments)
+    valid = duty[np.isfinite(duty)]
+    if valid.size == 0:
+        raise MeasureError(f"{arguments.node}: every cycle is a glitch")
+    print(f"duty_mean_pct = {np.mean(valid):.4f}")
+    print(f"duty_min_pct = {np.min(valid):.4f}")
+    print(f"duty_max_pct = {np.max(valid):.4f}")
+    print(f"cycles = {duty.size}")
+    print(f"glitch_cycles = {duty.size - valid.size}")
+    print(f"{arguments.node}: duty {np.mean(valid):.4f} % over {duty.size} cycles", file=sys.stderr)
+    return 0
+
+
+def _command_hightime(arguments):
+    record = rawfile.read(arguments.raw)
+    starts, ends, duty = _cycles_after(record, arguments)
+    high = duty / 100.0 * (ends - starts)
+    valid = high[np.isfinite(high)]
+    if valid.size == 0:
+        raise MeasureError(f"{arguments.node}: every cycle is a glitch")
+    print(f"hightime_ps = {np.mean(valid) * 1e12:.3f}")
+    print(f"cycles = {high.size}")
+    print(f"glitch_cycles = {high.size - valid.size}")
+    print(f"{arguments.node}: high time {np.mean(valid) * 1e12:.3f} ps over {high.size} cycles", file=sys.stderr)
+    return 0
+
+
+def _parser():
+    parser = argparse.ArgumentParser(prog="python3 -m moidc.measure", description=__doc__)
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    loop = commands.add_parser("loop", help="lock, window duty and loop figures")
+    loop.add_argument("raw")
+    loop.add_argument("--vdd", type=float, required=True)
+    loop.add_argument("--t-en", type=float, required=True, dest="t_en")
+    loop.add_argument("--window", type=int, default=200)
+    loop.add_argument("--band", type=float, default=1.0)
+    loop.add_argument("--settle", type=float, default=0.05)
+    loop.add_argument("--p", default="v(ckp_out)")
+    loop.add_argument("--n", default="v(ckn_out)")
+    loop.add_argument("--vc", default="v(vc)", help="'none' to skip")
+    loop.add_argument("--vbn", default="v(vbn)", help="'none' to skip")
+    loop.add_argument("--supply", default="i(vdd_src)", help="'none' to skip")
+    loop.add_argument("--supply-sign", type=float, default=-1.0, dest="supply_sign")
+    loop.set_defaults(run=_command_loop)
+
+    duty = commands.add_parser("duty", help="per-cycle duty summary of one node")
+    duty.add_argument("raw")
+    duty.add_argument("--vdd", type=float, required=True)
+    duty.add_argument("--node", required=True)
+    duty.add_argument("--from", type=float, default=0.0, dest="start")
+    duty.set_defaults(run=_command_duty)
+
+    hightime = commands.add_parser("hightime", help="mean high time of one node")
+    hightime.add_argument("raw")
+    hightime.add_argument("--vdd", type=float, required=True)
+    hightime.add_argument("--node", required=True)
+    hightime.add_argument("--from", type=float, default=0.0, dest="start")
+    hightime.set_defaults(run=_command_hightime)
+    return parser
+
+
+def main(argv=None):
+    arguments = _parser().parse_args(argv)
+    try:
+        return arguments.run(arguments)
+    except (rawfile.RawError, MeasureError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())
