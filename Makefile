@@ -7,16 +7,45 @@ PYTHON ?= python3
 export PDK := ihp-sg13g2
 export PDK_ROOT
 
+CORNER ?= tt
+VDD ?=
+T ?=
+FIN ?= 2e9
+DIN ?= 0.40
+CODE ?= 0
+SEED ?= 3
+
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlists/%.spice)
+CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists
+.PHONY: all netlists tran trim test signoff clean
+
 all: netlists
 
 netlists: $(NETLISTS)
 
-# Netlist one leaf; xschem exits 0 on some failures, so the subcircuit line is checked
+# Netlist one leaf; the subcircuit line is checked as well as xschem's exit code
 build/netlists/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p build/netlists $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlists $<
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlists $< </dev/null
 	@grep -qi '^\.subckt $*\b' $@ || { echo "netlist of $* has no .subckt line" >&2; rm -f $@; exit 1; }
+
+# Loop transient at one point
+tran: netlists
+	$(PYTHON) -m moidc.tran --corner $(CORNER) $(if $(VDD),--vdd $(VDD)) $(if $(T),--temp $(T)) \
+		--fin $(FIN) --din $(DIN) --code $(CODE)
+
+# Production trim of one mismatch sample
+trim: netlists
+	$(PYTHON) benches/trim.py --corner $(CORNER) --seed $(SEED)
+
+test: netlists
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	@for config in $(SIGNOFF_CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+clean:
+	rm -rf build/netlists build/runs build/signoff

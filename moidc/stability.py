@@ -76,6 +76,11 @@ def phase_margin(frequency, gain):
             f"loop gain never falls through 0 dB between {frequency[0]:.3g} and "
             f"{frequency[-1]:.3g} Hz (it ends {where} 0 dB at {magnitude_db[-1]:.1f} dB)"
         )
+    if magnitude_db[-1] >= 0.0:
+        raise StabilityError(
+            f"loop gain ends above 0 dB ({magnitude_db[-1]:.1f} dB at {frequency[-1]:.3g} Hz): "
+            f"its last crossing lies beyond the sweep"
+        )
     k = int(falling[-1])
     fraction = magnitude_db[k] / (magnitude_db[k] - magnitude_db[k + 1])
     log_f = np.log10(frequency)
@@ -112,6 +117,8 @@ def _point(operating, first, second):
     into_load = _vector(current_run, PROBE_CURRENT)
     ti = -into_load / (into_load + 1.0)
     inputs = _vector(voltage_run, INPUTS[0]) - _vector(voltage_run, INPUTS[1])
+    if not (np.isfinite(amplifier[0]) and np.isfinite(inputs[0]) and abs(inputs[0]) > 0 and abs(amplifier[0]) > 0):
+        raise StabilityError(f"{first.path}: no amplifier gain at {frequency[0]:.3g} Hz")
     gain_db = 20.0 * math.log10(abs(amplifier[0] / inputs[0]))
     return Point(
         vc=float(_vector(operating, LOAD_SIDE)[0].real),
@@ -142,13 +149,11 @@ def read_points(path):
 
 
 def report(points, out=sys.stdout, log=sys.stderr):
-    """Print vc_op for every point, then pm_deg and gain_db unless a point is off target."""
+    """Print pm_deg, gain_db and vc_op (the worst point each), or raise if any VC is off target."""
     for number, point in enumerate(points, 1):
-        print(f"vc_op = {point.vc:.4f}", file=out)
         print(f"point {number}: VC {point.vc:.4f} V, target {point.target:.4f} V", file=log)
-    off = [point for point in points if not point.on_target]
-    if off:
-        worst = max(off, key=lambda point: abs(point.vc - point.target))
+    worst = max(points, key=lambda point: abs(point.vc - point.target))
+    if not worst.on_target:
         raise StabilityError(
             f"VC {worst.vc:.4f} V is {1e3 * abs(worst.vc - worst.target):.1f} mV from its target "
             f"{worst.target:.4f} V (tolerance {1e3 * VC_TOLERANCE:.0f} mV): no margin is read"
@@ -164,6 +169,7 @@ def report(points, out=sys.stdout, log=sys.stderr):
         )
     print(f"pm_deg = {min(margin.pm_deg for margin in margins):.3f}", file=out)
     print(f"gain_db = {min(point.amplifier_gain_db for point in points):.3f}", file=out)
+    print(f"vc_op = {worst.vc:.4f}", file=out)
     return margins
 
 

@@ -9,7 +9,7 @@ C {ipin.sym} -400 -370 0 0 {name=p2 lab=T3}
 C {ipin.sym} -400 -340 0 0 {name=p3 lab=T2}
 C {ipin.sym} -400 -310 0 0 {name=p4 lab=T1}
 C {ipin.sym} -400 -280 0 0 {name=p5 lab=T0}
-C {ipin.sym} -400 -250 0 0 {name=p6 lab=IREF}
+C {iopin.sym} -400 -250 0 0 {name=p6 lab=IREF}
 C {opin.sym} -400 -220 0 0 {name=p7 lab=SNM}
 C {opin.sym} -400 -190 0 0 {name=p8 lab=SNP}
 C {iopin.sym} -400 -160 0 0 {name=p9 lab=VDD}

@@ -1,0 +1,40 @@
+"""Loop figures from the loop bench's raw file."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from moidc import measure, raw  # noqa: E402
+
+
+def enable_time(record, vdd):
+    """EN's first rising crossing of VDD/2."""
+    rising, _ = measure.edges(record.time, record["v(en)"], vdd / 2.0)
+    if len(rising) == 0:
+        raise measure.MeasureError("EN never rises in the record")
+    return float(rising[0])
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        print(f"loop post: SIGNOFF_DIR and SIGNOFF_VDD must be set ({error})", file=sys.stderr)
+        return 2
+    try:
+        record = raw.read(folder / "loop.raw")
+        t_en = enable_time(record, vdd)
+        result = measure.analyse_loop(record, vdd, t_en, vc="v(xdut.vc)", vbn="v(xdut.vbn)", supply="i(vdd_src)")
+    except (raw.RawError, measure.MeasureError, OSError) as error:
+        print(f"loop post: {error}", file=sys.stderr)
+        return 2
+    print("\n".join(result.lines()))
+    print(f"loop post: {result.summary()}", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

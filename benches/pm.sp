@@ -1,0 +1,66 @@
+* pm: integrator amplifier loop gain at three VC points
+
+* models
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+
+* parameters
+.param vdd=1.2 vbn=0.55 rdrv=150 cfeet=1p
+
+* sources
+VDD VDD 0 {vdd}
+VEN EN 0 {vdd}
+* bias block sinks 10 uA out of the amplifier's bias diode
+IAMP IAMP 0 10u
+VBN VBN 0 {vbn}
+* sense ends at the clock average through the drivers' output resistance
+VSP SPD 0 {vdd/2}
+RSP SPD SENSEP {rdrv}
+ESN SND SPD SERVO 0 1
+RSN SND SENSEN {rdrv}
+* DC servo: VC's error, amplified, into the SENSEN level through a pole near 1e-13 Hz
+VCT VCT 0 {vbn}
+ESERVO ERROR 0 VCT VC 100
+RSERVO ERROR SERVO 1e6
+CSERVO SERVO 0 1e6
+
+* DUT
+XOP SNP SNM VCA IAMP EN VDD 0 moidc_opamp
+XRC SENSEP SENSEN SNM SNP VC EN VBN VDD 0 moidc_rcnet
+* wire loads as in moidc_integ
+CWVC VC 0 40f
+CWSNM SNM 0 10f
+CWSNP SNP 0 10f
+* starving-gate load of both chains
+CFEET VC 0 {cfeet}
+
+* probes
+* loop broken at the amplifier output: series voltage and shunt current injection
+VINJ VCA VC dc 0 ac 0
+IINJ 0 VC dc 0 ac 0
+
+* control
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+op
+let low = 0.3
+let middle = v(vbn)
+let high = v(vdd) - 0.25
+foreach target $&low $&middle $&high
+  alter vct dc = $target
+  op
+  write pm.raw v(vc) v(vct)
+  set appendwrite
+  alter vinj acmag = 1
+  alter iinj acmag = 0
+  ac dec 40 10 10G
+  write pm.raw v(vca) v(vc) v(snp) v(snm) i(vinj)
+  alter vinj acmag = 0
+  alter iinj acmag = 1
+  ac dec 40 10 10G
+  write pm.raw v(vca) v(vc) v(snp) v(snm) i(vinj)
+end
+.endc
+.end

@@ -1,0 +1,132 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {sense resistors with pre-filter, integrating and ground capacitors, level-shift resistors, VC precharge gate} -400 -500 0 0 0.3 0.3 {}
+C {ipin.sym} -400 -410 0 0 {name=p1 lab=SENSEP}
+C {ipin.sym} -400 -380 0 0 {name=p2 lab=SENSEN}
+C {iopin.sym} -400 -350 0 0 {name=p3 lab=SNM}
+C {iopin.sym} -400 -320 0 0 {name=p4 lab=SNP}
+C {iopin.sym} -400 -290 0 0 {name=p5 lab=VC}
+C {ipin.sym} -400 -260 0 0 {name=p6 lab=EN}
+C {ipin.sym} -400 -230 0 0 {name=p7 lab=VBN}
+C {iopin.sym} -400 -200 0 0 {name=p8 lab=VDD}
+C {iopin.sym} -400 -170 0 0 {name=p9 lab=VSS}
+C {sg13g2_pr/rsil.sym} 0 -400 0 0 {name=RSP1 w=0.5e-6 l=184.4e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 -430 0 0 {name=l1 lab=SENSEP}
+C {lab_pin.sym} 0 -370 0 1 {name=l2 lab=P1}
+T {Rs segment 2.5 kohm: eight make Rs = 20 kohm, under 33 kohm for the driver load} 40 -365 0 0 0.15 0.15 {}
+C {sg13g2_pr/rsil.sym} 320 -400 0 0 {name=RSP2 w=0.5e-6 l=184.4e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 320 -430 0 0 {name=l3 lab=P1}
+C {lab_pin.sym} 320 -370 0 1 {name=l4 lab=P2}
+C {sg13g2_pr/rsil.sym} 640 -400 0 0 {name=RSP3 w=0.5e-6 l=184.4e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 640 -430 0 0 {name=l5 lab=P2}
+C {lab_pin.sym} 640 -370 0 1 {name=l6 lab=P3}
+C {sg13g2_pr/rsil.sym} 960 -400 0 0 {name=RSP4 w=0.5e-6 l=184.4e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 960 -430 0 0 {name=l7 lab=P3}
+C {lab_pin.sym} 960 -370 0 1 {name=l8 lab=PMID}
+C {sg13g2_pr/rsil.sym} 1280 -400 0 0 {name=RSP5 w=0.5e-6 l=184.4e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1280 -430 0 0 {name=l9 lab=PMID}
+C {lab_pin.sym} 1280 -370 0 1 {name=l10 lab=P5}
+C {sg13g2_pr/rsil.sym} 1600 -400 0 0 {name=RSP6 w=0.5e-6 l=184.4e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 -430 0 0 {name=l11 lab=P5}
+C {lab_pin.sym} 1600 -370 0 1 {name=l12 lab=P6}
+C {sg13g2_pr/rsil.sym} 1920 -400 0 0 {name=RSP7 w=0.5e-6 l=184.4e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1920 -430 0 0 {name=l13 lab=P6}
+C {lab_pin.sym} 1920 -370 0 1 {name=l14 lab=P7}
+C {sg13g2_pr/rsil.sym} 2240 -400 0 0 {name=RSP8 w=0.5e-6 l=184.4e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2240 -430 0 0 {name=l15 lab=P7}
+C {lab_pin.sym} 2240 -370 0 1 {name=l16 lab=SNM}
+C {sg13g2_pr/rsil.sym} 0 -200 0 0 {name=RSN1 w=0.5e-6 l=184.4e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 -230 0 0 {name=l17 lab=SENSEN}
+C {lab_pin.sym} 0 -170 0 1 {name=l18 lab=N1}
+T {Rs segment 2.5 kohm: eight make Rs = 20 kohm, under 33 kohm for the driver load} 40 -165 0 0 0.15 0.15 {}
+C {sg13g2_pr/rsil.sym} 320 -200 0 0 {name=RSN2 w=0.5e-6 l=184.4e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 320 -230 0 0 {name=l19 lab=N1}
+C {lab_pin.sym} 320 -170 0 1 {name=l20 lab=N2}
+C {sg13g2_pr/rsil.sym} 640 -200 0 0 {name=RSN3 w=0.5e-6 l=184.4e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 640 -230 0 0 {name=l21 lab=N2}
+C {lab_pin.sym} 640 -170 0 1 {name=l22 lab=N3}
+C {sg13g2_pr/rsil.sym} 960 -200 0 0 {name=RSN4 w=0.5e-6 l=184.4e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 960 -230 0 0 {name=l23 lab=N3}
+C {lab_pin.sym} 960 -170 0 1 {name=l24 lab=NMID}
+C {sg13g2_pr/rsil.sym} 1280 -200 0 0 {name=RSN5 w=0.5e-6 l=184.4e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1280 -230 0 0 {name=l25 lab=NMID}
+C {lab_pin.sym} 1280 -170 0 1 {name=l26 lab=N5}
+C {sg13g2_pr/rsil.sym} 1600 -200 0 0 {name=RSN6 w=0.5e-6 l=184.4e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 -230 0 0 {name=l27 lab=N5}
+C {lab_pin.sym} 1600 -170 0 1 {name=l28 lab=N6}
+C {sg13g2_pr/rsil.sym} 1920 -200 0 0 {name=RSN7 w=0.5e-6 l=184.4e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1920 -230 0 0 {name=l29 lab=N6}
+C {lab_pin.sym} 1920 -170 0 1 {name=l30 lab=N7}
+C {sg13g2_pr/rsil.sym} 2240 -200 0 0 {name=RSN8 w=0.5e-6 l=184.4e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2240 -230 0 0 {name=l31 lab=N7}
+C {lab_pin.sym} 2240 -170 0 1 {name=l32 lab=SNP}
+C {sg13g2_pr/rsil.sym} 0 0 0 0 {name=RLM1 w=0.5e-6 l=184.4e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 -30 0 0 {name=l33 lab=SNM}
+C {lab_pin.sym} 0 30 0 1 {name=l34 lab=LM1}
+T {Rls segment: four make Rls = Rs/2, input common mode 0.2 V} 40 35 0 0 0.15 0.15 {}
+C {sg13g2_pr/rsil.sym} 320 0 0 0 {name=RLM2 w=0.5e-6 l=184.4e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 320 -30 0 0 {name=l35 lab=LM1}
+C {lab_pin.sym} 320 30 0 1 {name=l36 lab=LM2}
+C {sg13g2_pr/rsil.sym} 640 0 0 0 {name=RLM3 w=0.5e-6 l=184.4e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 640 -30 0 0 {name=l37 lab=LM2}
+C {lab_pin.sym} 640 30 0 1 {name=l38 lab=LM3}
+C {sg13g2_pr/rsil.sym} 960 0 0 0 {name=RLM4 w=0.5e-6 l=184.4e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 960 -30 0 0 {name=l39 lab=LM3}
+C {lab_pin.sym} 960 30 0 1 {name=l40 lab=VSS}
+C {sg13g2_pr/rsil.sym} 1280 0 0 0 {name=RLP1 w=0.5e-6 l=184.4e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1280 -30 0 0 {name=l41 lab=SNP}
+C {lab_pin.sym} 1280 30 0 1 {name=l42 lab=LP1}
+T {Rls segment: four make Rls = Rs/2, input common mode 0.2 V} 1320 35 0 0 0.15 0.15 {}
+C {sg13g2_pr/rsil.sym} 1600 0 0 0 {name=RLP2 w=0.5e-6 l=184.4e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 -30 0 0 {name=l43 lab=LP1}
+C {lab_pin.sym} 1600 30 0 1 {name=l44 lab=LP2}
+C {sg13g2_pr/rsil.sym} 1920 0 0 0 {name=RLP3 w=0.5e-6 l=184.4e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1920 -30 0 0 {name=l45 lab=LP2}
+C {lab_pin.sym} 1920 30 0 1 {name=l46 lab=LP3}
+C {sg13g2_pr/rsil.sym} 2240 0 0 0 {name=RLP4 w=0.5e-6 l=184.4e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2240 -30 0 0 {name=l47 lab=LP3}
+C {lab_pin.sym} 2240 30 0 1 {name=l48 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=CPP model=cap_cmim w=20.6e-6 l=20.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 170 0 0 {name=l49 lab=PMID}
+C {lab_pin.sym} 0 230 0 1 {name=l50 lab=VSS}
+T {Cp 0.64 pF at the middle of Rs: pre-filter, more than 30 dB down at 0.8 GHz} 40 235 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 320 200 0 0 {name=CPN model=cap_cmim w=20.6e-6 l=20.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 320 170 0 0 {name=l51 lab=NMID}
+C {lab_pin.sym} 320 230 0 1 {name=l52 lab=VSS}
+T {matched to CPP} 360 235 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 640 200 0 0 {name=CF model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 640 170 0 0 {name=l53 lab=SNM}
+C {lab_pin.sym} 640 230 0 1 {name=l54 lab=VC}
+T {Cf 1.01 pF: with the amplifier, Rs Cf(effective) about 31 ns} 680 235 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 960 200 0 0 {name=CG model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 960 170 0 0 {name=l55 lab=SNP}
+C {lab_pin.sym} 960 230 0 1 {name=l56 lab=VSS}
+T {matched to CF} 1000 235 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 200 0 0 {name=MTN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1300 170 0 1 {name=l57 lab=VC}
+C {lab_pin.sym} 1260 200 0 0 {name=l58 lab=ENB}
+C {lab_pin.sym} 1300 230 0 1 {name=l59 lab=VBN}
+C {lab_pin.sym} 1300 200 0 1 {name=l60 lab=VSS}
+T {gate VC to VBN while EN is low} 1320 235 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 200 0 0 {name=MTP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 230 0 1 {name=l61 lab=VC}
+C {lab_pin.sym} 1580 200 0 0 {name=l62 lab=EN}
+C {lab_pin.sym} 1620 170 0 1 {name=l63 lab=VBN}
+C {lab_pin.sym} 1620 200 0 1 {name=l64 lab=VDD}
+T {PMOS half of the gate} 1640 235 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 200 0 0 {name=MIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1940 230 0 1 {name=l65 lab=ENB}
+C {lab_pin.sym} 1900 200 0 0 {name=l66 lab=EN}
+C {lab_pin.sym} 1940 170 0 1 {name=l67 lab=VDD}
+C {lab_pin.sym} 1940 200 0 1 {name=l68 lab=VDD}
+T {enable inverter} 1960 235 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 200 0 0 {name=MIN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2260 170 0 1 {name=l69 lab=ENB}
+C {lab_pin.sym} 2220 200 0 0 {name=l70 lab=EN}
+C {lab_pin.sym} 2260 230 0 1 {name=l71 lab=VSS}
+C {lab_pin.sym} 2260 200 0 1 {name=l72 lab=VSS}
+T {enable inverter} 2280 235 0 0 0.15 0.15 {}
