@@ -20,9 +20,17 @@ NETLISTS := $(LEAVES:%=build/netlists/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists tran trim test signoff clean
+.PHONY: all setup netlists tran trim test signoff check clean
 
 all: netlists
+
+# Python packages the package imports
+setup: build/setup.stamp
+
+build/setup.stamp: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
+	@touch $@
 
 netlists: $(NETLISTS)
 
@@ -33,19 +41,22 @@ build/netlists/%.spice: xschem/%.sch xschem/%.sym
 	@grep -qi '^\.subckt $*\b' $@ || { echo "netlist of $* has no .subckt line" >&2; rm -f $@; exit 1; }
 
 # Loop transient at one point
-tran: netlists
+tran: setup netlists
 	$(PYTHON) -m moidc.tran --corner $(CORNER) $(if $(VDD),--vdd $(VDD)) $(if $(T),--temp $(T)) \
 		--fin $(FIN) --din $(DIN) --code $(CODE)
 
 # Production trim of one mismatch sample
-trim: netlists
+trim: setup netlists
 	$(PYTHON) benches/trim.py --corner $(CORNER) --seed $(SEED)
 
-test: netlists
+test: setup netlists
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: setup netlists
 	@for config in $(SIGNOFF_CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+# Everything CI runs: build, tests, sign-off
+check: test signoff
 
 clean:
 	rm -rf build/netlists build/runs build/signoff

@@ -32,6 +32,8 @@ def main():
         print(f"loop post: {error}", file=sys.stderr)
         return 2
     print("\n".join(result.lines()))
+    if result.vc_start is not None and result.vbn is not None:
+        print(f"vc_start_err_mv = {abs(result.vc_start - result.vbn) * 1e3:.3f}")
     print(f"loop post: {result.summary()}", file=sys.stderr)
     return 0
 

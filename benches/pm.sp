@@ -19,9 +19,10 @@ VSP SPD 0 {vdd/2}
 RSP SPD SENSEP {rdrv}
 ESN SND SPD SERVO 0 1
 RSN SND SENSEN {rdrv}
-* DC servo: VC's error, amplified, into the SENSEN level through a pole near 1e-13 Hz
+* DC servo: VC's error, gain 10, limited to +-0.3 V, into the SENSEN level through a pole near 1e-13 Hz
+* An unlimited servo finds a false point with SNP tens of volts high (input gate current).
 VCT VCT 0 {vbn}
-ESERVO ERROR 0 VCT VC 100
+BSERVO ERROR 0 V=0.3*tanh(10*(V(VCT)-V(VC))/0.3)
 RSERVO ERROR SERVO 1e6
 CSERVO SERVO 0 1e6
 
@@ -41,7 +42,7 @@ VINJ VCA VC dc 0 ac 0
 IINJ 0 VC dc 0 ac 0
 
 * control
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 noopiter
 .control
 set num_threads=1
 op

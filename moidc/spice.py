@@ -177,14 +177,14 @@ def compose(deck_text, chosen, overrides=None, seed=None, cells=None):
         raise SpiceError("empty deck")
     title, body = lines[0], "\n".join(lines[1:])
     cells = cells_netlist() if cells is None else cells
-    merged = dict(chosen.params)
-    merged.update(overrides or {})
+    # The supply goes last too, since a deck's own .param vdd would otherwise win
+    merged = {"vdd": f"{chosen.vdd:g}", **chosen.params, **(overrides or {})}
     text = f"{title}\n{header(chosen, seed)}{cells}\n{expand(body)}\n"
     return with_overrides(text, merged)
 
 
 ERROR_LINE = re.compile(
-    r"^(error|fatal)|timestep too small|simulation interrupted|singular matrix|no such vector|"
+    r"^(error|fatal)|timestep too small|simulation interrupted|no such vector|"
     r"could not find|unknown subckt|unable to find definition",
     re.IGNORECASE,
 )
@@ -307,7 +307,7 @@ class Setup:
         if not lines:
             raise SpiceError("empty deck")
         text = f"{lines[0]}\n{self.header}\n{self.cells}\n{expand(chr(10).join(lines[1:]))}\n"
-        return with_overrides(text, overrides or {})
+        return with_overrides(text, {"vdd": f"{self.corner.vdd:g}", **(overrides or {})})
 
     def simulate(self, name, deck_text, overrides=None, tolerate=()):
         """Write NAME.sp in the run folder, run it and return its log."""

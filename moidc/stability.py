@@ -148,8 +148,10 @@ def read_points(path):
     return points
 
 
-def report(points, out=sys.stdout, log=sys.stderr):
+def report(points, out=None, log=None):
     """Print pm_deg, gain_db and vc_op (the worst point each), or raise if any VC is off target."""
+    out = sys.stdout if out is None else out
+    log = sys.stderr if log is None else log
     for number, point in enumerate(points, 1):
         print(f"point {number}: VC {point.vc:.4f} V, target {point.target:.4f} V", file=log)
     worst = max(points, key=lambda point: abs(point.vc - point.target))

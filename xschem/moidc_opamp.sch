@@ -12,13 +12,13 @@ C {iopin.sym} -400 -320 0 0 {name=p4 lab=IB}
 C {ipin.sym} -400 -290 0 0 {name=p5 lab=EN}
 C {iopin.sym} -400 -260 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -400 -230 0 0 {name=p7 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MB l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MB l=2u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -370 0 1 {name=l1 lab=IB}
 C {lab_pin.sym} -20 -400 0 0 {name=l2 lab=IB}
 C {lab_pin.sym} 20 -430 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 -400 0 1 {name=l4 lab=VDD}
-T {bias diode: one 8u/2u unit carries the 10 uA sunk by the bias block, long L for mirror accuracy} 40 -365 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 -400 0 0 {name=MT l=2u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {bias diode: one 16u/2u unit carries the 10 uA sunk by the bias block, long L for mirror accuracy} 40 -365 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 -400 0 0 {name=MT l=2u w=32u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 -370 0 1 {name=l5 lab=TAIL}
 C {lab_pin.sym} 300 -400 0 0 {name=l6 lab=IB}
 C {lab_pin.sym} 340 -430 0 1 {name=l7 lab=VDD}
@@ -54,12 +54,12 @@ C {lab_pin.sym} 620 -200 0 0 {name=l26 lab=FIRST}
 C {lab_pin.sym} 660 -170 0 1 {name=l27 lab=SRCN}
 C {lab_pin.sym} 660 -200 0 1 {name=l28 lab=VSS}
 T {output NMOS: five M4 units at the same L, so FIRST sits at the mirror voltage (systematic offset under 2 mV at the sense ends); long L keeps the gain at VC 0.3 V} 680 -165 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 -200 0 0 {name=M6 l=2u w=48u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 -200 0 0 {name=M6 l=2u w=96u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 -170 0 1 {name=l29 lab=OUT}
 C {lab_pin.sym} 940 -200 0 0 {name=l30 lab=IB}
 C {lab_pin.sym} 980 -230 0 1 {name=l31 lab=SRCP}
 C {lab_pin.sym} 980 -200 0 1 {name=l32 lab=VDD}
-T {output current source: six units, 60 uA; Vdsat about 0.12 V for VC up to VDD-0.25 V} 1000 -165 0 0 0.15 0.15 {}
+T {output current source: six units, 60 uA; wide for a low Vdsat for VC up to VDD-0.25 V} 1000 -165 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MSP l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l33 lab=SRCP}
 C {lab_pin.sym} -20 0 0 0 {name=l34 lab=ENB}
