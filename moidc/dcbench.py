@@ -14,9 +14,9 @@ SWEEP_STEP_V = 50e-6
 
 # Devices whose drawn threshold shift identifies a mismatch sample: the input pair and a DAC unit
 FINGERPRINT = (
-    "xdut.xcore.xint.xamp.xm1.nsg13_lv_pmos",
-    "xdut.xcore.xint.xamp.xm2.nsg13_lv_pmos",
-    "xdut.xdac.xmu0_0.nsg13_lv_pmos",
+    "n.xdut.xcore.xint.xamp.xm1.nsg13_lv_pmos",
+    "n.xdut.xcore.xint.xamp.xm2.nsg13_lv_pmos",
+    "n.xdut.xdac.xmu0_0.nsg13_lv_pmos",
 )
 FINGERPRINT_LINE = re.compile(r"^@(\S+)\[delvto\]\s*=\s*(\S+)")
 VALUE_LINE = re.compile(r"^(vc_minus_vbn)\s*=\s*(\S+)")

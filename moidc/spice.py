@@ -128,8 +128,9 @@ def header(chosen, seed=None):
     return "\n".join(lines) + "\n"
 
 
-def cells_netlist(directory=NETLISTS):
-    """The leaf cells' xschem netlists in one text."""
+def cells_netlist(directory=None):
+    """The leaf cells' xschem netlists in one text (MOIDC_NETLISTS names another build folder)."""
+    directory = directory or os.environ.get("MOIDC_NETLISTS") or NETLISTS
     files = sorted(Path(directory).glob("*.spice"))
     if not files:
         raise SpiceError(f"no leaf netlists in {directory}: run 'make netlists' first")

@@ -41,24 +41,24 @@ C {lab_pin.sym} 180 200 0 0 {name=p24 lab=PD}
 C {lab_pin.sym} 220 170 0 0 {name=p25 lab=VDD}
 C {lab_pin.sym} 220 200 0 0 {name=p26 lab=VDD}
 T {PMOS diode, 10 uA} 240 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 200 0 0 {name=MP1 l=2u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 200 0 0 {name=MP1 l=2u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 230 0 0 {name=p27 lab=VBN}
 C {lab_pin.sym} 580 200 0 0 {name=p28 lab=PD}
 C {lab_pin.sym} 620 170 0 0 {name=p29 lab=VDD}
 C {lab_pin.sym} 620 200 0 0 {name=p30 lab=VDD}
-T {1:3, 30 uA into the foot replica} 640 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=MR l=0.13u w=2.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 170 0 0 {name=p31 lab=VBN}
+T {1:4, 40 uA into the foot replica: the 2 GHz edge passes at VBN} 640 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=MR l=0.13u w=0.65u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 170 0 0 {name=p31 lab=XR}
 C {lab_pin.sym} 980 200 0 0 {name=p32 lab=VDD}
-C {lab_pin.sym} 1020 230 0 0 {name=p33 lab=XR}
+C {lab_pin.sym} 1020 230 0 0 {name=p33 lab=VSS}
 C {lab_pin.sym} 1020 200 0 0 {name=p34 lab=VSS}
-T {replica of the CS switch, gate at VDD} 1040 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 200 0 0 {name=MRF l=3u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 170 0 0 {name=p35 lab=XR}
+T {quarter of the CS switch, gate at VDD, below the foot as in the cell} 1040 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 200 0 0 {name=MRF l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 170 0 0 {name=p35 lab=VBN}
 C {lab_pin.sym} 1380 200 0 0 {name=p36 lab=VBN}
-C {lab_pin.sym} 1420 230 0 0 {name=p37 lab=VSS}
+C {lab_pin.sym} 1420 230 0 0 {name=p37 lab=XR}
 C {lab_pin.sym} 1420 200 0 0 {name=p38 lab=VSS}
-T {copy of the CS foot, diode: VBN} 1440 250 0 0 0.2 0.2 {}
+T {quarter of the CS foot, diode: VBN, 40 uA here is 160 uA in a foot} 1440 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 200 500 0 0 {name=CV model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 470 0 0 {name=p39 lab=VBN}
 C {lab_pin.sym} 200 530 0 0 {name=p40 lab=VSS}

@@ -1,0 +1,49 @@
+MOIDC chain bench: both pulse-width chains and drivers open loop
+* models
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+
+* parameters
+.param vdd=1.2 fin=2e9 din=0.5 vc=0.64 tr=30p
+.param per={1/fin} tstop={24/fin}
+
+* sources
+* separate supplies at one voltage split the power between blocks
+VDD vdd 0 {vdd}
+VDDC vddc 0 {vdd}
+VDDD vddd 0 {vdd}
+IB vdd ibias 10u
+* amplifier and DAC PMOS diodes stood in by their gate voltages
+VIAMP iamp 0 {vdd-0.55}
+VIREF iref 0 {vdd-0.5}
+VPI pin 0 pulse(0 {vdd} 0 {tr} {tr} {din*per-tr} {per})
+VNI nin 0 pulse({vdd} 0 0 {tr} {tr} {din*per-tr} {per})
+RPI pin ckp_in 50
+RNI nin ckn_in 50
+VVC vc 0 {vc}
+
+* DUT
+.include spice/moidc_pwchain.spice
+XBIAS ibias iamp iref vbn vdd 0 moidc_bias
+XP ckp_in ckp_sh vc vbn vc vbn vddc 0 moidc_pwchain
+XN ckn_in ckn_sh vbn vc vbn vc vddc 0 moidc_pwchain
+XDP ckp_sh ckp_out vddd 0 moidc_drv
+XDN ckn_sh ckn_out vddd 0 moidc_drv
+
+* probes
+* serializer clock buffer 40 fF, sense network end about 30 fF
+CLP ckp_out 0 40f
+CLN ckn_out 0 40f
+CSP ckp_out 0 30f
+CSN ckn_out 0 30f
+
+* control
+.options method=gear reltol=1e-4
+.tran 2p {tstop}
+.control
+set num_threads=1
+run
+write chain.raw v(ckp_out) v(ckn_out) v(vbn) v(vdd) i(vdd) i(vddc) i(vddd) i(viamp) i(viref)
+.endc
+.end
