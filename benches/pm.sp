@@ -6,14 +6,15 @@
 .lib cornerCAP.lib cap_typ
 
 * parameters
-.param vdd=1.2 vbn=0.55 rdrv=150 cfeet=1p
+.param vdd=1.2 vbn=0.7 rdrv=150 cfeet=1p
 
 * sources
 VDD VDD 0 {vdd}
 VEN EN 0 {vdd}
-* bias block sinks 10 uA out of the amplifier's bias diode
-IAMP IAMP 0 10u
-VBN VBN 0 {vbn}
+* bias block from IBIAS: amplifier bias and VBN as in the macro
+IBIAS VDD IBIAS 10u
+XBIAS IBIAS IAMP IREF VBN VDD 0 moidc_bias
+RIREF VDD IREF 100k
 * sense ends at the clock average through the drivers' output resistance
 VSP SPD 0 {vdd/2}
 RSP SPD SENSEP {rdrv}

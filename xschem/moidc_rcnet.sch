@@ -98,14 +98,18 @@ C {sg13g2_pr/cap_cmim.sym} 320 200 0 0 {name=CPN model=cap_cmim w=20.6e-6 l=20.6
 C {lab_pin.sym} 320 170 0 0 {name=l51 lab=NMID}
 C {lab_pin.sym} 320 230 0 1 {name=l52 lab=VSS}
 T {matched to CPP} 360 235 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 640 200 0 0 {name=CF model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 640 200 0 0 {name=CF model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 640 170 0 0 {name=l53 lab=SNM}
 C {lab_pin.sym} 640 230 0 1 {name=l54 lab=VC}
-T {Cf 1.01 pF: with the amplifier, Rs Cf(effective) about 31 ns} 680 235 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 960 200 0 0 {name=CG model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+T {Cf 2 pF: the chains give about 2.7 per volt at 2 GHz, so tau near 20 ns keeps the loop crossover below the amplifier loop; 1 pF rang into a limit cycle} 680 235 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 960 200 0 0 {name=CG model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 960 170 0 0 {name=l55 lab=SNP}
 C {lab_pin.sym} 960 230 0 1 {name=l56 lab=VSS}
 T {matched to CF} 1000 235 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 960 500 0 0 {name=CVH model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 960 470 0 0 {name=l90 lab=VC}
+C {lab_pin.sym} 960 530 0 1 {name=l91 lab=VSS}
+T {VC hold 1 pF: the feet's kick-back rippled VC by 52 mV p-p; the amplifier keeps 70 deg with it} 1000 535 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 200 0 0 {name=MTN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 170 0 1 {name=l57 lab=VC}
 C {lab_pin.sym} 1260 200 0 0 {name=l58 lab=ENB}

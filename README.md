@@ -1,0 +1,77 @@
+# MOIDC: duty-cycle correction for a half-rate transmit clock
+
+MOIDC is an analog duty-cycle-correction macro for the half-rate transmit clock of an optical-link SerDes on IHP
+SG13G2 (sg13_lv devices, one 1.08 to 1.32 V supply, -40 to 105 C). It takes a complementary clock of 0.8 to 2 GHz
+with 40 to 60 % duty and drives complementary outputs into the serializer's clock buffer (40 fF each), targeted at
+50 +-1 % after one production trim.
+
+Each phase passes a pulse-width chain of current-starved inverters. One control voltage VC sets the feet of the
+true chain's odd stages and the complement chain's even stages, so that raising VC lengthens the true output's high
+time and shortens the complement's. The other stages sit on the fixed bias VBN, which makes the correction two-sided.
+A differential RC-active integrator senses both driver outputs through rsil strings and drives VC until the two
+duties are equal. A 5-bit sign-magnitude current DAC, set once at production test, cancels the integrator's offset.
+
+```
+ CKP_IN -> BUF -> [CS1 CS2 CS3 CS4] -> SH -> [DRV x1 x4 x16] -> CKP_OUT (40 fF) --Rs/2-+-Rs/2--> SN-  <- DAC
+                   VC  VBN VC  VBN                                          Cp to VSS
+ CKN_IN -> BUF -> [CS1 CS2 CS3 CS4] -> SH -> [DRV x1 x4 x16] -> CKN_OUT (40 fF) --Rs/2-+-Rs/2--> SN+  <- DAC
+                   VBN VC  VBN VC                                           Cp to VSS
+        VC <---- two-stage Miller amplifier (PMOS pair), Cf from SN- to VC, Cg from SN+ to VSS, Rls to VSS
+   IBIAS -> BIAS -> amplifier bias, DAC reference, VBN from a foot replica
+```
+
+## Results
+
+All figures are from the schematic (xschem leaves with estimated wire loads, ngspice 45, the kit's PSP models);
+nothing is extracted yet and the behavioural model is not built. Each row names the run that made it.
+
+RESULTS_TABLE
+
+Only `SIGNOFF PASS` from the sign-off tool is a sign-off. This tree gives `SIGNOFF OPEN`: every failing item is listed
+in signoff/pending with its measured figure and reason.
+
+## Set-up and use
+
+The project needs ngspice 45, xschem 3.4, the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk), Python 3.11 and
+the `signoff` command (the project's sign-off tool, installed on the design machines; it is not part of this tree).
+Two commands do the whole set-up on a fresh machine:
+
+```
+make tran          # installs the Python packages, netlists the leaves, runs the loop at tt, 2 GHz, 40 % input
+.ci/run            # the tests: netlists, pytest, then signoff run on every configuration in signoff/
+```
+
+`.ci/run` calls `make check`, which is the test command. Other targets:
+
+| command | what it does |
+|---|---|
+| `make tran CORNER=slow VDD=1.08 T=-40 FIN=2e9 DIN=0.40 CODE=0` | loop transient; prints both duties, common error, lock time, power and the raw file's place. CORNER is tt, slow, fast or a process name (tt ss ff sf fs); VDD and T default to the corner's |
+| `make trim CORNER=tt SEED=3` | production trim of mismatch sample 3 on the DC bench; prints the code (T4..T0) and the residual |
+| `make netlists` | xschem leaves into build/netlists |
+| `make test` | pytest |
+| `make signoff` | `signoff run` on every configuration in signoff/ |
+
+An unknown corner (for example `nokit`) or a DIN outside (0, 1) stops with an error; supply, temperature,
+frequency or duty outside the specification's ranges run with a warning.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| CKP_IN, CKN_IN | in | complementary clock, 0.8 to 2 GHz |
+| CKP_OUT, CKN_OUT | out | corrected complementary clock, 40 fF load each |
+| EN | in | high: loop runs from VC = VBN; low: amplifier output off, VC held at VBN |
+| T4..T0 | in | trim code, sign-magnitude (T4 sign); 00000 and 10000 add nothing |
+| IBIAS | in | 10 uA bias current into the macro |
+| VDD, VSS | supply | 1.08 to 1.32 V |
+
+## Layout of the tree
+
+| folder | contents |
+|---|---|
+| xschem/ | leaf schematics and symbols (moidc_csinv, moidc_inv, moidc_drv, moidc_opamp, moidc_rcnet, moidc_dac, moidc_bias) |
+| spice/ | hand-written levels: moidc_pwchain, moidc_integ, moidc_core, moidc |
+| benches/ | ngspice decks (loop, pm, chain) and command benches (trim, loopmc) with their post scripts |
+| moidc/ | Python package: raw reader, duty and lock measurement, trim search, DC bench, deck runner, stability |
+| signoff/ | sign-off configuration, the locked limits copy, pending list |
+| docs/ | design-review coverage (review.md) and design failures (failures.md) |
