@@ -5,7 +5,7 @@ MOIDC chain bench: both pulse-width chains and drivers open loop
 .lib cornerCAP.lib cap_typ
 
 * parameters
-.param vdd=1.2 fin=2e9 din=0.5 vc=0.64 tr=30p
+.param vdd=1.2 fin=2e9 din=0.5 vc=0.71 tr=30p
 .param per={1/fin} tstop={24/fin}
 
 * sources

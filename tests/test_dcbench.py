@@ -73,3 +73,24 @@ def test_garbled_sweep_fails():
 def test_fingerprint_read():
     log = "@xdut.a.nsg13_lv_pmos[delvto] = -8.39923e-04\nnoise\n@xdut.b.nsg13_lv_pmos[delvto] = 1.2e-03\n"
     assert dcbench.read_fingerprint(log) == {"xdut.a.nsg13_lv_pmos": "-8.39923e-04", "xdut.b.nsg13_lv_pmos": "1.2e-03"}
+
+
+def swapped_top():
+    """The macro with its bias and core instances in the other order."""
+    lines = dcbench.TOP.read_text().splitlines()
+    bias = next(i for i, line in enumerate(lines) if line.startswith("XBIAS"))
+    core = next(i for i, line in enumerate(lines) if line.startswith("XCORE"))
+    lines[bias], lines[core] = lines[core], lines[bias]
+    return "\n".join(lines) + "\n"
+
+
+def test_same_deck_same_draw_reordered_deck_other_draw(tmp_path):
+    chosen = spice.corner("tt")
+    print("running the DC bench three times at seed 5")
+    first = dcbench.DcBench(spice.Setup.from_corner(chosen, tmp_path / "a", seed=5))
+    again = dcbench.DcBench(spice.Setup.from_corner(chosen, tmp_path / "b", seed=5))
+    reordered = dcbench.DcBench(spice.Setup.from_corner(chosen, tmp_path / "c", seed=5), swapped_top())
+    for bench in (first, again, reordered):
+        bench.sign_at(0)
+    assert first.fingerprint == again.fingerprint
+    assert first.fingerprint != reordered.fingerprint

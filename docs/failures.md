@@ -29,3 +29,35 @@ the stream up when called.
 ## xschem exit code 10 on the DAC (make netlists)
 xschem wrote the DAC's netlist but exited with code 10 and no message. IREF was an ipin on the schematic and an inout
 pin on the symbol. The schematic now uses iopin, so the two directions agree.
+
+## Foot below the switch loses control of the edge (chain scans, tt)
+With the foot between the switch and VSS, the node between them rests at 0 V and the foot's channel charge sits on it.
+When the switch closes, the output dumps its charge into that node, so the falling edge is fast whatever VC is: high
+time moved only +8 to +60 ps above VBN at 0.8 GHz with 20 to 40 um2 feet, and pulses were lost just below VBN at 2 GHz.
+The foot now sits above the switch (drain at the output) and is 4u/0.5u. The high time moves from 372 to 768 ps for VC
+0.5 to 0.95 V at 0.8 GHz (chain scan, VBN 0.65 V, ideal VC). The small foot leaves the mismatch of DR2 open.
+
+## Foot too slow for 2 GHz (chain scans, tt)
+A 3u/3u foot at VBN near 0.6 V carried about 20 uA; every starved edge took longer than the 2 GHz half period and the
+chain passed no clock. The 4u/0.5u foot carries about 150 uA at VBN, and the replica in the bias gives VBN = 0.71 V.
+
+## Common error of the chains (loop bench, tt)
+At VC = VBN a starved stage pulls down slowly and up fast. The first stage is driven by the buffer's sharp edges and
+the sharpening inverter by a starved ramp, so the chain adds the same high-time error to both outputs: the locked loop
+read 51.9 and 51.9 % (common +1.87 %) with a 2.5u/1.5u inverter. Back at 2.5u/1u the locked duties are 49.65 and
+49.64 % (common -0.35 %). The error still depends on frequency, input duty and mismatch (duty_mc is pending).
+
+## Loop ringing and limit cycle (loop bench, tt)
+With Cf at 1 pF the loop rang for 80 ns; with VBN lowered to 0.645 V it turned into a limit cycle, since the chains'
+gain below VBN is two to three times the gain above it. Cf is now 2 pF, which locks 40 % input at 2 GHz in 75 ns, and
+the Miller capacitor grew from 0.54 to 0.86 pF to keep the amplifier's phase margin (53 to 72 deg at tt). The 60 %
+input at 2 GHz still ends in a limit cycle; see signoff/pending.
+
+## VC ripple from the feet (loop bench, tt)
+The controlled feet couple each clock edge into VC: 52 mV p-p after lock, which also made vc_start read 20 mV from
+VBN. A 1 pF hold capacitor on VC brought the ripple to 22 mV and vc_start to 1.5 mV. The ripple budget is 2 mV, so
+this stays open.
+
+## Trim bench needed every leaf (signoff, trim bench)
+The trim command bench named only the DAC as its cell, so signoff handed it a netlist with the DAC alone and every
+sample failed with an unknown subcircuit. The bench now names all seven leaves.

@@ -7,12 +7,12 @@ binds a row.
 
 | id | finding, in short | test or run that covers it | state |
 |---|---|---|---|
-| DR1 | common error D_p + D_n - 1 invisible to the loop | chain bench prints common_pct; loop bench prints common_pct at every run | now: printed at tt, 0.8 and 2 GHz (chain bench) and at every loop run; no project row bounds it yet |
+| DR1 | common error D_p + D_n - 1 invisible to the loop | chain bench prints common_pct; loop bench prints common_pct at every run | open: printed by both benches; locked loop at tt reads -0.35 % (2 GHz, 40 %) and -0.76 % (0.8 GHz, 60 %); the 0.25 % project row is not written (listed as chain-rows) |
 | DR2 | chain mismatch lands in the common error | chain bench over 30 seeds at tt; duty_mc | later: 30-seed chain run not built; duty_mc runs in CI (loopmc, 10 samples) |
 | DR3 | systematic error budget | loop bench duty_pct, vc_ripple_mv | now: printed by the loop bench |
 | DR4 | rsil self-capacitance loads the drivers; pre-filter needed | power row; vc_ripple_mv | now: Rs strings with mid-point Cp in moidc_rcnet; power and ripple printed by the loop bench |
 | DR5 | pm bench had no DC point; first-crossing PM wrong | pm bench with DC servo; tests of moidc.stability on a stand-in loop of known 60 deg and on an off-target record | now |
-| DR6 | VC range near the rail at slow | chain bench high time against VC; loop bench vc_lock; pm at the lock-range ends | now at tt; slow and fast runs in CI |
+| DR6 | VC range near the rail at slow | chain bench high time against VC; loop bench vc_lock; pm at the lock-range ends | open: at tt, 0.8 GHz, 40 % input VC reaches 1.13 V, beyond VDD - 0.25 V, and the loop does not lock (duty_0g8 listed) |
 | DR7 | reset emptied Cf | loop bench vc_start and vbn; project row vc_start | now: row vc_start; the stopped-clock re-lock run is not built (later) |
 | DR8 | trim and loop decks draw different mismatch | DC bench generated from the macro's netlist; fingerprint compared by loopmc; test with two instances swapped | now |
 | DR9 | CI corners cancel the RC spread; hot wcs crossing slow | make crossings | later: not built |
@@ -20,3 +20,9 @@ binds a row.
 | DR11 | trim step drifts with Rs(T)/VDD | project row untrimmed_budget (3 sigma <= 0.6 %); dacstep bench; make trim-sweep | now: untrimmed_budget row; dacstep and trim-sweep later |
 | DR12 | trim search returning its bound; fixed 0.6 V threshold | moidc.trim and moidc.dcbench tests (no crossing is an error); moidc.measure tests at 1.08 and 1.32 V | now |
 | DR13 | one slope cannot show saturation | model sweep against the chain bench's curve | later: the model is not built |
+
+A second review of the plan, by reading only, added the case below.
+
+| id | finding, in short | test or run that covers it | state |
+|---|---|---|---|
+| R2-1 | a trimmed part is never run away from typical, and the untrimmed budget that keeps codes at 6 or below gated nothing | project row untrimmed_budget (3 sigma of the untrimmed offset <= 0.6 %, 30 samples, trim bench); loopmc with codes frozen at tt, run at 105 C 1.08 V and -40 C 1.32 V | row now binding, met at tt (0.275 %, trim bench, 30 samples); frozen-code runs not built yet (listed as loopmc-frozen-codes) |
