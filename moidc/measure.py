@@ -331,12 +331,18 @@ def _command_loop(arguments):
     return 0 if result.locked else 3
 
 
+def _finite(values, node):
+    """Values of the cycles that are not glitches; none is an error."""
+    valid = values[np.isfinite(values)]
+    if valid.size == 0:
+        raise MeasureError(f"{node}: every cycle is a glitch")
+    return valid
+
+
 def _command_duty(arguments):
     record = rawfile.read(arguments.raw)
     _, _, duty = _cycles_after(record, arguments)
-    valid = duty[np.isfinite(duty)]
-    if valid.size == 0:
-        raise MeasureError(f"{arguments.node}: every cycle is a glitch")
+    valid = _finite(duty, arguments.node)
     print(f"duty_mean_pct = {np.mean(valid):.4f}")
     print(f"duty_min_pct = {np.min(valid):.4f}")
     print(f"duty_max_pct = {np.max(valid):.4f}")
@@ -350,9 +356,7 @@ def _command_hightime(arguments):
     record = rawfile.read(arguments.raw)
     starts, ends, duty = _cycles_after(record, arguments)
     high = duty / 100.0 * (ends - starts)
-    valid = high[np.isfinite(high)]
-    if valid.size == 0:
-        raise MeasureError(f"{arguments.node}: every cycle is a glitch")
+    valid = _finite(high, arguments.node)
     print(f"hightime_ps = {np.mean(valid) * 1e12:.3f}")
     print(f"cycles = {high.size}")
     print(f"glitch_cycles = {high.size - valid.size}")
@@ -379,19 +383,16 @@ def _parser():
     loop.add_argument("--supply-sign", type=float, default=-1.0, dest="supply_sign")
     loop.set_defaults(run=_command_loop)
 
-    duty = commands.add_parser("duty", help="per-cycle duty summary of one node")
-    duty.add_argument("raw")
-    duty.add_argument("--vdd", type=float, required=True)
-    duty.add_argument("--node", required=True)
-    duty.add_argument("--from", type=float, default=0.0, dest="start")
-    duty.set_defaults(run=_command_duty)
-
-    hightime = commands.add_parser("hightime", help="mean high time of one node")
-    hightime.add_argument("raw")
-    hightime.add_argument("--vdd", type=float, required=True)
-    hightime.add_argument("--node", required=True)
-    hightime.add_argument("--from", type=float, default=0.0, dest="start")
-    hightime.set_defaults(run=_command_hightime)
+    for name, text, run in (
+        ("duty", "per-cycle duty summary of one node", _command_duty),
+        ("hightime", "mean high time of one node", _command_hightime),
+    ):
+        node = commands.add_parser(name, help=text)
+        node.add_argument("raw")
+        node.add_argument("--vdd", type=float, required=True)
+        node.add_argument("--node", required=True)
+        node.add_argument("--from", type=float, default=0.0, dest="start")
+        node.set_defaults(run=run)
     return parser
 
 
