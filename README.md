@@ -32,18 +32,20 @@ nothing is extracted yet and the behavioural model is not built. Each row names 
 | common_pct | tt, 2 GHz, 40 % in | -0.35 % | (budget 0.25) | schematic, loop bench |
 | lock_ns | tt, 2 GHz, 40 % in | 75.4 ns | 200 (stretch 100) | schematic, loop bench |
 | power_mw | tt, 2 GHz, 40 % in | 1.78 mW | 2.4 | schematic, loop bench |
-| vc_start - vbn | tt, 2 GHz, 40 % in | 1.5 mV | 20 mV | schematic, loop bench |
 | vc_ripple_mv | tt, 2 GHz, 40 % in | 21.6 mV p-p | (budget 2) | schematic, loop bench |
 | duty CKP_OUT / CKN_OUT | tt, 0.8 GHz, 60 % in | 49.25 / 49.23 %, lock 194 ns | 49 to 51 % | schematic, loop bench |
 | duty | tt, 2 GHz, 60 % in | no lock (limit cycle) | 49 to 51 % | schematic, loop bench; pending |
 | duty | tt, 0.8 GHz, 40 % in | no lock (VC out of range) | 49 to 51 % | schematic, loop bench; pending |
-| duty, mismatch sample 1 | tt, 2 GHz, 40 % in, trimmed | 48.20 / 48.06 % | 49 to 51 % | schematic, loopmc bench; pending |
 | residual_pct | tt, 30 mismatch samples | -0.089 to +0.135 % (codes -1 to +1) | +-0.75 % | schematic, trim bench |
 | untrimmed_pct, 3 sigma | tt, 30 mismatch samples | 0.275 % | 0.6 % (project), 1.5 % (stretch) | schematic, trim bench |
-| pm_deg (minimum of three VC points) | tt | 71.7 deg | 55 deg | schematic, pm bench |
-| slow and fast corners | 2 GHz, 40 % in | no lock | lock | schematic, loop bench; pending |
+| pm_deg (minimum of three VC points) | tt / slow / fast | 71.7 / 72.2 / 72.7 deg | 55 deg | schematic, pm bench |
+| locked | slow / fast, 2 GHz, 40 % in | 0 / 0 (limit cycle / not every cycle in band) | 1 | schematic, loop bench; pending |
+| duty CKP_OUT / CKN_OUT | slow, 0.8 GHz, 60 % in | 50.48 / 50.45 %, lock 132 ns | 49 to 51 % | schematic, loop bench |
+| duty, trimmed mismatch samples | tt, 2 GHz, 40 % in | 5 of 10 lock, 49.05 to 50.94 % | 49 to 51 % | schematic, loopmc bench; pending |
+| vc_start - vbn | tt / slow / fast, 2 GHz, 40 % in | 1.2 to 14.8 mV | 20 mV | schematic, loop bench |
 
-The sign-off report (build/signoff/moidc/report.json after `make signoff`) holds every figure at every corner.
+The tt, slow and fast figures come from the CI run of `signoff run signoff/moidc.toml` (19 minutes on 8 cores); its
+report (build/signoff/moidc/report.json after `make signoff`) holds every figure at every corner.
 
 Only `SIGNOFF PASS` from the sign-off tool is a sign-off. This tree gives `SIGNOFF OPEN`: every failing item is listed
 in signoff/pending with its measured figure and reason.

@@ -61,3 +61,14 @@ this stays open.
 ## Trim bench needed every leaf (signoff, trim bench)
 The trim command bench named only the DAC as its cell, so signoff handed it a netlist with the DAC alone and every
 sample failed with an unknown subcircuit. The bench now names all seven leaves.
+
+## Series resistor with Cf (loop bench, tt)
+A 20 kohm rsil string in series with Cf (and with Cg, to keep the two sides alike) put a zero at 4 MHz into the
+integrator. The 40 % case at 2 GHz, which locked without it, then oscillated, and the 60 % case still did. The zero
+only raised the loop's gain at high frequency. It was removed.
+
+## Relaxation cycle at 60 % input, 2 GHz (loop bench, tt, slow and fast)
+At 60 % input the loop must hold VC below VBN, where the true chain loses pulses a little further down. After
+release VC first rises, the loop then swings VC into the pulse-loss region, the duty collapses to about 20 % and VC is
+driven back up: a relaxation cycle of about 60 ns. A larger Cf (2.5 pF) did not stop it. The chain needs more range
+below VBN before a pulse is lost; this row stays pending.
