@@ -8,12 +8,12 @@ binds a row.
 | id | finding, in short | test or run that covers it | state |
 |---|---|---|---|
 | DR1 | common error D_p + D_n - 1 invisible to the loop | chain bench prints common_pct; loop bench prints common_pct at every run | open: printed by both benches; locked loop at tt reads -0.35 % (2 GHz, 40 %) and -0.76 % (0.8 GHz, 60 %); the 0.25 % project row is not written (listed as chain-rows) |
-| DR2 | chain mismatch lands in the common error | chain bench over 30 seeds at tt; duty_mc | later: 30-seed chain run not built; duty_mc runs in CI (loopmc, 10 samples) |
+| DR2 | chain mismatch lands in the common error | chain bench over 30 seeds at tt; duty_mc | open: duty_mc runs in CI (loopmc bench, 10 samples at tt); at 40 % input 5 samples lock and 5 stay outside the band through the common error; the 30-seed chain run is not built |
 | DR3 | systematic error budget | loop bench duty_pct, vc_ripple_mv | now: printed by the loop bench |
-| DR4 | rsil self-capacitance loads the drivers; pre-filter needed | power row; vc_ripple_mv | now: Rs strings with mid-point Cp in moidc_rcnet; power and ripple printed by the loop bench |
-| DR5 | pm bench had no DC point; first-crossing PM wrong | pm bench with DC servo; tests of moidc.stability on a stand-in loop of known 60 deg and on an off-target record | now |
+| DR4 | rsil self-capacitance loads the drivers; pre-filter needed | power row; vc_ripple_mv | open: Rs strings with mid-point Cp in moidc_rcnet; power 1.78 mW at tt; VC ripple 21.6 mV p-p after lock, set by the feet's kick-back rather than the clock through Rs, against the 2 mV budget |
+| DR5 | pm bench had no DC point; first-crossing PM wrong | pm bench with DC servo; tests of moidc.stability on a stand-in loop of known 60 deg and on an off-target record | now: pm 71.7, 72.2, 72.7 deg at tt, slow, fast |
 | DR6 | VC range near the rail at slow | chain bench high time against VC; loop bench vc_lock; pm at the lock-range ends | open: at tt, 0.8 GHz, 40 % input VC reaches 1.13 V, beyond VDD - 0.25 V, and the loop does not lock (duty_0g8 listed) |
-| DR7 | reset emptied Cf | loop bench vc_start and vbn; project row vc_start | now: row vc_start; the stopped-clock re-lock run is not built (later) |
+| DR7 | reset emptied Cf | loop bench vc_start and vbn; project row vc_start | now: row vc_start met at tt, slow and fast (1.2 to 14.8 mV); the stopped-clock re-lock run is not built (later) |
 | DR8 | trim and loop decks draw different mismatch | DC bench generated from the macro's netlist; fingerprint compared by loopmc; test with two instances swapped | now |
 | DR9 | CI corners cancel the RC spread; hot wcs crossing slow | make crossings | later: not built |
 | DR10 | lock detection without a window | moidc.measure tests: band entered late, drift through the band, limit cycle, no edges, exponential tail | now |
