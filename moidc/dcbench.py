@@ -113,8 +113,8 @@ echo "vc_minus_vbn = $&d"
 {fingerprint_probes()}"""
 
 
-def sweep_analysis(vdd):
-    low, high = vdd / 2 - SWEEP_V, vdd / 2 + SWEEP_V
+def sweep_analysis(vdd, span=SWEEP_V):
+    low, high = vdd / 2 - span, vdd / 2 + span
     return f"""dc VSP {low:.6f} {high:.6f} {SWEEP_STEP_V:.6g}
 let dv = v(sensep) - v(sensen)
 let d = v(xdut.vc) - v(xdut.vbn)
@@ -149,10 +149,10 @@ class DcBench:
         elif found != self.fingerprint:
             raise SpiceError(f"DC bench at code {code}: mismatch draw changed between runs")
 
-    def crossing(self, code):
+    def crossing(self, code, span=SWEEP_V):
         """Differential input (V) at which VC crosses VBN with this code; no crossing is an error."""
         vdd = self.setup.corner.vdd
-        self.setup.simulate(f"dc_sweep{code:+d}", deck(code, sweep_analysis(vdd), self.top_text))
+        self.setup.simulate(f"dc_sweep{code:+d}", deck(code, sweep_analysis(vdd, span), self.top_text))
         self.runs += 1
         record = raw.read(self.setup.folder / "dcsweep.raw")
         return find_crossing(np.asarray(record["dv"]), np.asarray(record["d"]), code)
@@ -175,6 +175,11 @@ def find_crossing(dv, difference, code=0):
         return float(dv[exact[0]])
     i = changes[0]
     return float(dv[i] - difference[i] * (dv[i + 1] - dv[i]) / (difference[i + 1] - difference[i]))
+
+
+def step_pct(crossing_low, crossing_high, vdd, codes=2 * trim.FULL_SCALE):
+    """Duty moved per code, in %, from the crossings at the lowest and highest code."""
+    return trim.residual_pct(crossing_high - crossing_low, vdd) / codes
 
 
 def trim_sample(setup, top_text=None):

@@ -94,3 +94,11 @@ def test_same_deck_same_draw_reordered_deck_other_draw(tmp_path):
         bench.sign_at(0)
     assert first.fingerprint == again.fingerprint
     assert first.fingerprint != reordered.fingerprint
+
+
+def test_step_from_full_scale_crossings():
+    # 0.1 % of duty per code at 1.2 V is 2.4 mV of differential input per code
+    assert dcbench.step_pct(-0.036, 0.036, 1.2) == pytest.approx(0.1)
+    assert dcbench.step_pct(-0.036, 0.036, 1.08) == pytest.approx(0.1 * 1.2 / 1.08)
+    # a DAC steering the wrong way gives a negative step, outside any positive bound
+    assert dcbench.step_pct(0.036, -0.036, 1.2) == pytest.approx(-0.1)

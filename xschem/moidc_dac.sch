@@ -15,12 +15,12 @@ C {opin.sym} -400 -190 0 0 {name=p8 lab=SNP}
 C {iopin.sym} -400 -160 0 0 {name=p9 lab=VDD}
 C {iopin.sym} -400 -130 0 0 {name=p10 lab=VSS}
 T {5-bit sign-magnitude current DAC: T4 sign, T3..T0 magnitude, unit Iu = IREF/16} -400 -480 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MREF l=4u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MREF l=4u w=10.8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 0 {name=l11 lab=VDD}
 C {lab_pin.sym} 20 -270 0 0 {name=l12 lab=IREF}
 C {lab_pin.sym} -20 -300 0 0 {name=l13 lab=IREF}
 C {lab_pin.sym} 20 -300 0 0 {name=l14 lab=VDD}
-T {reference: 16 units wide, long L for matching and output resistance} 40 -340 0 0 0.2 0.2 {}
+T {reference 21.6 units wide, long L: the units, drains near 0.2 V, carry more than the ratio gives; this sets 0.1 % per code at tt} 40 -340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -300 0 0 {name=MU0_0 l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -330 0 0 {name=l15 lab=VDD}
 C {lab_pin.sym} 220 -270 0 0 {name=l16 lab=D0}

@@ -38,6 +38,7 @@ nothing is extracted yet and the behavioural model is not built. Each row names 
 | duty | tt, 0.8 GHz, 40 % in | no lock (VC out of range) | 49 to 51 % | schematic, loop bench; pending |
 | residual_pct | tt, 30 mismatch samples | -0.089 to +0.135 % (codes -1 to +1) | +-0.75 % | schematic, trim bench |
 | untrimmed_pct, 3 sigma | tt, 30 mismatch samples | 0.275 % | 0.6 % (project), 1.5 % (stretch) | schematic, trim bench |
+| step_pct, one trim code | tt / slow / fast | 0.103 / 0.092 / 0.111 % | 0.06 to 0.14 % (project) | schematic, dacstep bench |
 | pm_deg (minimum of three VC points) | tt / slow / fast | 71.7 / 72.2 / 72.7 deg | 55 deg | schematic, pm bench |
 | locked | slow / fast, 2 GHz, 40 % in | 0 / 0 (limit cycle / not every cycle in band) | 1 | schematic, loop bench; pending |
 | duty CKP_OUT / CKN_OUT | slow, 0.8 GHz, 60 % in | 50.48 / 50.45 %, lock 132 ns | 49 to 51 % | schematic, loop bench |
@@ -91,7 +92,7 @@ frequency or duty outside the specification's ranges run with a warning.
 |---|---|
 | xschem/ | leaf schematics and symbols (moidc_csinv, moidc_inv, moidc_drv, moidc_opamp, moidc_rcnet, moidc_dac, moidc_bias) |
 | spice/ | hand-written levels: moidc_pwchain, moidc_integ, moidc_core, moidc |
-| benches/ | ngspice decks (loop, pm, chain) and command benches (trim, loopmc) with their post scripts |
+| benches/ | ngspice decks (loop, pm, chain) and command benches (trim, loopmc, dacstep) with their post scripts |
 | moidc/ | Python package: raw reader, duty and lock measurement, trim search, DC bench, deck runner, stability |
 | signoff/ | sign-off configuration, the locked limits copy, pending list |
 | docs/ | design-review coverage (review.md) and design failures (failures.md) |

@@ -72,3 +72,8 @@ At 60 % input the loop must hold VC below VBN, where the true chain loses pulses
 release VC first rises, the loop then swings VC into the pulse-loss region, the duty collapses to about 20 % and VC is
 driven back up: a relaxation cycle of about 60 ns. A larger Cf (2.5 pF) did not stop it. The chain needs more range
 below VBN before a pulse is lost; this row stays pending.
+
+## Trim step 35 % high (dacstep bench, tt)
+With the DAC reference 16 units wide, one code moved the duty by 0.135 % at tt and 0.144 % at fast, above the 0.14 %
+bound. The unit mirrors, with their drains near 0.2 V, carry more current than the ratio gives. The reference is now
+21.6 units wide: 0.103, 0.092 and 0.111 % per code at tt, slow and fast.

@@ -17,7 +17,7 @@ binds a row.
 | DR8 | trim and loop decks draw different mismatch | DC bench generated from the macro's netlist; fingerprint compared by loopmc; test with two instances swapped | now |
 | DR9 | CI corners cancel the RC spread; hot wcs crossing slow | make crossings | later: not built |
 | DR10 | lock detection without a window | moidc.measure tests: band entered late, drift through the band, limit cycle, no edges, exponential tail | now |
-| DR11 | trim step drifts with Rs(T)/VDD | project row untrimmed_budget (3 sigma <= 0.6 %); dacstep bench; make trim-sweep | now: untrimmed_budget row; dacstep and trim-sweep later |
+| DR11 | trim step drifts with Rs(T)/VDD | project row untrimmed_budget (3 sigma <= 0.6 %); dacstep bench and row; make trim-sweep | now: untrimmed_budget row (0.275 % at tt) and dacstep row (0.103, 0.092, 0.111 % per code at tt, slow, fast, dacstep bench); make trim-sweep is not built |
 | DR12 | trim search returning its bound; fixed 0.6 V threshold | moidc.trim and moidc.dcbench tests (no crossing is an error); moidc.measure tests at 1.08 and 1.32 V | now |
 | DR13 | one slope cannot show saturation | model sweep against the chain bench's curve | later: the model is not built |
 
