@@ -36,16 +36,16 @@ nothing is extracted yet and the behavioural model is not built. Each row names 
 | duty CKP_OUT / CKN_OUT | tt, 0.8 GHz, 60 % in | 49.25 / 49.23 %, lock 194 ns | 49 to 51 % | schematic, loop bench |
 | duty | tt, 2 GHz, 60 % in | no lock (limit cycle) | 49 to 51 % | schematic, loop bench; pending |
 | duty | tt, 0.8 GHz, 40 % in | no lock (VC out of range) | 49 to 51 % | schematic, loop bench; pending |
-| residual_pct | tt, 30 mismatch samples | -0.089 to +0.135 % (codes -1 to +1) | +-0.75 % | schematic, trim bench |
+| residual_pct | tt, 30 mismatch samples | -0.089 to +0.090 % (codes -2 to +1) | +-0.75 % | schematic, trim bench |
 | untrimmed_pct, 3 sigma | tt, 30 mismatch samples | 0.275 % | 0.6 % (project), 1.5 % (stretch) | schematic, trim bench |
 | step_pct, one trim code | tt / slow / fast | 0.103 / 0.092 / 0.111 % | 0.06 to 0.14 % (project) | schematic, dacstep bench |
 | pm_deg (minimum of three VC points) | tt / slow / fast | 71.7 / 72.2 / 72.7 deg | 55 deg | schematic, pm bench |
 | locked | slow / fast, 2 GHz, 40 % in | 0 / 0 (limit cycle / not every cycle in band) | 1 | schematic, loop bench; pending |
 | duty CKP_OUT / CKN_OUT | slow, 0.8 GHz, 60 % in | 50.48 / 50.45 %, lock 132 ns | 49 to 51 % | schematic, loop bench |
-| duty, trimmed mismatch samples | tt, 2 GHz, 40 % in | 5 of 10 lock, 49.05 to 50.94 % | 49 to 51 % | schematic, loopmc bench; pending |
+| duty, trimmed mismatch samples | tt, 2 GHz, 40 % in | 5 of 10 lock, 49.05 to 50.83 % | 49 to 51 % | schematic, loopmc bench; pending |
 | vc_start - vbn | tt / slow / fast, 2 GHz, 40 % in | 1.2 to 14.8 mV | 20 mV | schematic, loop bench |
 
-The tt, slow and fast figures come from the CI run of `signoff run signoff/moidc.toml` (19 minutes on 8 cores); its
+The tt, slow and fast figures come from the CI run of `signoff run signoff/moidc.toml` (18 minutes on 8 cores); its
 report (build/signoff/moidc/report.json after `make signoff`) holds every figure at every corner.
 
 Only `SIGNOFF PASS` from the sign-off tool is a sign-off. This tree gives `SIGNOFF OPEN`: every failing item is listed
