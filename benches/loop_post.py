@@ -9,14 +9,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from moidc import measure, raw  # noqa: E402
 
 
-def enable_time(record, vdd):
-    """EN's first rising crossing of VDD/2."""
-    rising, _ = measure.edges(record.time, record["v(en)"], vdd / 2.0)
-    if len(rising) == 0:
-        raise measure.MeasureError("EN never rises in the record")
-    return float(rising[0])
-
-
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -26,7 +18,7 @@ def main():
         return 2
     try:
         record = raw.read(folder / "loop.raw")
-        t_en = enable_time(record, vdd)
+        t_en = measure.enable_time(record, vdd)
         result = measure.analyse_loop(record, vdd, t_en, vc="v(xdut.vc)", vbn="v(xdut.vbn)", supply="i(vdd_src)")
     except (raw.RawError, measure.MeasureError, OSError) as error:
         print(f"loop post: {error}", file=sys.stderr)

@@ -49,10 +49,8 @@ def main(argv=None):
             )
         record = raw.read(setup.folder / "loop.raw")
         vdd = setup.corner.vdd
-        rising, _ = measure.edges(record.time, record["v(en)"], vdd / 2.0)
-        if len(rising) == 0:
-            raise measure.MeasureError("EN never rises in the loop record")
-        result = measure.analyse_loop(record, vdd, float(rising[0]), vc="v(xdut.vc)", vbn="v(xdut.vbn)")
+        t_en = measure.enable_time(record, vdd)
+        result = measure.analyse_loop(record, vdd, t_en, vc="v(xdut.vc)", vbn="v(xdut.vbn)")
     except (spice.SpiceError, trim.TrimError, measure.MeasureError, raw.RawError, OSError) as error:
         print(f"loopmc: {error}", file=sys.stderr)
         return 2

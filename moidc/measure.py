@@ -88,6 +88,14 @@ def lock_time(starts, duty, t_en, band_pct=1.0):
     return float(starts[first_in] - t_en)
 
 
+def enable_time(record, vdd, name="v(en)"):
+    """First rising crossing of VDD/2 on the enable."""
+    rising, _ = edges(record.time, record[name], vdd / 2.0)
+    if len(rising) == 0:
+        raise MeasureError(f"{name} never rises in the record")
+    return float(rising[0])
+
+
 def later(a, b):
     """The worse (later) of two lock times; None when either never locks."""
     if a is None or b is None:

@@ -428,3 +428,19 @@ def test_cli_duty_and_hightime(synth, tmp_path):
     high = run_cli("hightime", path, "--vdd", 1.32, "--node", "v(x)", "--from", rises[10] - 1e-12)
     assert high.returncode == 0, high.stderr
     assert high.stdout.splitlines() == ["hightime_ps = 281.000", "cycles = 27", "glitch_cycles = 0"]
+
+
+def test_enable_time_found_and_missing(tmp_path):
+    from moidc import measure
+
+    t = np.linspace(0, 40e-9, 4001)
+    en = np.clip((t - 20e-9) / 30e-12, 0, 1) * 1.08
+    path = tmp_path / "en.raw"
+    raw.write(path, ["time", "v(en)"], [t, en])
+    record = raw.read(path)
+    assert measure.enable_time(record, 1.08) == pytest.approx(20.015e-9, abs=2e-12)
+    raw.write(path, ["time", "v(en)"], [t, np.zeros_like(t)])
+    with pytest.raises(measure.MeasureError, match="never rises"):
+        measure.enable_time(raw.read(path), 1.08)
+    with pytest.raises(raw.RawError):
+        measure.enable_time(raw.read(path), 1.08, name="v(missing)")

@@ -30,14 +30,14 @@ the stream up when called.
 xschem wrote the DAC's netlist but exited with code 10 and no message. IREF was an ipin on the schematic and an inout
 pin on the symbol. The schematic now uses iopin, so the two directions agree.
 
-## Foot below the switch loses control of the edge (chain scans, tt)
+## Foot below the switch loses control of the edge (chain bench and scans outside the tree, tt)
 With the foot between the switch and VSS, the node between them rests at 0 V and the foot's channel charge sits on it.
 When the switch closes, the output dumps its charge into that node, so the falling edge is fast whatever VC is: high
 time moved only +8 to +60 ps above VBN at 0.8 GHz with 20 to 40 um2 feet, and pulses were lost just below VBN at 2 GHz.
 The foot now sits above the switch (drain at the output) and is 4u/0.5u. The high time moves from 372 to 768 ps for VC
-0.5 to 0.95 V at 0.8 GHz (chain scan, VBN 0.65 V, ideal VC). The small foot leaves the mismatch of DR2 open.
+0.5 to 0.95 V at 0.8 GHz (a scan deck of one chain with ideal VC and VBN sources at 0.65 V, run outside the tree). The small foot leaves the mismatch of DR2 open.
 
-## Foot too slow for 2 GHz (chain scans, tt)
+## Foot too slow for 2 GHz (chain scans outside the tree, tt)
 A 3u/3u foot at VBN near 0.6 V carried about 20 uA; every starved edge took longer than the 2 GHz half period and the
 chain passed no clock. The 4u/0.5u foot carries about 150 uA at VBN, and the replica in the bias gives VBN = 0.71 V.
 

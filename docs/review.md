@@ -3,7 +3,8 @@
 The plan of the macro was reviewed before any circuit was designed (the review's table is in the architecture's
 design-review page). Each finding below names the test or run that shows it gone and its state in this tree. "Now"
 means the test or run exists and runs in CI; "later" means it is not built yet and stands in signoff/pending where it
-binds a row.
+binds a row. Figures in the state column are from the schematic, from the last CI run of the sign-off
+configuration, and the bench that made each is named in the test column.
 
 | id | finding, in short | test or run that covers it | state |
 |---|---|---|---|
