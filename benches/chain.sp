@@ -1,12 +1,13 @@
-MOIDC chain bench: both pulse-width chains and drivers open loop
+MOIDC chain bench: both pulse-width chains and drivers open loop, VC forced
+
 * models
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 
 * parameters
-.param vdd=1.2 fin=2e9 din=0.5 vc=0.71 tr=30p
-.param per={1/fin} tstop={24/fin}
+.param vdd=1.2 fin=2e9 din=0.5 vc=0.6 tr=30p ncyc=12
+.param per={1/fin} tstop={ncyc/fin}
 
 * sources
 * separate supplies at one voltage split the power between blocks
@@ -25,9 +26,9 @@ VVC vc 0 {vc}
 
 * DUT
 .include spice/moidc_pwchain.spice
-XBIAS ibias iamp iref vbn vdd 0 moidc_bias
-XP ckp_in ckp_sh vc vbn vc vbn vddc 0 moidc_pwchain
-XN ckn_in ckn_sh vbn vc vbn vc vddc 0 moidc_pwchain
+XBIAS ibias iamp iref vref vdd 0 moidc_bias
+XP ckp_in ckp_sh vc vref vc vref vddc 0 moidc_pwchain
+XN ckn_in ckn_sh vref vc vref vc vddc 0 moidc_pwchain
 XDP ckp_sh ckp_out vddd 0 moidc_drv
 XDN ckn_sh ckn_out vddd 0 moidc_drv
 
@@ -40,10 +41,10 @@ CSN ckn_out 0 30f
 
 * control
 .options method=gear reltol=1e-4
-.tran 2p {tstop}
+.tran 1p {tstop}
 .control
 set num_threads=1
 run
-write chain.raw v(ckp_out) v(ckn_out) v(vbn) v(vdd) i(vdd) i(vddc) i(vddd) i(viamp) i(viref)
+write chain.raw v(ckp_out) v(ckn_out) v(vref) v(vdd) i(vdd) i(vddc) i(vddd)
 .endc
 .end
