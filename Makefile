@@ -49,6 +49,14 @@ tran: setup netlists
 trim: setup netlists
 	$(PYTHON) benches/trim.py --corner $(CORNER) --seed $(SEED)
 
+# Run the crossings and the frozen-code sweep, outside CI
+.PHONY: crossings trim-sweep
+crossings: setup netlists
+	$(PYTHON) benches/crossings.py $(if $(JOBS),-j $(JOBS))
+
+trim-sweep: setup netlists
+	$(PYTHON) benches/trimsweep.py $(if $(JOBS),-j $(JOBS))
+
 test: setup netlists
 	$(PYTHON) -m pytest -q tests
 

@@ -26,11 +26,15 @@ VVC vc 0 {vc}
 
 * DUT
 .include spice/moidc_pwchain.spice
-XBIAS ibias iamp iref vref vdd 0 moidc_bias
-XP ckp_in ckp_sh vc vref vc vref vddc 0 moidc_pwchain
-XN ckn_in ckn_sh vref vc vref vc vddc 0 moidc_pwchain
+XBIAS ibias iamp iref ictl vdd 0 moidc_bias
+XCTL vc vref vgc vgf ictl vdd 0 moidc_vtoi
+XP ckp_in ckp_sh vgc vgf vgc vgf vddc 0 moidc_pwchain
+XN ckn_in ckn_sh vgf vgc vgf vgc vddc 0 moidc_pwchain
 XDP ckp_sh ckp_out vddd 0 moidc_drv
 XDN ckn_sh ckn_out vddd 0 moidc_drv
+* estimate: wire load as in the core
+CWVGC vgc 0 15f
+CWVGF vgf 0 15f
 
 * probes
 * serializer clock buffer 40 fF, sense network end about 30 fF

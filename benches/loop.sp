@@ -8,7 +8,8 @@ MOIDC loop: lock and locked duty of both outputs
 * parameters
 .param vdd=1.2 fin=2e9 din=0.40 code=0
 .param ten=20n tedge=30p ibias=10u cload=40f
-.param per={1/fin} tstop={ten + 200n + 210/fin} tmax={per/200}
+.param tjudge={fin < 1.4e9 ? 360n : 144n}
+.param per={1/fin} tstop={ten + tjudge + 205/fin} tmax={per/200}
 .param mag={abs(code)}
 .param b3={floor(mag/8)} b2={floor(mag/4) - 2*floor(mag/8)}
 .param b1={floor(mag/2) - 2*floor(mag/4)} b0={mag - 2*floor(mag/2)}
@@ -37,7 +38,10 @@ CLP ckp_out 0 {cload}
 CLN ckn_out 0 {cload}
 
 * probes
-.save v(ckp_out) v(ckn_out) v(en) v(xdut.vc) v(xdut.vbn) i(vdd_src)
+* sense network as after a long run of the clock with EN low, SN- and SN+ tied: Cp, Cf and Cg hold their precharge
+.ic v(xdut.snm)={vdd/6} v(xdut.snp)={vdd/6}
++ v(xdut.xcore.xint.xnet.pmid)={(din*vdd + vdd/6)/2} v(xdut.xcore.xint.xnet.nmid)={((1-din)*vdd + vdd/6)/2}
+.save v(ckp_out) v(ckn_out) v(en) v(xdut.vc) v(xdut.vref) i(vdd_src)
 .options method=gear reltol=1e-4
 .tran 1p {tstop} 0 {tmax}
 
@@ -45,7 +49,7 @@ CLN ckn_out 0 {cload}
 .control
 set num_threads=1
 run
-write loop.raw v(ckp_out) v(ckn_out) v(en) v(xdut.vc) v(xdut.vbn) i(vdd_src)
+write loop.raw v(ckp_out) v(ckn_out) v(en) v(xdut.vc) v(xdut.vref) i(vdd_src)
 .endc
 
 .end

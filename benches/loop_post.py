@@ -19,7 +19,7 @@ def main():
     try:
         record = raw.read(folder / "loop.raw")
         t_en = measure.enable_time(record, vdd)
-        result = measure.analyse_loop(record, vdd, t_en, vc="v(xdut.vc)", vbn="v(xdut.vbn)", supply="i(vdd_src)")
+        result = measure.analyse_loop(record, vdd, t_en, vc="v(xdut.vc)", vbn="v(xdut.vref)", supply="i(vdd_src)")
     except (raw.RawError, measure.MeasureError, OSError) as error:
         print(f"loop post: {error}", file=sys.stderr)
         return 2
@@ -27,6 +27,8 @@ def main():
     if result.vc_start is not None and result.vbn is not None:
         print(f"vc_start_err_mv = {abs(result.vc_start - result.vbn) * 1e3:.3f}")
     print(f"loop post: {result.summary()}", file=sys.stderr)
+    if result.overshoot_reason:
+        print(f"loop post: no overshoot figure: {result.overshoot_reason}", file=sys.stderr)
     return 0
 
 

@@ -50,7 +50,7 @@ def main(argv=None):
         record = raw.read(setup.folder / "loop.raw")
         vdd = setup.corner.vdd
         t_en = measure.enable_time(record, vdd)
-        result = measure.analyse_loop(record, vdd, t_en, vc="v(xdut.vc)", vbn="v(xdut.vbn)")
+        result = measure.analyse_loop(record, vdd, t_en, vc="v(xdut.vc)", vbn="v(xdut.vref)")
     except (spice.SpiceError, trim.TrimError, measure.MeasureError, raw.RawError, OSError) as error:
         print(f"loopmc: {error}", file=sys.stderr)
         return 2

@@ -6,14 +6,14 @@
 .lib cornerCAP.lib cap_typ
 
 * parameters
-.param vdd=1.2 vbn=0.7 rdrv=150 cfeet=1p
+.param vdd=1.2 vref=0.62 rdrv=150
 
 * sources
 VDD VDD 0 {vdd}
 VEN EN 0 {vdd}
-* bias block from IBIAS: amplifier bias and VBN as in the macro
+* bias block from IBIAS: amplifier and converter bias as in the macro
 IBIAS VDD IBIAS 10u
-XBIAS IBIAS IAMP IREF VBN VDD 0 moidc_bias
+XBIAS IBIAS IAMP IREF ICTL VDD 0 moidc_bias
 RIREF VDD IREF 100k
 * sense ends at the clock average through the drivers' output resistance
 VSP SPD 0 {vdd/2}
@@ -22,20 +22,22 @@ ESN SND SPD SERVO 0 1
 RSN SND SENSEN {rdrv}
 * DC servo: VC's error, gain 10, limited to +-0.3 V, into the SENSEN level through a pole near 1e-13 Hz
 * An unlimited servo finds a false point with SNP tens of volts high (input gate current).
-VCT VCT 0 {vbn}
+VCT VCT 0 {vref}
 BSERVO ERROR 0 V=0.3*tanh(10*(V(VCT)-V(VC))/0.3)
 RSERVO ERROR SERVO 1e6
 CSERVO SERVO 0 1e6
 
 * DUT
 XOP SNP SNM VCA IAMP EN VDD 0 moidc_opamp
-XRC SENSEP SENSEN SNM SNP VC EN VBN VDD 0 moidc_rcnet
-* wire loads as in moidc_integ
-CWVC VC 0 40f
+XRC SENSEP SENSEN SNM SNP VC EN VREF VDD 0 moidc_rcnet
+* wire loads as in moidc_integ and moidc_core
+CWVC VC 0 25f
 CWSNM SNM 0 10f
 CWSNP SNP 0 10f
-* starving-gate load of both chains
-CFEET VC 0 {cfeet}
+* the control converter is the amplifier's load; its reference is the middle point
+XCTL VC VREF VGC VGF ICTL VDD 0 moidc_vtoi
+CWVGC VGC 0 15f
+CWVGF VGF 0 15f
 
 * probes
 * loop broken at the amplifier output: series voltage and shunt current injection
@@ -48,7 +50,7 @@ IINJ 0 VC dc 0 ac 0
 set num_threads=1
 op
 let low = 0.3
-let middle = v(vbn)
+let middle = v(vref)
 let high = v(vdd) - 0.25
 foreach target $&low $&middle $&high
   alter vct dc = $target

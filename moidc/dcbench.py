@@ -19,7 +19,7 @@ FINGERPRINT = (
     "n.xdut.xdac.xmu0_0.nsg13_lv_pmos",
 )
 FINGERPRINT_LINE = re.compile(r"^@(\S+)\[delvto\]\s*=\s*(\S+)")
-VALUE_LINE = re.compile(r"^(vc_minus_vbn)\s*=\s*(\S+)")
+VALUE_LINE = re.compile(r"^(vc_minus_vref)\s*=\s*(\S+)")
 
 
 def dc_top(text):
@@ -108,8 +108,8 @@ set num_threads=1
 
 def sign_analysis():
     return f"""op
-let d = v(xdut.vc) - v(xdut.vbn)
-echo "vc_minus_vbn = $&d"
+let d = v(xdut.vc) - v(xdut.vref)
+echo "vc_minus_vref = $&d"
 {fingerprint_probes()}"""
 
 
@@ -117,12 +117,12 @@ def sweep_analysis(vdd, span=SWEEP_V):
     low, high = vdd / 2 - span, vdd / 2 + span
     return f"""dc VSP {low:.6f} {high:.6f} {SWEEP_STEP_V:.6g}
 let dv = v(sensep) - v(sensen)
-let d = v(xdut.vc) - v(xdut.vbn)
+let d = v(xdut.vc) - v(xdut.vref)
 write dcsweep.raw dv d"""
 
 
 class DcBench:
-    """Sign and crossing of VC - VBN on one setup (corner and sample)."""
+    """Sign and crossing of VC - VREF on one setup (corner and sample)."""
 
     def __init__(self, setup, top_text=None):
         self.setup = setup
@@ -135,10 +135,10 @@ class DcBench:
         self.runs += 1
         values = [float(m.group(2)) for m in map(VALUE_LINE.match, log.splitlines()) if m]
         if len(values) != 1 or not np.isfinite(values[0]):
-            raise SpiceError(f"DC bench at code {code}: no VC - VBN in the log")
+            raise SpiceError(f"DC bench at code {code}: no VC - VREF in the log")
         self._check(read_fingerprint(log), code)
         if values[0] == 0.0:
-            raise SpiceError(f"DC bench at code {code}: VC equals VBN exactly, sign undecided")
+            raise SpiceError(f"DC bench at code {code}: VC equals VREF exactly, sign undecided")
         return 1 if values[0] > 0 else -1
 
     def _check(self, found, code):
@@ -150,7 +150,7 @@ class DcBench:
             raise SpiceError(f"DC bench at code {code}: mismatch draw changed between runs")
 
     def crossing(self, code, span=SWEEP_V):
-        """Differential input (V) at which VC crosses VBN with this code; no crossing is an error."""
+        """Differential input (V) at which VC crosses VREF with this code; no crossing is an error."""
         vdd = self.setup.corner.vdd
         self.setup.simulate(f"dc_sweep{code:+d}", deck(code, sweep_analysis(vdd, span), self.top_text))
         self.runs += 1
@@ -167,10 +167,10 @@ def find_crossing(dv, difference, code=0):
     exact = np.nonzero(sign == 0)[0]
     if changes.size + exact.size == 0:
         raise trim.TrimError(
-            f"code {code}: VC - VBN keeps sign {int(sign[0]):+d} over dv {dv[0] * 1e3:.1f} .. {dv[-1] * 1e3:.1f} mV: no crossing"
+            f"code {code}: VC - VREF keeps sign {int(sign[0]):+d} over dv {dv[0] * 1e3:.1f} .. {dv[-1] * 1e3:.1f} mV: no crossing"
         )
     if changes.size + exact.size > 1:
-        raise trim.TrimError(f"code {code}: VC - VBN crosses zero {changes.size + exact.size} times: undecided")
+        raise trim.TrimError(f"code {code}: VC - VREF crosses zero {changes.size + exact.size} times: undecided")
     if exact.size:
         return float(dv[exact[0]])
     i = changes[0]

@@ -88,6 +88,24 @@ def lock_time(starts, duty, t_en, band_pct=1.0):
     return float(starts[first_in] - t_en)
 
 
+def overshoot(starts, duty, t_en, band_pct=1.0, name="signal"):
+    """Largest excursion of the cycle duty beyond 50 % after t_en, in points, on the side opposite its first cycle."""
+    starts = np.asarray(starts, dtype=float)
+    duty = np.asarray(duty, dtype=float)
+    after = duty[(starts >= t_en) & np.isfinite(duty)]
+    if after.size == 0:
+        raise MeasureError(f"{name}: no complete cycle after EN")
+    # count an excursion to either side from a first cycle at exactly 50 %
+    side = math.copysign(1.0, 50.0 - after[0]) if after[0] != 50.0 else 0.0
+    beyond = side * (after - 50.0) if side else np.abs(after - 50.0)
+    if np.max(beyond) < 0 and not np.any(np.abs(after - 50.0) <= band_pct):
+        raise MeasureError(
+            f"{name}: duty from {after[0]:.4f} % never reaches 50 % nor the 50 +-{band_pct} % band after EN "
+            f"(closest {after[np.argmax(beyond)]:.4f} %)"
+        )
+    return max(0.0, float(np.max(beyond)))
+
+
 def enable_time(record, vdd, name="v(en)"):
     """First rising crossing of VDD/2 on the enable."""
     rising, _ = edges(record.time, record[name], vdd / 2.0)
@@ -120,6 +138,8 @@ class LoopResult:
     vbn: float | None = None
     vc_lock: float | None = None
     vc_ripple_mv: float | None = None
+    overshoot_pct: float | None = None
+    overshoot_reason: str = ""
 
     def lines(self):
         lines = []
@@ -139,6 +159,7 @@ class LoopResult:
             ("vbn", self.vbn, "{:.4f}"),
             ("vc_lock", self.vc_lock, "{:.4f}"),
             ("vc_ripple_mv", self.vc_ripple_mv, "{:.3f}"),
+            ("overshoot_pct", self.overshoot_pct, "{:.4f}"),
         ]
         lines += [f"{name} = {form.format(value)}" for name, value, form in figures if value is not None]
         return lines
@@ -270,6 +291,12 @@ def analyse_loop(
         window_start=window_start,
         window_end=window_end,
     )
+    try:
+        result.overshoot_pct = max(
+            overshoot(output["starts"], output["duty"], t_en, band_pct, output["name"]) for output in outputs.values()
+        )
+    except MeasureError as error:
+        result.overshoot_reason = str(error)
     if supply is not None:
         current = _mean_over(t, _vector(raw, supply), window_start, window_end)
         result.power_mw = supply_sign * vdd * current * 1e3

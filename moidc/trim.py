@@ -51,7 +51,7 @@ def _checked(sign, where):
 def search(sign_at):
     """Sign-then-SAR search over the 5-bit code, five calls of sign_at.
 
-    sign_at(code) is the sign of VC - VBN at that code; a positive code raises
+    sign_at(code) is the sign of VC - VREF at that code; a positive code raises
     VC. The result is the largest magnitude, pushing against the offset, that
     leaves the sign of code 0 unflipped: the code just short of the crossing.
     Saturated means full scale (15) still leaves the sign unflipped.

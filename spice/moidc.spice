@@ -3,10 +3,10 @@
 .subckt moidc CKP_IN CKN_IN CKP_OUT CKN_OUT EN T4 T3 T2 T1 T0 IBIAS VDD VSS
 
 * bias from IBIAS
-XBIAS IBIAS IAMP IREF VBN VDD VSS moidc_bias
+XBIAS IBIAS IAMP IREF ICTL VDD VSS moidc_bias
 
 * chains and integrator, sensing the driver outputs
-XCORE CKP_IN CKN_IN CKP_S CKN_S CKP_OUT CKN_OUT SNM SNP VC IAMP EN VBN VDD VSS moidc_core
+XCORE CKP_IN CKN_IN CKP_S CKN_S CKP_OUT CKN_OUT SNM SNP VC IAMP ICTL EN VREF VDD VSS moidc_core
 
 * output drivers
 XDRVP CKP_S CKP_OUT VDD VSS moidc_drv
@@ -22,5 +22,6 @@ CWSNM SNM VSS 5f
 CWSNP SNP VSS 5f
 CWIAMP IAMP VSS 10f
 CWIREF IREF VSS 10f
+CWICTL ICTL VSS 10f
 
 .ends moidc

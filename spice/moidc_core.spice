@@ -1,18 +1,22 @@
-* MOIDC core: both pulse-width chains and the integrator
+* MOIDC core: both pulse-width chains, the control converter and the integrator
 
-.subckt moidc_core CKP_IN CKN_IN CKP_S CKN_S SENSEP SENSEN SNM SNP VC IAMP EN VBN VDD VSS
+.subckt moidc_core CKP_IN CKN_IN CKP_S CKN_S SENSEP SENSEN SNM SNP VC IAMP ICTL EN VREF VDD VSS
 
-* true chain: controlled stages 1 and 3
-XCHP CKP_IN CKP_S VC VBN VC VBN VDD VSS moidc_pwchain
+* control converter: VC against its own reference into the feet's mirror gates
+XCTL VC VREF VGC VGF ICTL VDD VSS moidc_vtoi
 
-* complement chain: controlled stages 2 and 4
-XCHN CKN_IN CKN_S VBN VC VBN VC VDD VSS moidc_pwchain
+* true chain: stages 1 and 3 on VGC, which rises with VC
+XCHP CKP_IN CKP_S VGC VGF VGC VGF VDD VSS moidc_pwchain
+
+* complement chain: stages 2 and 4 on VGC
+XCHN CKN_IN CKN_S VGF VGC VGF VGC VDD VSS moidc_pwchain
 
 * difference integrator
-XINT SENSEP SENSEN SNM SNP VC IAMP EN VBN VDD VSS moidc_integ
+XINT SENSEP SENSEN SNM SNP VC IAMP EN VREF VDD VSS moidc_integ
 
-* estimate: wire load, removed once drawn (VC across both chains, VBN the same)
-CWVC VC VSS 15f
-CWVBN VBN VSS 15f
+* estimate: wire load, removed once drawn (mirror gates across both chains, VC to the converter)
+CWVGC VGC VSS 15f
+CWVGF VGF VSS 15f
+CWVC VC VSS 5f
 
 .ends moidc_core

@@ -1,12 +1,10 @@
 * moidc_integ: difference integrator
-.subckt moidc_integ SENSEP SENSEN SNM SNP VC IAMP EN VBN VDD VSS
+.subckt moidc_integ SENSEP SENSEN SNM SNP VC IAMP EN VREF VDD VSS
 XAMP SNP SNM VC IAMP EN VDD VSS moidc_opamp
-XNET SENSEP SENSEN SNM SNP VC EN VBN VDD VSS moidc_rcnet
+XNET SENSEP SENSEN SNM SNP VC EN VREF VDD VSS moidc_rcnet
 
 * estimate: wire load, removed once drawn
-CWVC VC VSS 40f
-* estimate: wire load, removed once drawn
+CWVC VC VSS 20f
 CWSNM SNM VSS 10f
-* estimate: wire load, removed once drawn
 CWSNP SNP VSS 10f
 .ends

@@ -7,8 +7,8 @@ from moidc import dcbench, spice, trim
 
 TOP = """* macro
 .subckt moidc CKP_IN CKN_IN CKP_OUT CKN_OUT EN T4 T3 T2 T1 T0 IBIAS VDD VSS
-XBIAS IBIAS IAMP IREF VBN VDD VSS moidc_bias
-XCORE CKP_IN CKN_IN CKP_S CKN_S CKP_OUT CKN_OUT SNM SNP VC IAMP EN VBN VDD VSS moidc_core
+XBIAS IBIAS IAMP IREF ICTL VDD VSS moidc_bias
+XCORE CKP_IN CKN_IN CKP_S CKN_S CKP_OUT CKN_OUT SNM SNP VC IAMP ICTL EN VREF VDD VSS moidc_core
 XDRVP CKP_S CKP_OUT VDD VSS moidc_drv
 .ends moidc
 """
@@ -17,7 +17,7 @@ XDRVP CKP_S CKP_OUT VDD VSS moidc_drv
 def test_dc_top_moves_only_the_sense_ends():
     out = dcbench.dc_top(TOP).splitlines()
     assert out[1].endswith("VDD VSS SENSEP SENSEN") and out[1].startswith(".subckt moidc_dc ")
-    assert out[3] == "XCORE CKP_IN CKN_IN CKP_S CKN_S SENSEP SENSEN SNM SNP VC IAMP EN VBN VDD VSS moidc_core"
+    assert out[3] == "XCORE CKP_IN CKN_IN CKP_S CKN_S SENSEP SENSEN SNM SNP VC IAMP ICTL EN VREF VDD VSS moidc_core"
     assert out[2] == TOP.splitlines()[2] and out[4] == TOP.splitlines()[4]
     assert out[-1] == ".ends moidc_dc"
 

@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import subprocess
 import sys
 
@@ -17,6 +18,7 @@ from moidc.measure import (
     edges,
     later,
     lock_time,
+    overshoot,
 )
 
 PERIOD = 500e-12
@@ -37,6 +39,7 @@ LINE_ORDER = [
     "vbn",
     "vc_lock",
     "vc_ripple_mv",
+    "overshoot_pct",
 ]
 
 
@@ -352,7 +355,110 @@ def test_vc_start_ripple_and_means(synth, tmp_path):
 def test_optional_vectors_skipped(synth, tmp_path):
     path = synth.loop_record(tmp_path / "pair.raw", steady(50.0), steady(50.0), cycles=300)
     result = analyse_loop(raw.read(path), 1.2, T_EN, vc=None, vbn=None, supply=None, window_cycles=100)
-    assert names(result.lines()) == LINE_ORDER[:7]
+    assert names(result.lines()) == LINE_ORDER[:7] + ["overshoot_pct"]
+
+
+# Overshoot (L2)
+
+
+def stepped(levels, before=None, length=20):
+    """Duty held at each level for length cycles from EN on, the first level before EN too."""
+    def duty(start):
+        cycle = np.floor(np.maximum(start - T_EN, 0.0) / PERIOD).astype(int)
+        held = np.asarray(levels, dtype=float)[np.minimum(cycle // length, len(levels) - 1)]
+        return np.where(start < T_EN, levels[0] if before is None else before, held)
+
+    return duty
+
+
+def loop_overshoot(synth, tmp_path, duty_p, duty_n):
+    path = synth.loop_record(tmp_path / "ring.raw", duty_p, duty_n, cycles=300)
+    return analyse_loop(raw.read(path), 1.2, T_EN, window_cycles=100)
+
+
+def test_damped_ringing_overshoot(synth, tmp_path):
+    result = loop_overshoot(synth, tmp_path, stepped([40.0, 53.0, 49.0, 50.0]), stepped([60.0, 47.0, 51.0, 50.0]))
+    assert result.locked, result.reason
+    assert result.overshoot_pct == pytest.approx(3.0, abs=EXACT)
+    assert values(result.lines())["overshoot_pct"] == "3.0000"
+
+
+def test_exponential_approach_has_no_overshoot(synth, tmp_path):
+    result = loop_overshoot(synth, tmp_path, settling(-1), settling(+1))
+    assert result.overshoot_pct == 0.0
+    assert values(result.lines())["overshoot_pct"] == "0.0000"
+
+
+def test_overshoot_below_fifty_from_above(synth, tmp_path):
+    # CKP approaches from 40 %, CKN from 60 % dips to 47.5 %
+    result = loop_overshoot(synth, tmp_path, settling(-1), stepped([60.0, 47.5, 50.0]))
+    assert result.overshoot_pct == pytest.approx(2.5, abs=EXACT)
+
+
+@pytest.mark.parametrize("larger", ["p", "n"])
+def test_larger_overshoot_wins_in_both_orders(synth, tmp_path, larger):
+    big_p, small_p = stepped([40.0, 53.0, 50.0]), stepped([40.0, 52.0, 50.0])
+    big_n, small_n = stepped([60.0, 47.0, 50.0]), stepped([60.0, 48.0, 50.0])
+    duty_p, duty_n = (big_p, small_n) if larger == "p" else (small_p, big_n)
+    assert loop_overshoot(synth, tmp_path, duty_p, duty_n).overshoot_pct == pytest.approx(3.0, abs=EXACT)
+
+
+def test_never_reaching_fifty_is_an_error(synth, tmp_path):
+    result = loop_overshoot(synth, tmp_path, steady(45.0, before=40.0), settling(+1))
+    assert result.overshoot_pct is None
+    assert "v(ckp_out): duty from 45.0000 % never reaches 50 %" in result.overshoot_reason
+    assert "overshoot_pct" not in names(result.lines())
+    starts = np.arange(10.0)
+    with pytest.raises(MeasureError, match="never reaches 50"):
+        overshoot(starts, np.full(10, 45.0), 0.0)
+    # inside the band without reaching 50 %: approached, no overshoot
+    assert overshoot(starts, np.linspace(40.0, 49.2, 10), 0.0) == 0.0
+
+
+# Record length (P2)
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?", text.strip(), re.IGNORECASE)
+    if not match:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+    return float(match.group(1)) * scale.get((match.group(2) or "").lower(), 1.0)
+
+
+def loop_deck_times(fin):
+    """EN time, judged span and stop time of the loop deck at fin, from its .param lines."""
+    deck = open(os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches", "loop.sp")).read()
+    params = "\n".join(line for line in deck.splitlines() if line.lower().startswith(".param"))
+    judge = re.search(r"^\.param tjudge=\{fin < (\S+) \? (\S+) : (\S+)\}$", params, re.MULTILINE)
+    stop = re.search(r"\btstop=\{ten \+ tjudge \+ (\d+)/fin\}", params)
+    enable = re.search(r"\bten=(\S+)", params)
+    assert judge and stop and enable, "loop.sp lacks the tjudge, tstop or ten parameter"
+    tjudge = spice_number(judge.group(2) if fin < spice_number(judge.group(1)) else judge.group(3))
+    t_en = spice_number(enable.group(1))
+    return t_en, tjudge, t_en + tjudge + int(stop.group(1)) / fin
+
+
+def test_0g8_record_judges_six_tau_after_enable(synth, tmp_path):
+    fin, tau = 0.8e9, 60e-9
+    period = 1.0 / fin
+    t_en, tjudge, t_stop = loop_deck_times(fin)
+    assert tjudge >= 6 * tau
+    rises_p = period / 4 + period * np.arange(int(t_stop / period) + 1)
+    rises_p = rises_p[rises_p + period <= t_stop]
+    t = synth.grid(t_stop, seed=8)
+    columns = {"time": t}
+    for name, rises, sign in (("v(ckp_out)", rises_p, -1), ("v(ckn_out)", rises_p + period / 2, +1)):
+        rises = rises[rises + period <= t_stop]
+        duty = 50.0 + sign * 10.0 * np.exp(-np.maximum(rises - t_en, 0.0) / tau)
+        columns[name] = synth.clock(t, rises, rises + duty / 100.0 * period, 1.2)
+    path = tmp_path / "loop0g8.raw"
+    raw.write(path, list(columns), list(columns.values()))
+    result = analyse_loop(raw.read(path), 1.2, t_en, vc=None, vbn=None, supply=None)
+    assert result.locked, result.reason
+    assert 0 <= result.lock_s - tau * math.log(10.0) < period
+    assert result.window_start - t_en >= 6 * tau
+    assert result.overshoot_pct == 0.0
 
 
 # Command line

@@ -8,7 +8,7 @@ from moidc.trim import TrimError, bits_code, code_bits, crossing, residual_pct, 
 
 
 def linear(offset, step=1.0):
-    """Sign of VC - VBN = offset + step * code; exactly zero reads as -1."""
+    """Sign of VC - VREF = offset + step * code; exactly zero reads as -1."""
     calls = []
 
     def sign_at(code):

@@ -4,14 +4,14 @@ K {}
 V {}
 S {}
 E {}
-T {sense resistors with pre-filter, integrating and ground capacitors, level-shift resistors, VC precharge gate} -400 -500 0 0 0.3 0.3 {}
+T {sense resistors with pre-filter, integrating and ground capacitors, level-shift resistors, VC tie to the balance point} -400 -500 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -410 0 0 {name=p1 lab=SENSEP}
 C {ipin.sym} -400 -380 0 0 {name=p2 lab=SENSEN}
 C {iopin.sym} -400 -350 0 0 {name=p3 lab=SNM}
 C {iopin.sym} -400 -320 0 0 {name=p4 lab=SNP}
 C {iopin.sym} -400 -290 0 0 {name=p5 lab=VC}
 C {ipin.sym} -400 -260 0 0 {name=p6 lab=EN}
-C {ipin.sym} -400 -230 0 0 {name=p7 lab=VBN}
+C {ipin.sym} -400 -230 0 0 {name=p7 lab=VREF}
 C {iopin.sym} -400 -200 0 0 {name=p8 lab=VDD}
 C {iopin.sym} -400 -170 0 0 {name=p9 lab=VSS}
 C {sg13g2_pr/rsil.sym} 0 -400 0 0 {name=RSP1 w=0.5e-6 l=184.4e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
@@ -90,47 +90,68 @@ C {lab_pin.sym} 1920 30 0 1 {name=l46 lab=LP3}
 C {sg13g2_pr/rsil.sym} 2240 0 0 0 {name=RLP4 w=0.5e-6 l=184.4e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2240 -30 0 0 {name=l47 lab=LP3}
 C {lab_pin.sym} 2240 30 0 1 {name=l48 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=CPP model=cap_cmim w=20.6e-6 l=20.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=CPP model=cap_cmim w=14.6e-6 l=14.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 170 0 0 {name=l49 lab=PMID}
 C {lab_pin.sym} 0 230 0 1 {name=l50 lab=VSS}
 T {Cp 0.64 pF at the middle of Rs: pre-filter, more than 30 dB down at 0.8 GHz} 40 235 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 320 200 0 0 {name=CPN model=cap_cmim w=20.6e-6 l=20.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 320 200 0 0 {name=CPN model=cap_cmim w=14.6e-6 l=14.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 320 170 0 0 {name=l51 lab=NMID}
 C {lab_pin.sym} 320 230 0 1 {name=l52 lab=VSS}
 T {matched to CPP} 360 235 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 640 200 0 0 {name=CF model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 640 200 0 0 {name=CF model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 640 170 0 0 {name=l53 lab=SNM}
 C {lab_pin.sym} 640 230 0 1 {name=l54 lab=VC}
 T {Cf 2 pF: the chains give about 2.7 per volt at 2 GHz, so tau near 20 ns keeps the loop crossover below the amplifier loop; 1 pF rang into a limit cycle} 680 235 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 960 200 0 0 {name=CG model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 960 200 0 0 {name=CG model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 960 170 0 0 {name=l55 lab=SNP}
 C {lab_pin.sym} 960 230 0 1 {name=l56 lab=VSS}
 T {matched to CF} 1000 235 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 960 500 0 0 {name=CVH model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 960 470 0 0 {name=l90 lab=VC}
-C {lab_pin.sym} 960 530 0 1 {name=l91 lab=VSS}
-T {VC hold 1 pF: the feet's kick-back rippled VC by 52 mV p-p; the amplifier keeps 70 deg with it} 1000 535 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 200 0 0 {name=MTN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 200 0 0 {name=MTN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 170 0 1 {name=l57 lab=VC}
 C {lab_pin.sym} 1260 200 0 0 {name=l58 lab=ENB}
-C {lab_pin.sym} 1300 230 0 1 {name=l59 lab=VBN}
+C {lab_pin.sym} 1300 230 0 1 {name=l59 lab=VREF}
 C {lab_pin.sym} 1300 200 0 1 {name=l60 lab=VSS}
-T {gate VC to VBN while EN is low} 1320 235 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 200 0 0 {name=MTP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {tie VC to the converter's reference VREF, the chains' balance point, while EN is low} 1320 235 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 200 0 0 {name=MTP l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 230 0 1 {name=l61 lab=VC}
-C {lab_pin.sym} 1580 200 0 0 {name=l62 lab=EN}
-C {lab_pin.sym} 1620 170 0 1 {name=l63 lab=VBN}
+C {lab_pin.sym} 1580 200 0 0 {name=l62 lab=END}
+C {lab_pin.sym} 1620 170 0 1 {name=l63 lab=VREF}
 C {lab_pin.sym} 1620 200 0 1 {name=l64 lab=VDD}
-T {PMOS half of the gate} 1640 235 0 0 0.15 0.15 {}
+T {PMOS half of the gate; both halves wide, about 1 kohm, since the amplifier's turn-on current flows through them for the first 3 ns} 1640 235 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1920 200 0 0 {name=MIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1940 230 0 1 {name=l65 lab=ENB}
-C {lab_pin.sym} 1900 200 0 0 {name=l66 lab=EN}
+C {lab_pin.sym} 1900 200 0 0 {name=l66 lab=ENR}
 C {lab_pin.sym} 1940 170 0 1 {name=l67 lab=VDD}
 C {lab_pin.sym} 1940 200 0 1 {name=l68 lab=VDD}
-T {enable inverter} 1960 235 0 0 0.15 0.15 {}
+T {delayed enable inverter: ENB falls about 3 ns after EN rises} 1960 235 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2240 200 0 0 {name=MIN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2260 170 0 1 {name=l69 lab=ENB}
-C {lab_pin.sym} 2220 200 0 0 {name=l70 lab=EN}
+C {lab_pin.sym} 2220 200 0 0 {name=l70 lab=ENR}
 C {lab_pin.sym} 2260 230 0 1 {name=l71 lab=VSS}
 C {lab_pin.sym} 2260 200 0 1 {name=l72 lab=VSS}
 T {enable inverter} 2280 235 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1280 500 0 0 {name=RDLY w=0.5e-6 l=167e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1280 470 0 0 {name=l120 lab=EN}
+C {lab_pin.sym} 1280 530 0 1 {name=l121 lab=ENR}
+T {100 kohm with CDLY: the VC tie and the SN tie let go about 3 ns after the amplifier's output stage turns on, so its turn-on step lands on VREF, not on the loop} 1320 535 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 500 0 0 {name=CDLY model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 470 0 0 {name=l122 lab=ENR}
+C {lab_pin.sym} 1600 530 0 1 {name=l123 lab=VSS}
+T {50 fF} 1640 535 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 500 0 0 {name=MIP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1940 530 0 1 {name=l124 lab=END}
+C {lab_pin.sym} 1900 500 0 0 {name=l125 lab=ENB}
+C {lab_pin.sym} 1940 470 0 1 {name=l126 lab=VDD}
+C {lab_pin.sym} 1940 500 0 1 {name=l127 lab=VDD}
+T {second inverter: END, the delayed enable} 1960 535 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 500 0 0 {name=MIN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2260 470 0 1 {name=l128 lab=END}
+C {lab_pin.sym} 2220 500 0 0 {name=l129 lab=ENB}
+C {lab_pin.sym} 2260 530 0 1 {name=l130 lab=VSS}
+C {lab_pin.sym} 2260 500 0 1 {name=l131 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2560 500 0 0 {name=MSS l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2580 470 0 1 {name=l132 lab=SNM}
+C {lab_pin.sym} 2540 500 0 0 {name=l133 lab=ENB}
+C {lab_pin.sym} 2580 530 0 1 {name=l134 lab=SNP}
+C {lab_pin.sym} 2580 500 0 1 {name=l135 lab=VSS}
+T {ties SN- to SN+ while the loop is held, so that the integrator starts from a balanced input: without it VC stepped by (Dn - Dp) VDD / 3 at release} 2600 535 0 0 0.15 0.15 {}

@@ -27,9 +27,9 @@ T {VC} 55 -4 0 1 0.15 0.15 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=EN dir=in}
 L 4 -80 0 -60 0 {}
 T {EN} -55 -4 0 0 0.15 0.15 {}
-B 5 -82.5 17.5 -77.5 22.5 {name=VBN dir=in}
+B 5 -82.5 17.5 -77.5 22.5 {name=VREF dir=in}
 L 4 -80 20 -60 20 {}
-T {VBN} -55 16 0 0 0.15 0.15 {}
+T {VREF} -55 16 0 0 0.15 0.15 {}
 B 5 77.5 17.5 82.5 22.5 {name=VDD dir=inout}
 L 4 60 20 80 20 {}
 T {VDD} 55 16 0 1 0.15 0.15 {}

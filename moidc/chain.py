@@ -1,0 +1,418 @@
+"""Open-loop chain figures: each output's duty, the sign of the correction, the lock points and their gain."""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from moidc import raw as rawfile
+from moidc.measure import MeasureError, duty_from_edges, edges
+
+FIN_LOW = 0.8e9
+FIN_HIGH = 2e9
+# Linear interpolation of 1 ps samples places an edge to about 0.1 ps: 0.02 points of a 2 GHz cycle
+SIGN_RESOLUTION_PCT = 0.02
+SIGN_STEP_V = 0.1
+CURVE_STEP_V = 0.05
+LOCK_STEP_V = 0.1
+LOCK_TOL_PCT = 0.05
+LOCK_REFINE = 6
+SLOPE_STEP_V = 0.01
+MC_RUNS = 4
+MC_MIN_STEP_V = 0.01
+MIN_CYCLES = 3
+# Last share of the window in which an output that ends at a rail counts as stuck there
+STUCK_TAIL = 0.5
+# A cycle this far from the input's period has lost a pulse
+PERIOD_TOL = 0.1
+LOCK_CASES = (
+    ("0g8_40", FIN_LOW, 0.40),
+    ("0g8_60", FIN_LOW, 0.60),
+    ("2g_40", FIN_HIGH, 0.40),
+    ("2g_60", FIN_HIGH, 0.60),
+)
+SIGN_CASES = (0.40, 0.60)
+RANGE_VC = (("range_dn_pct", lambda vdd: 0.3), ("range_up_pct", lambda vdd: vdd - 0.25))
+
+
+class ChainError(Exception):
+    """A point, sweep or search that gives no figure."""
+
+
+@dataclass
+class Point:
+    """Figures of one chain run; an output that gave no duty leaves it None and says why in error."""
+
+    fin: float
+    din: float
+    vc: float
+    duty_p: float | None
+    duty_n: float | None
+    stuck_p: bool = False
+    stuck_n: bool = False
+    high_p: float = math.nan
+    high_n: float = math.nan
+    vref: float = math.nan
+    power_chain_mw: float = math.nan
+    power_drv_mw: float = math.nan
+    error: str = ""
+
+    def label(self):
+        return f"{self.fin / 1e9:g} GHz, {self.din * 100:g} % in, VC {self.vc:.4f} V"
+
+    def check(self):
+        if self.error:
+            raise ChainError(f"{self.label()}: {self.error}")
+
+    @property
+    def diff(self):
+        """Dp - Dn in points."""
+        self.check()
+        return self.duty_p - self.duty_n
+
+    @property
+    def common(self):
+        """(Dp + Dn - 100) / 2 in %."""
+        self.check()
+        return (self.duty_p + self.duty_n - 100.0) / 2.0
+
+
+def case_name(fin, din):
+    """Case label: 0g8_40 for 0.8 GHz, 40 % in."""
+    ghz = f"{fin / 1e9:g}"
+    return f"{ghz.replace('.', 'g') if '.' in ghz else ghz + 'g'}_{din * 100:.0f}"
+
+
+def output_duty(t, v, threshold, start, period=None, name="output"):
+    """Duty in % over the whole cycles after start, and whether the output is stuck at a rail (0 or 100 %)."""
+    late = v[t >= start]
+    if late.size < 2:
+        raise MeasureError(f"{name}: no samples after {start * 1e9:.3f} ns")
+    if np.all(late > threshold):
+        return 100.0, True
+    if np.all(late <= threshold):
+        return 0.0, True
+    # An output whose pulses die out inside the window has lost them: it counts at the rail it ends on
+    tail = v[t >= t[-1] - STUCK_TAIL * (t[-1] - start)]
+    if np.all(tail > threshold):
+        return 100.0, True
+    if np.all(tail <= threshold):
+        return 0.0, True
+    rising, falling = edges(t, v, threshold)
+    rising = rising[rising >= start]
+    if rising.size < MIN_CYCLES + 1:
+        raise MeasureError(
+            f"{name}: {max(rising.size - 1, 0)} whole cycles after {start * 1e9:.3f} ns, {MIN_CYCLES} needed"
+        )
+    if period is not None:
+        last = max(rising[-1], falling[-1] if falling.size else rising[-1])
+        if t[-1] - last > 1.5 * period:
+            raise MeasureError(
+                f"{name}: stops toggling {(t[-1] - last) * 1e12:.1f} ps before the end, neither running nor stuck"
+            )
+    starts, duty = duty_from_edges(rising, falling)
+    bad = np.flatnonzero(~np.isfinite(duty))
+    if bad.size:
+        raise MeasureError(f"{name}: glitch in the cycle at {starts[bad[0]] * 1e9:.3f} ns")
+    lengths = np.diff(rising)
+    if period is not None:
+        off = np.flatnonzero(np.abs(lengths / period - 1.0) > PERIOD_TOL)
+        if off.size:
+            k = int(off[0])
+            raise MeasureError(
+                f"{name}: the cycle at {starts[k] * 1e9:.3f} ns lasts {lengths[k] * 1e12:.1f} ps, "
+                f"not the input's {period * 1e12:.1f} ps (a lost pulse or a glitch)"
+            )
+    return float(np.sum(duty * lengths) / np.sum(lengths)), False
+
+
+def high_fraction(t, v, threshold, start):
+    """Share of the time after start spent above threshold, in %."""
+    keep = t >= start
+    times, above = t[keep], (v[keep] > threshold).astype(float)
+    return float(100.0 * np.trapezoid(above, times) / (times[-1] - times[0]))
+
+
+def _vector(record, name):
+    values = record[name]
+    if np.iscomplexobj(values):
+        raise MeasureError(f"{name} is complex: a transient record is needed")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"NaN or infinite value in {name} at point {int(np.flatnonzero(~np.isfinite(values))[0])}")
+    return np.asarray(values, dtype=float)
+
+
+def _mean(t, y, a, b):
+    """Time-weighted mean of y over [a, b]."""
+    inside = (t > a) & (t < b)
+    times = np.concatenate(([a], t[inside], [b]))
+    values = np.concatenate(([np.interp(a, t, y)], y[inside], [np.interp(b, t, y)]))
+    return float(np.trapezoid(values, times) / (b - a))
+
+
+def analyse(record, vdd, fin, din, vc):
+    """One point from a chain record over its second half; a record that cannot be read raises."""
+    if not vdd > 0:
+        raise MeasureError(f"vdd must be positive, got {vdd}")
+    t = _vector(record, "time")
+    if t.size < 2 or not t[-1] > t[0]:
+        raise MeasureError("record has no time span")
+    threshold = vdd / 2.0
+    start = t[-1] / 2.0
+    found = {}
+    errors = []
+    for side, node in (("p", "v(ckp_out)"), ("n", "v(ckn_out)")):
+        v = _vector(record, node)
+        found[f"high_{side}"] = high_fraction(t, v, threshold, start)
+        try:
+            found[f"duty_{side}"], found[f"stuck_{side}"] = output_duty(t, v, threshold, start, 1.0 / fin, node)
+        except MeasureError as error:
+            found[f"duty_{side}"] = None
+            errors.append(str(error))
+    # average over whole input cycles at the end of the record
+    end = t[-1]
+    cycles = math.floor((end - start) * fin + 1e-6)
+    if cycles < 1:
+        raise MeasureError(f"second half of the record is shorter than one input cycle of {1e12 / fin:.1f} ps")
+    a = end - cycles / fin
+    return Point(
+        fin=fin,
+        din=din,
+        vc=vc,
+        vref=_mean(t, _vector(record, "v(vref)"), a, end),
+        power_chain_mw=-vdd * _mean(t, _vector(record, "i(vddc)"), a, end) * 1e3,
+        power_drv_mw=-vdd * _mean(t, _vector(record, "i(vddd)"), a, end) * 1e3,
+        error="; ".join(errors),
+        **found,
+    )
+
+
+def read_point(path, vdd, fin, din, vc):
+    """One point from a chain raw file."""
+    return analyse(rawfile.read(path), vdd, fin, din, vc)
+
+
+# Sign of the correction
+
+
+def sign_grid(vdd, step=SIGN_STEP_V):
+    """VC from 0 to VDD in steps, VDD itself last when it is off the grid."""
+    count = int(math.floor(vdd / step + 1e-9))
+    grid = [round(k * step, 9) for k in range(count + 1)]
+    if vdd - grid[-1] > 1e-9:
+        grid.append(vdd)
+    return grid
+
+
+def sign_check(grid, diffs, resolution=SIGN_RESOLUTION_PCT):
+    """Whether Dp - Dn never falls by more than the resolution along the grid, and its largest fall (>= 0)."""
+    if len(grid) < 2:
+        raise ChainError(f"sign sweep of {len(grid)} point(s)")
+    missing = [vc for vc in grid if vc not in diffs or not math.isfinite(diffs[vc])]
+    if missing:
+        raise ChainError(f"sign sweep lacks VC = {', '.join(f'{vc:.3f}' for vc in missing)} V")
+    values = np.array([diffs[vc] for vc in grid])
+    fall = max(0.0, float(np.max(values[:-1] - values[1:])))
+    return fall <= resolution, fall
+
+
+# Lock points
+
+
+def find_lock(evaluate, start, lo, hi, known=None, tol=LOCK_TOL_PCT, step=LOCK_STEP_V, refine=LOCK_REFINE):
+    """(VC, Dp - Dn) where evaluate(VC) = Dp - Dn is within tol of 0.
+
+    Bracketed from known points {VC: Dp - Dn} (the sign change nearest start) or by stepping out from start,
+    then refined by the Illinois method, with an inverse quadratic step where one falls inside the bracket.
+    """
+    found = _known_bracket(known, start, tol) if known else _step_bracket(evaluate, start, lo, hi, step, tol)
+    if len(found) == 1:
+        return found[0]
+    (a, fa), (b, fb) = found
+    history = list(found)
+    for _ in range(refine):
+        c = _inverse_quadratic(history[-3:], a, b)
+        if c is None:
+            c = b - fb * (b - a) / (fb - fa)
+        fc = evaluate(c)
+        history.append((c, fc))
+        if abs(fc) <= tol:
+            return c, fc
+        if fc * fb < 0:
+            a, fa = b, fb
+        else:
+            fa /= 2.0
+        b, fb = c, fc
+    raise ChainError(
+        f"|Dp - Dn| still {abs(fb):.3f} points at VC {b:.4f} V after {refine} refinement runs "
+        f"(bracket {min(a, b):.4f} to {max(a, b):.4f} V, tolerance {tol})"
+    )
+
+
+def _inverse_quadratic(points, a, b):
+    """Zero of the parabola x(f) through three evaluated points, where it falls strictly inside the bracket."""
+    if len(points) < 3:
+        return None
+    (x0, f0), (x1, f1), (x2, f2) = points
+    if len({x0, x1, x2}) < 3 or len({f0, f1, f2}) < 3:
+        return None
+    c = (
+        x0 * f1 * f2 / ((f0 - f1) * (f0 - f2))
+        + x1 * f0 * f2 / ((f1 - f0) * (f1 - f2))
+        + x2 * f0 * f1 / ((f2 - f0) * (f2 - f1))
+    )
+    return c if min(a, b) < c < max(a, b) else None
+
+
+def _known_bracket(known, start, tol):
+    points = sorted((vc, d) for vc, d in known.items() if math.isfinite(d))
+    near = [p for p in points if abs(p[1]) <= tol]
+    if near:
+        return [min(near, key=lambda p: abs(p[0] - start))]
+    pairs = [(p, q) for p, q in zip(points, points[1:]) if p[1] * q[1] < 0]
+    if not pairs:
+        shown = ", ".join(f"{d:+.2f}" for _, d in points)
+        raise ChainError(f"no sign change of Dp - Dn among the sweep's points ({shown} points)")
+    return list(min(pairs, key=lambda pq: abs((pq[0][0] + pq[1][0]) / 2.0 - start)))
+
+
+def _step_bracket(evaluate, start, lo, hi, step, tol):
+    x = min(max(start, lo), hi)
+    f = evaluate(x)
+    if abs(f) <= tol:
+        return [(x, f)]
+    # step up from a negative difference, down from a positive one: the slope is positive
+    up = f < 0
+    edge = hi if up else lo
+    while x != edge:
+        following = min(x + step, hi) if up else max(x - step, lo)
+        g = evaluate(following)
+        if abs(g) <= tol:
+            return [(following, g)]
+        if f * g < 0:
+            return [(x, f), (following, g)]
+        x, f = following, g
+    raise ChainError(f"no sign change of Dp - Dn from VC {start:.4f} V to {edge:.4f} V ({f:+.3f} points there)")
+
+
+def slope(evaluate, vc, step=SLOPE_STEP_V):
+    """d(Dp - Dn)/dVC in points per volt from two runs at +-step about vc."""
+    return (evaluate(vc + step) - evaluate(vc - step)) / (2.0 * step)
+
+
+def spread(gains):
+    """Largest over smallest of positive gains."""
+    values = list(gains)
+    if not values or not all(g > 0 for g in values):
+        raise ChainError(f"spread needs positive gains, got {', '.join(f'{g:.3f}' for g in values) or 'none'}")
+    return max(values) / min(values)
+
+
+# Bench flows on point(fin, din, vc) -> Point
+
+
+def figures(point, vdd):
+    """Every chain figure line at one corner, and the errors that void the run."""
+    lines, errors = [], []
+
+    def line(name, value, form="{:.4f}"):
+        lines.append(f"{name} = {form.format(value)}")
+
+    def diff(fin, din):
+        return lambda vc: point(fin, din, vc).diff
+
+    # sign of the correction, 2 GHz
+    grid = sign_grid(vdd)
+    sweeps = {}
+    for din in SIGN_CASES:
+        found = {}
+        for vc in grid:
+            try:
+                found[vc] = point(FIN_HIGH, din, vc).diff
+            except ChainError as error:
+                errors.append(f"sign sweep: {error}")
+        sweeps[din] = found
+        try:
+            kept, fall = sign_check(grid, found)
+        except ChainError as error:
+            errors.append(f"sign, {case_name(FIN_HIGH, din)}: {error}")
+            continue
+        line("sign_kept", int(kept), "{:d}")
+        line("sign_worst_fall_pct", fall)
+    # start the searches from v(vref) of the first run
+    vref = point(FIN_HIGH, SIGN_CASES[0], grid[0]).vref
+
+    # pulse-width range, 0.8 GHz, 50 % in
+    for name, where in RANGE_VC:
+        found = point(FIN_LOW, 0.5, where(vdd))
+        if found.duty_p is None:
+            errors.append(f"{name}: {found.label()}: {found.error}")
+        else:
+            line(name, found.duty_p)
+
+    # lock points and their gain
+    gains = {}
+    for case, fin, din in LOCK_CASES:
+        try:
+            known = sweeps[din] if fin == FIN_HIGH else None
+            vc, _ = find_lock(diff(fin, din), vref, 0.0, vdd, known)
+            gain = slope(diff(fin, din), vc)
+            line(f"vc_lock_{case}", vc)
+            line(f"gain_{case}_pct_per_v", gain, "{:.3f}")
+            line(f"common_{case}_pct", point(fin, din, vc).common)
+            if not gain > 0:
+                raise ChainError(f"slope {gain:.3f} points/V is not positive")
+            gains[case] = gain
+        except ChainError as error:
+            errors.append(f"lock point {case}: {error}")
+    if len(gains) == len(LOCK_CASES):
+        line("spread", spread(gains.values()))
+
+    # balance point, 2 GHz, 50 % in, and the power there
+    try:
+        vc0, _ = find_lock(diff(FIN_HIGH, 0.5), vref, 0.0, vdd)
+        found = point(FIN_HIGH, 0.5, vc0)
+        line("vc0", vc0)
+        line("vref", found.vref)
+        line("balance_err_mv", 1e3 * abs(vc0 - found.vref), "{:.3f}")
+        line("common_vc0_pct", found.common)
+        line("duty_p_vc0_pct", found.duty_p)
+        line("duty_n_vc0_pct", found.duty_n)
+        line("power_chain_mw", found.power_chain_mw)
+        line("power_drv_mw", found.power_drv_mw)
+    except ChainError as error:
+        errors.append(f"balance point: {error}")
+    return lines, errors
+
+
+def mc_figures(point, vdd, runs=MC_RUNS, tol=LOCK_TOL_PCT):
+    """Balance point of one mismatch sample at 2 GHz, 50 % in, by secant from v(vref) of a first run."""
+    x, found = vdd / 2.0, point(FIN_HIGH, 0.5, vdd / 2.0)
+    f = found.diff
+    following = found.vref
+    if abs(following - x) < MC_MIN_STEP_V:
+        following = x + (2 * MC_MIN_STEP_V if f < 0 else -2 * MC_MIN_STEP_V)
+    history = [(x, f)]
+    while not abs(f) <= tol:
+        if len(history) >= runs:
+            raise ChainError(f"|Dp - Dn| still {abs(f):.3f} points at VC {x:.4f} V after {runs} runs")
+        previous, fp = x, f
+        x = min(max(following, 0.0), vdd)
+        if x == previous:
+            raise ChainError(f"secant leaves 0 to {vdd:g} V at {following:.4f} V ({f:+.3f} points at {x:.4f} V)")
+        found = point(FIN_HIGH, 0.5, x)
+        f = found.diff
+        history.append((x, f))
+        if f == fp:
+            raise ChainError(f"Dp - Dn is {f:+.3f} points at both {previous:.4f} and {x:.4f} V")
+        # step by inverse quadratic interpolation of the last three points, else by the secant
+        span = [vc for vc, _ in history[-3:]]
+        following = _inverse_quadratic(history[-3:], min(span), max(span))
+        if following is None:
+            following = x - f * (x - previous) / (f - fp)
+    return [f"common_pct = {found.common:.4f}", f"vc0 = {x:.4f}", f"vref = {found.vref:.4f}"]
+
+
+def curve_points(point, vdd, step=CURVE_STEP_V, cases=((FIN_LOW, 0.5), (FIN_HIGH, 0.5))):
+    """Points from VSS to VDD for each (fin, din)."""
+    return [point(fin, din, vc) for fin, din in cases for vc in sign_grid(vdd, step)]

@@ -77,3 +77,42 @@ below VBN before a pulse is lost; this row stays pending.
 With the DAC reference 16 units wide, one code moved the duty by 0.135 % at tt and 0.144 % at fast, above the 0.14 %
 bound. The unit mirrors, with their drains near 0.2 V, carry more current than the ratio gives. The reference is now
 21.6 units wide: 0.103, 0.092 and 0.111 % per code at tt, slow and fast.
+
+## Feet on VC gave a hyperbolic control law (chain and loop benches, tt, slow, fast)
+With the controlled feet driven by VC itself, the delay went as 1/I(VC): the chain lost every pulse a little below
+VBN and stopped limiting above it, which caused the relaxation cycle at 60 % input and the range loss at 0.8 GHz
+(see the entries above). The feet now sit on two mirror gates, VGC and VGF, driven from a converter in which a
+degenerated PMOS pair steers 20 uA between the two sides (moidc_vtoi). The controlled feet get I0 (1 + x) and the
+others I0 (1 - x), so each chain's delay change is odd in x, and the pair balances at its own reference VREF at
+every corner.
+
+## Degeneration resistor lost to a parameter expression (converter scans outside the tree, tt)
+In the first converter scan the degeneration was written as `l={rdl}e-6`. ngspice did not read it as a length, the
+pair had no resistor between its sources, and VGC stayed fixed while VC moved. The scan now multiplies inside the
+braces; the committed schematic holds plain values.
+
+## Kick-back onto the mirror gates (chain scans outside the tree, tt)
+An 8u/1u foot on a 20 uA diode moved its gate by 280 mV p-p: when the output falls the foot enters triode and its
+channel charge is drawn from the gate. The mean of VGC fell by 70 mV and the third stage stopped switching. The
+feet are now 5u/0.5u, the foot diodes carry 40 uA (one sixth of a foot, gm about 0.3 mS) and each gate has a
+0.34 pF MIM capacitor. The same scans showed that the common error follows the kick-back: with 0.04 pF on the gates
+it was -6.2 % at 2 GHz, with 0.34 pF -3.1 %, with ideal gate sources -3.0 %.
+
+## Starved edges too slow for 2 GHz (chain scans outside the tree, tt)
+With about 180 uA in each foot, a 40 % input left the chains at 26 and 61 % (common -6.5 %) at the balance point:
+the starved ramps shaped each other stage by stage. At 240 uA per foot (VGS about 0.69 V at tt) the same input
+gives 36 and 63 % and the common error at 50 % input is within 1 %. The foot current comes from the mirror, so it
+holds over corners to the mirror's accuracy.
+
+## Converter headroom makes the gain one-sided (converter DC scans and loop bench, tt)
+The pair's sources sit 0.12 V under VDD, which is all the tail headroom that a reference near mid-window leaves at
+slow. Above VREF the off side's tail leaves saturation within about 0.1 V and x rises about twice as fast as below
+VREF. The 40 % case, whose lock point is above VREF, has the higher loop gain: with Cf at 2 pF it fell into a limit
+cycle of about 85 ns (VC 0.32 to 1.0 V) while the 60 % case rang and settled. More tail headroom would move VREF
+to 0.37 V at slow, too near the 0.3 V end of the range; the loop is damped for the steeper side instead.
+
+## Sense network not at its running state when EN rises (loop bench, tt)
+The loop bench's operating point has the clocks static, so SN- starts at 0 V and SN+ at 0.4 V; after the clock
+starts they settle with a time constant of about 20 ns through Cf and Cg. The 32 uA that Cf draws through the EN-low
+gate pulled VREF up by 80 mV, and VC started 50 to 100 mV off its balance point. The bench now starts the sense
+network where a long run with EN low leaves it (an .ic at the running averages), and VREF has a 1 pF capacitor.
