@@ -49,8 +49,13 @@ tran: setup netlists
 trim: setup netlists
 	$(PYTHON) benches/trim.py --corner $(CORNER) --seed $(SEED)
 
+# Chain curve (duty of each output against VC) at one corner, into docs/plots
+chain: setup netlists
+	@mkdir -p docs/plots
+	$(PYTHON) benches/chain.py --corner $(CORNER) --curve docs/plots/chain_$(CORNER).png
+
 # Run the crossings and the frozen-code sweep, outside CI
-.PHONY: crossings trim-sweep
+.PHONY: chain crossings trim-sweep
 crossings: setup netlists
 	$(PYTHON) benches/crossings.py $(if $(JOBS),-j $(JOBS))
 

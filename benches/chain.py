@@ -12,8 +12,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from moidc import chain, measure, raw, spice  # noqa: E402
 
 DECK = spice.ROOT / "benches" / "chain.sp"
-# Cycles per record; duty is measured over the second half
-NCYC = {chain.FIN_LOW: 10, chain.FIN_HIGH: 12}
+# Cycles per record: the mirror gates settle within about 2 ns of the clock's start, and duty is measured over
+# the second half
+NCYC = {chain.FIN_LOW: 10, chain.FIN_HIGH: 16}
 
 
 class Runner:

@@ -18,8 +18,10 @@ IB vdd ibias 10u
 * amplifier and DAC PMOS diodes stood in by their gate voltages
 VIAMP iamp 0 {vdd-0.55}
 VIREF iref 0 {vdd-0.5}
+* both inputs start low, so that the feet of VGC and VGF hold the same gate charge when the clock starts;
+* from CKP's first fall on the two are complementary
 VPI pin 0 pulse(0 {vdd} 0 {tr} {tr} {din*per-tr} {per})
-VNI nin 0 pulse({vdd} 0 0 {tr} {tr} {din*per-tr} {per})
+VNI nin 0 pulse(0 {vdd} {din*per} {tr} {tr} {(1-din)*per-tr} {per})
 RPI pin ckp_in 50
 RNI nin ckn_in 50
 VVC vc 0 {vc}

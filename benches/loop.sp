@@ -8,7 +8,9 @@ MOIDC loop: lock and locked duty of both outputs
 * parameters
 .param vdd=1.2 fin=2e9 din=0.40 code=0
 .param ten=20n tedge=30p ibias=10u cload=40f
-.param tjudge={fin < 1.4e9 ? 360n : 144n}
+* the judged window starts 6 tau after EN for the slowest tau seen at each frequency (about 100 ns at 0.8 GHz,
+* 32 ns at 2 GHz, loop bench at tt, slow and fast)
+.param tjudge={fin < 1.4e9 ? 600n : 192n}
 .param per={1/fin} tstop={ten + tjudge + 205/fin} tmax={per/200}
 .param mag={abs(code)}
 .param b3={floor(mag/8)} b2={floor(mag/4) - 2*floor(mag/8)}

@@ -1,4 +1,22 @@
 * pulse-width chain
+*
+* Hand analysis (figures at tt unless named; C the starved node, Q = C VDD/2 the charge a starved edge removes)
+* Delay against control. A starved stage falls in t = Q / I. The converter gives the controlled feet I0 (1 + x) and
+* the others I0 (1 - x), so the true chain's rising edge passes two stages at I0 (1 + x) and its falling edge two at
+* I0 (1 - x): its high time moves by dT = 2 t0 (1/(1 - x) - 1/(1 + x)) = 4 t0 x / (1 - x^2), odd in x, and the
+* complement's by -dT. With C about 13 fF and I0 about 280 uA (foot diodes at 47 uA, feet six times larger;
+* 230 uA slow, 340 uA fast), t0 = C VDD / (2 I0) is about 28 ps (31 ps slow, 25 ps fast).
+* Range. +-150 ps at 0.8 GHz needs x / (1 - x^2) = 150 / (4 t0), x = +-0.6; the converter reaches -0.58 at
+* VC = 0.3 V and +0.95 at VDD - 0.25 V (tt), so the far ends lose pulses, which keeps the sign.
+* Gain spread. d(Dp - Dn)/dx = 8 t0 (1 + x^2) / ((1 - x^2)^2 T). The 2 GHz lock points sit near x = 0.3, the
+* 0.8 GHz ones near x = 0.5: 2.6e-3 against 1.8e-3 per unit x, a ratio of 1.5, and the converter is near-linear over
+* +-0.2 V, so the spread is about 1.5 to 2 (budget 5).
+* Mismatch. Foot 5u/0.5u: sigma(VT) = 3.9 mV / sqrt(2.5) = 2.5 mV, gm/I about 8 /V, 2.0 % of I0, 0.56 ps on a
+* 28 ps edge. Receivers: head 2.5u/0.13u (3.9 mV) and switch 2.6u/0.13u (6.7 mV) trip about 4 mV apart on a ramp of
+* I0 / C = 21 mV/ps, 0.19 ps. Eight starved edges: sigma(common) = 100 sqrt(8) 0.59 ps / (2 T) = 0.17 % at 2 GHz,
+* 3 sigma 0.5 % against the 0.35 % budget; the sharpening inverters' 1u/0.13u NMOS add about 0.3 ps each. The
+* foot diodes are shared by four feet, so their mismatch moves the balance point, which the trim removes.
+
 .subckt moidc_pwchain IN OUT S1 S2 S3 S4 VDD VSS
 
 * input buffer, same in both chains

@@ -98,3 +98,6 @@ C {sg13g2_pr/rsil.sym} 640 200 0 0 {name=RZ w=0.5e-6 l=100e-6 model=rsil body=VS
 C {lab_pin.sym} 640 170 0 0 {name=l55 lab=ZERO}
 C {lab_pin.sym} 640 230 0 1 {name=l56 lab=OUT}
 T {nulling resistor about 1.4 kohm, above 1/gm of M5: left-half-plane zero} 680 235 0 0 0.15 0.15 {}
+T {In the outer loop the amplifier with Cf crosses unity at 17.5 MHz with 58 deg (pm bench, tt): at the loop's
+highest crossover, 4.5 MHz, it costs about 20 of the 30 deg that the poles inside the loop may take. Its output
+carries only the converter's gate through 12.5 kohm and the 4 uA current sources, with no DC load.} -400 -560 0 0 0.15 0.15 {}

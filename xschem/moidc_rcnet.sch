@@ -93,16 +93,16 @@ C {lab_pin.sym} 2240 30 0 1 {name=l48 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=CPP model=cap_cmim w=14.6e-6 l=14.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 170 0 0 {name=l49 lab=PMID}
 C {lab_pin.sym} 0 230 0 1 {name=l50 lab=VSS}
-T {Cp 0.64 pF at the middle of Rs: pre-filter, more than 30 dB down at 0.8 GHz} 40 235 0 0 0.15 0.15 {}
+T {Cp 0.32 pF at the middle of Rs: pre-filter pole near 97 MHz, 2.7 deg at the loop's highest crossover; VC ripple 1.4 mV p-p at 0.8 GHz (budget 2)} 40 235 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 320 200 0 0 {name=CPN model=cap_cmim w=14.6e-6 l=14.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 320 170 0 0 {name=l51 lab=NMID}
 C {lab_pin.sym} 320 230 0 1 {name=l52 lab=VSS}
 T {matched to CPP} 360 235 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 640 200 0 0 {name=CF model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 640 200 0 0 {name=CF model=cap_cmim w=63.2e-6 l=63.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 640 170 0 0 {name=l53 lab=SNM}
 C {lab_pin.sym} 640 230 0 1 {name=l54 lab=VC}
-T {Cf 2 pF: the chains give about 2.7 per volt at 2 GHz, so tau near 20 ns keeps the loop crossover below the amplifier loop; 1 pF rang into a limit cycle} 680 235 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 960 200 0 0 {name=CG model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
+T {Cf 6 pF: Rs Cf = 123 ns sets tau = Rs Cf / (VDD G) from 35 ns (2 GHz, G 2.9 /V) to 68 ns (0.8 GHz, 60 %, G 1.5 /V) at tt; see the loop analysis} 680 235 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 960 200 0 0 {name=CG model=cap_cmim w=63.2e-6 l=63.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 960 170 0 0 {name=l55 lab=SNP}
 C {lab_pin.sym} 960 230 0 1 {name=l56 lab=VSS}
 T {matched to CF} 1000 235 0 0 0.15 0.15 {}
@@ -129,7 +129,7 @@ C {lab_pin.sym} 2260 170 0 1 {name=l69 lab=ENB}
 C {lab_pin.sym} 2220 200 0 0 {name=l70 lab=ENR}
 C {lab_pin.sym} 2260 230 0 1 {name=l71 lab=VSS}
 C {lab_pin.sym} 2260 200 0 1 {name=l72 lab=VSS}
-T {enable inverter} 2280 235 0 0 0.15 0.15 {}
+T {delayed enable inverter} 2280 235 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1280 500 0 0 {name=RDLY w=0.5e-6 l=167e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1280 470 0 0 {name=l120 lab=EN}
 C {lab_pin.sym} 1280 530 0 1 {name=l121 lab=ENR}
@@ -155,3 +155,11 @@ C {lab_pin.sym} 2540 500 0 0 {name=l133 lab=ENB}
 C {lab_pin.sym} 2580 530 0 1 {name=l134 lab=SNP}
 C {lab_pin.sym} 2580 500 0 1 {name=l135 lab=VSS}
 T {ties SN- to SN+ while the loop is held, so that the integrator starts from a balanced input: without it VC stepped by (Dn - Dp) VDD / 3 at release} 2600 535 0 0 0.15 0.15 {}
+T {Outer loop at tt (chain gains G from the chain bench, poles from the pm bench and the sizes here).
+Integrator: VC = (V(CKN_OUT) - V(CKP_OUT)) / (s Rs Cf), so the loop gain is VDD G / (s Rs Cf) and crossover
+fc = VDD G / (2 pi Rs Cf): 4.5 MHz at the steepest lock point (2 GHz, 40 %), 2.3 MHz at the flattest (0.8 GHz, 60 %).
+Phase that the poles inside the loop cost at 4.5 MHz: amplifier (Cf loop crossing at 17.5 MHz, 58 deg) about 20 deg,
+pre-filter (5.2 kohm with Cp, 97 MHz) 2.7 deg, foot diodes (3.3 kohm with 0.45 pF, 106 MHz) 2.4 deg, MA gate
+(12.5 kohm with 0.1 pF, 127 MHz) 2.0 deg, chain and driver delay (0.3 ns) 0.5 deg: 28 deg, PM about 62 deg.
+There is no other capacitor on VC. At slow the 2 GHz chain gain is about six times that at tt (1700 points/V),
+fc moves near the amplifier's crossing and the margin is gone: the loop there is the open item.} -400 -700 0 0 0.15 0.15 {}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {control converter: PMOS pair of VC against its own reference, folded into the feet's mirror gates} -200 -360 0 0 0.3 0.3 {}
+T {control converter: degenerated PMOS pair of VC against a mid-supply reference, folded into the feet's mirror gates} -200 -360 0 0 0.3 0.3 {}
 C {ipin.sym} -200 -300 0 0 {name=p1 lab=VC}
 C {opin.sym} -200 -270 0 0 {name=p2 lab=VREF}
 C {opin.sym} -200 -240 0 0 {name=p3 lab=VGC}
@@ -86,10 +86,10 @@ C {lab_pin.sym} 1380 500 0 0 {name=l143 lab=ICTL}
 C {lab_pin.sym} 1420 530 0 0 {name=l144 lab=SB}
 C {lab_pin.sym} 1420 500 0 0 {name=l145 lab=VDD}
 T {tail, matched to MTA} 1440 550 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1800 500 0 0 {name=RD w=0.5e-6 l=32e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 500 0 0 {name=RD w=0.5e-6 l=40e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 470 0 0 {name=l146 lab=SA}
 C {lab_pin.sym} 1800 530 0 0 {name=l147 lab=SB}
-T {degeneration, 19 kohm: x about 2.6 per volt round VREF, so that the 0.8 GHz lock points sit inside +-0.2 V} 1840 550 0 0 0.15 0.15 {}
+T {degeneration, 24 kohm: x about 2.2 per volt round VREF, near-linear to +-0.2 V, -0.5 at VC = 0.3 V at slow} 1840 550 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 800 0 0 {name=MA l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 770 0 0 {name=l148 lab=SA}
 C {lab_pin.sym} 180 800 0 0 {name=l149 lab=GA}
@@ -170,3 +170,8 @@ C {sg13g2_pr/cap_cmim.sym} 1400 1400 0 0 {name=CDB model=cap_cmim w=15e-6 l=15e-
 C {lab_pin.sym} 1400 1370 0 0 {name=l198 lab=VGC}
 C {lab_pin.sym} 1400 1430 0 0 {name=l199 lab=VSS}
 T {matched to CDA} 1440 1450 0 0 0.15 0.15 {}
+T {The pair steers its 20 uA by x = (I(MB) - I(MA)) / (I(MA) + I(MB)); the fold copies I(MB) into VGC (controlled feet,
+I0 (1 + x)) and I(MA) into VGF (the other feet, I0 (1 - x)). Both gates sit 50 mV under their inputs (RLS, RLB), so
+at balance the pair's sources are VDD - 0.15 V at slow and the off side's tail stays saturated to about 0.2 V past
+VREF; x is 2.2 per volt round VREF at tt (2.4 below and 3.9 above at slow) and the pair balances at VC = VREF by
+symmetry at every corner, with no DC current drawn from VC or from the divider (MLSP, MLBP).} -200 -560 0 0 0.15 0.15 {}

@@ -5,19 +5,22 @@ SG13G2 (sg13_lv devices, one 1.08 to 1.32 V supply, -40 to 105 C). It takes a co
 with 40 to 60 % duty and drives complementary outputs into the serializer's clock buffer (40 fF each), targeted at
 50 +-1 % after one production trim.
 
-Each phase passes a pulse-width chain of current-starved inverters. One control voltage VC sets the feet of the
-true chain's odd stages and the complement chain's even stages, so that raising VC lengthens the true output's high
-time and shortens the complement's. The other stages sit on the fixed bias VBN, which makes the correction two-sided.
-A differential RC-active integrator senses both driver outputs through rsil strings and drives VC until the two
-duties are equal. A 5-bit sign-magnitude current DAC, set once at production test, cancels the integrator's offset.
+Each phase passes a pulse-width chain of four current-starved inverters. The feet of the starved stages sit on two
+mirror gates: VGC on the true chain's odd stages and the complement chain's even stages, VGF on the others. A control
+converter turns VC into the two foot currents I0 (1 + x) and I0 (1 - x), with x from a degenerated PMOS pair of VC
+against its own reference VREF near mid-supply. Raising VC lengthens the true output's high time and shortens the
+complement's; each chain's delay change is odd in x, and the chains balance at VC = VREF at every corner. A
+differential RC-active integrator senses both driver outputs through rsil strings and drives VC until the two duties
+are equal. A 5-bit sign-magnitude current DAC, set once at production test, cancels the integrator's offset.
 
 ```
  CKP_IN -> BUF -> [CS1 CS2 CS3 CS4] -> SH -> [DRV x1 x4 x16] -> CKP_OUT (40 fF) --Rs/2-+-Rs/2--> SN-  <- DAC
-                   VC  VBN VC  VBN                                          Cp to VSS
+                   VGC VGF VGC VGF                                          Cp to VSS
  CKN_IN -> BUF -> [CS1 CS2 CS3 CS4] -> SH -> [DRV x1 x4 x16] -> CKN_OUT (40 fF) --Rs/2-+-Rs/2--> SN+  <- DAC
-                   VBN VC  VBN VC                                           Cp to VSS
+                   VGF VGC VGF VGC                                          Cp to VSS
         VC <---- two-stage Miller amplifier (PMOS pair), Cf from SN- to VC, Cg from SN+ to VSS, Rls to VSS
-   IBIAS -> BIAS -> amplifier bias, DAC reference, VBN from a foot replica
+   VC, VREF -> converter (PMOS pair, fold, foot diodes) -> VGC, VGF;  EN low ties VC to VREF and SN- to SN+
+   IBIAS -> BIAS -> amplifier bias, DAC reference, converter bias
 ```
 
 ## Results
@@ -81,7 +84,7 @@ frequency or duty outside the specification's ranges run with a warning.
 |---|---|---|
 | CKP_IN, CKN_IN | in | complementary clock, 0.8 to 2 GHz |
 | CKP_OUT, CKN_OUT | out | corrected complementary clock, 40 fF load each |
-| EN | in | high: loop runs from VC = VBN; low: amplifier output off, VC held at VBN |
+| EN | in | high: loop runs from VC = VREF, the chains' balance point; low: amplifier output off, VC held at VREF, SN- tied to SN+ |
 | T4..T0 | in | trim code, sign-magnitude (T4 sign); 00000 and 10000 add nothing |
 | IBIAS | in | 10 uA bias current into the macro |
 | VDD, VSS | supply | 1.08 to 1.32 V |

@@ -116,3 +116,38 @@ The loop bench's operating point has the clocks static, so SN- starts at 0 V and
 starts they settle with a time constant of about 20 ns through Cf and Cg. The 32 uA that Cf draws through the EN-low
 gate pulled VREF up by 80 mV, and VC started 50 to 100 mV off its balance point. The bench now starts the sense
 network where a long run with EN low leaves it (an .ic at the running averages), and VREF has a 1 pF capacitor.
+
+## Amplifier turn-on step at EN (loop bench, tt)
+When EN rose, the output stage's source switches closed with VC already free: VC fell 50 mV within 1 ns, the
+amplifier slewed back at 10 mV/ns and the first swing overshot the lock point by 0.12 V, where the chain's pulses
+were already lost (duty overshoot 24 to 50 points at 2 GHz, 40 % in). Two changes together fixed it. The VC tie to
+VREF and a new tie of SN- to SN+ now let go about 3 ns after EN (an RC delay and two inverters in moidc_rcnet), so
+the turn-on step lands on VREF. With SN- tied to SN+ while EN is low, the integrator starts from a balanced input;
+before, VC stepped by (Dn - Dp) VDD / 3 at release. At tt, 2 GHz, 40 % in, overshoot went from 24 to 1.2 points and
+vc_start from 78 mV to 18 mV off VREF (loop bench, Cf 4 pF).
+
+## Level-shift current drawn through the EN-low gate (loop bench, tt)
+The first level shift took its 4 uA from VC through RLS. While EN was low that current flowed from VREF through
+the gate, so VREF sat 37 mV low and VC 17 mV under it. PMOS sources now feed the 4 uA into VC and into VREF (MLSP,
+MLBP), and neither node carries a DC load.
+
+## Weak cross-coupled inverters between the sharpening outputs (chain scans outside the tree, tt)
+A pair of weak inverters (0.75u/0.3u, then 1.5u/0.6u) between CKP_S and CKN_S raised the chains' common error at
+2 GHz, 40 % in, VC = 0.724 V from +0.10 % to +1.52 % and +2.04 %: the inverters' own rise and fall strengths add a
+duty shift to both paths. They were not kept; the common error stays open (see signoff/pending).
+
+## Slow corner at 2 GHz: the chain is a comparator (chain and loop benches, slow)
+At ss, 1.08 V, -40 C the chain turns a 40 % input into 0 % at the balance point, and from VC = 0.60 to 0.68 V its
+output goes from 0 to 100 %: about 1700 points per volt at the 40 % lock point against 292 at tt. Each stage that
+does not settle within a 200 ps phase carries that phase into the next, and the drivers' x1 stage (0.3u NMOS)
+does not pull its node below 0.2 V. The outer loop's crossover then moves up to the amplifier's and the loop
+falls into a limit cycle of about 70 ns (VC 0.41 to 0.83 V). Three attempts were made, each run at slow, 2 GHz,
+40 % in:
+1. Cf 4, 5, 6.3 and 7.75 pF (loop bench): the limit cycle stays at every value; its period barely moves.
+2. Foot current 1.5 and 2 times (fold copies 24u and 32u) with 4u heads and 3.5u switches: the chain passes the
+   pulse at the balance point and the slope falls to 690 points per volt; with Cf 7.75 pF the loop settles at
+   48.62 and 48.60 % (common -1.4 %, not locked), while tt becomes too slow to lock in its record (48.4 % at the
+   end) and the power at tt is 2.65 mW, over the 2.4 mW row.
+3. Drivers of fanout 3 with P/N 2 (x1 2u/1u, x2 6u/3u, x3 18u/9u): with 1.5 times the foot current the slope is
+   800 points per volt, the common error at lock -1.5 %, and the drivers' power at tt rises by 0.25 mW.
+None of these is kept: each costs power at tt and the common error grows. The figure stands in signoff/pending.
