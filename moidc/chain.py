@@ -104,12 +104,11 @@ def output_duty(t, v, threshold, start, period=None, name="output"):
         raise MeasureError(
             f"{name}: {max(rising.size - 1, 0)} whole cycles after {start * 1e9:.3f} ns, {MIN_CYCLES} needed"
         )
+    # An output that has not toggled for the last 1.5 periods has lost its pulses: it counts at its final rail
     if period is not None:
         last = max(rising[-1], falling[-1] if falling.size else rising[-1])
         if t[-1] - last > 1.5 * period:
-            raise MeasureError(
-                f"{name}: stops toggling {(t[-1] - last) * 1e12:.1f} ps before the end, neither running nor stuck"
-            )
+            return (100.0, True) if v[-1] > threshold else (0.0, True)
     starts, duty = duty_from_edges(rising, falling)
     bad = np.flatnonzero(~np.isfinite(duty))
     if bad.size:

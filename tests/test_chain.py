@@ -98,14 +98,16 @@ def test_pulses_dying_inside_the_window_count_at_the_rail(synth, tmp_path):
     assert found.duty_n == 0.0 and found.stuck_n
 
 
-def test_pulses_that_stop_late_in_the_window_are_an_error(synth, tmp_path):
-    # the last pulse ends inside the last half of the window: neither running nor stuck
+def test_pulses_that_stop_late_in_the_window_count_at_the_rail(synth, tmp_path):
+    # no edge in the last 1.5 periods: the pulses are lost and the output counts at the rail it ends on
     def stop(t, columns):
         late = t > 5.0e-9
         columns["v(ckn_out)"][late] = 0.001
 
     found = point(record(synth, tmp_path, 40.0, 60.0, change=stop))
-    assert found.duty_n is None and "stops toggling" in found.error
+    assert not found.error
+    assert found.duty_n == 0.0 and found.stuck_n
+    assert found.duty_p == pytest.approx(40.0, abs=1e-6) and not found.stuck_p
 
 
 def test_glitch_is_an_error(synth, tmp_path):
