@@ -313,6 +313,22 @@ def analyse_loop(
     return result
 
 
+def start_figures(raw, t_en, vc="v(vc)", vbn="v(vbn)"):
+    """VC at VC_START_DELAY after t_en, and the mean of vbn over the second half of the record after t_en.
+
+    For a record whose outputs lose pulses, so that no lock window can be formed: the start of the loop
+    is still judged.
+    """
+    t = _vector(raw, "time")
+    start = t_en + VC_START_DELAY
+    if not t[0] <= start < t[-1]:
+        raise MeasureError(f"record from {t[0] * 1e9:.3f} to {t[-1] * 1e9:.3f} ns holds no point {start * 1e9:.3f} ns")
+    control = _vector(raw, vc)
+    reference = _vector(raw, vbn)
+    half = t_en + (t[-1] - t_en) / 2.0
+    return float(np.interp(start, t, control)), _mean_over(t, reference, half, t[-1])
+
+
 def _band_reason(outputs, t_en, band_pct, lock):
     worst = None
     for output in outputs.values():

@@ -19,6 +19,7 @@ from moidc.measure import (
     later,
     lock_time,
     overshoot,
+    start_figures,
 )
 
 PERIOD = 500e-12
@@ -550,3 +551,31 @@ def test_enable_time_found_and_missing(tmp_path):
         measure.enable_time(raw.read(path), 1.08)
     with pytest.raises(raw.RawError):
         measure.enable_time(raw.read(path), 1.08, name="v(missing)")
+
+
+# Start of a loop that never forms a window
+
+
+def _start_record(tmp_path, names=("time", "v(vc)", "v(vbn)")):
+    t = np.linspace(0, 100e-9, 2001)
+    columns = {"time": t, "v(vc)": 0.60 + 1e6 * np.clip(t - 20e-9, 0, None), "v(vbn)": np.where(t < 60e-9, 0.50, 0.62)}
+    path = tmp_path / "start.raw"
+    raw.write(path, list(names), [columns[name] for name in names])
+    return raw.read(path)
+
+
+def test_start_figures_known_values(tmp_path):
+    vc_start, vbn = start_figures(_start_record(tmp_path), 20e-9, vc="v(vc)", vbn="v(vbn)")
+    # 2 ns after EN on a 1 mV/ns ramp; VBN averaged over the second half after EN only
+    assert vc_start == pytest.approx(0.602, abs=1e-6)
+    assert vbn == pytest.approx(0.62, abs=1e-6)
+
+
+def test_start_figures_missing_vector_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        start_figures(_start_record(tmp_path, names=("time", "v(vc)")), 20e-9, vc="v(vc)", vbn="v(vbn)")
+
+
+def test_start_figures_enable_outside_the_record_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        start_figures(_start_record(tmp_path), 99e-9, vc="v(vc)", vbn="v(vbn)")

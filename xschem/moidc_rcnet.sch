@@ -149,12 +149,12 @@ C {lab_pin.sym} 2260 470 0 1 {name=l128 lab=END}
 C {lab_pin.sym} 2220 500 0 0 {name=l129 lab=ENB}
 C {lab_pin.sym} 2260 530 0 1 {name=l130 lab=VSS}
 C {lab_pin.sym} 2260 500 0 1 {name=l131 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2560 500 0 0 {name=MSS l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2560 500 0 0 {name=MSS l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2580 470 0 1 {name=l132 lab=SNM}
 C {lab_pin.sym} 2540 500 0 0 {name=l133 lab=ENB}
 C {lab_pin.sym} 2580 530 0 1 {name=l134 lab=SNP}
 C {lab_pin.sym} 2580 500 0 1 {name=l135 lab=VSS}
-T {ties SN- to SN+ while the loop is held, so that the integrator starts from a balanced input: without it VC stepped by (Dn - Dp) VDD / 3 at release} 2600 535 0 0 0.15 0.15 {}
+T {ties SN- to SN+ while the loop is held, so that the integrator starts from a balanced input: without it VC stepped by (Dn - Dp) VDD / 3 at release. Wide, about 1 kohm: the two sense strings drive up to 27 uA through it when the outputs are stuck, and at 1u the amplifier's inputs sat 0.1 V apart at EN} 2600 535 0 0 0.15 0.15 {}
 T {Outer loop at tt (chain gains G from the chain bench, poles from the pm bench and the sizes here).
 Integrator: VC = (V(CKN_OUT) - V(CKP_OUT)) / (s Rs Cf), so the loop gain is VDD G / (s Rs Cf) and crossover
 fc = VDD G / (2 pi Rs Cf): 4.5 MHz at the steepest lock point (2 GHz, 40 %), 2.3 MHz at the flattest (0.8 GHz, 60 %).

@@ -71,6 +71,9 @@ make tran          # installs the Python packages, netlists the leaves, runs the
 |---|---|
 | `make tran CORNER=slow VDD=1.08 T=-40 FIN=2e9 DIN=0.40 CODE=0` | loop transient; prints both duties, common error, lock time, power and the raw file's place. CORNER is tt, slow, fast or a process name (tt ss ff sf fs); VDD and T default to the corner's |
 | `make trim CORNER=tt SEED=3` | production trim of mismatch sample 3 on the DC bench; prints the code (T4..T0) and the residual |
+| `make chain CORNER=tt` | the chains' open-loop curve (duty of each output against VC, 0 V to VDD in 50 mV steps, 0.8 and 2 GHz, 50 % in) into docs/plots/chain_CORNER.png |
+| `make crossings` | the shortest bench of each block at the crossings of the corners, outside CI; results in docs/crossings.md |
+| `make trim-sweep` | 30 mismatch samples trimmed at tt and run with the code frozen at 105 C 1.08 V and -40 C 1.32 V, outside CI |
 | `make netlists` | xschem leaves into build/netlists |
 | `make test` | pytest |
 | `make signoff` | `signoff run` on every configuration in signoff/ |
@@ -93,9 +96,9 @@ frequency or duty outside the specification's ranges run with a warning.
 
 | folder | contents |
 |---|---|
-| xschem/ | leaf schematics and symbols (moidc_csinv, moidc_inv, moidc_drv, moidc_opamp, moidc_rcnet, moidc_dac, moidc_bias) |
+| xschem/ | leaf schematics and symbols (moidc_csinv, moidc_inv, moidc_drv, moidc_vtoi, moidc_opamp, moidc_rcnet, moidc_dac, moidc_bias) |
 | spice/ | hand-written levels: moidc_pwchain, moidc_integ, moidc_core, moidc |
-| benches/ | ngspice decks (loop, pm, chain) and command benches (trim, loopmc, dacstep) with their post scripts |
+| benches/ | ngspice decks (loop, pm, chain) and command benches (chain, trim, loopmc, dacstep, crossings, trim sweep) with their post scripts |
 | moidc/ | Python package: raw reader, duty and lock measurement, trim search, DC bench, deck runner, stability |
 | signoff/ | sign-off configuration, the locked limits copy, pending list |
-| docs/ | design-review coverage (review.md) and design failures (failures.md) |
+| docs/ | design-review coverage (review.md), design failures (failures.md), crossings (crossings.md), plots |

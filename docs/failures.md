@@ -151,3 +151,22 @@ falls into a limit cycle of about 70 ns (VC 0.41 to 0.83 V). Three attempts were
 3. Drivers of fanout 3 with P/N 2 (x1 2u/1u, x2 6u/3u, x3 18u/9u): with 1.5 times the foot current the slope is
    800 points per volt, the common error at lock -1.5 %, and the drivers' power at tt rises by 0.25 mW.
 None of these is kept: each costs power at tt and the common error grows. The figure stands in signoff/pending.
+
+## Chain bench judged the mirror gates' start-up, not the chains (chain bench, tt)
+With CKP_IN low and CKN_IN high at the operating point, every foot on VGF sits in triode and every foot on VGC is
+off, so the first clock edges move about 24 fC between the two gates: VGC started 45 mV under its settled value and
+VGF 40 mV over it, and they took about 10 ns to meet. The 12-cycle records then read a balance point 22 mV above
+VREF and Dp - Dn of -3.0 points at VREF with 50 % in; with 32 cycles the same point read -0.32. Both inputs now
+start low, so that the two gates hold the same charge, and the 2 GHz records are 16 cycles long: the balance point
+reads 0.6 mV from VREF at tt, slow and fast.
+
+## Lost pulses late in a chain record (crossings run, ss 105 C 1.08 V)
+A point where one output's pulses died 1.8 ns before the end of the record was an error, since the output was
+neither toggling nor stuck over the whole judged half, and the sign sweep failed there. An output that has not
+toggled for the last 1.5 periods now counts at the rail it ends on, as a stuck output does.
+
+## Amplifier inputs apart at EN when the outputs are stuck (loop bench, slow, 2 GHz)
+At slow, 2 GHz, 40 % in, the outputs are stuck before EN, and the two sense strings drive their currents through
+the SN tie in opposite directions. A 1u/0.13u tie left SN- and SN+ about 0.1 V apart, the amplifier's first stage
+was driven to a rail when its output stage turned on, and VC sat 23.7 mV from VREF 2 ns after EN (vc_start row
+20 mV). The tie is now 8u/0.13u (about 1 kohm); the same run reads 8 mV.
