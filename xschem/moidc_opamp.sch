@@ -90,14 +90,14 @@ C {lab_pin.sym} -20 200 0 0 {name=l50 lab=EN}
 C {lab_pin.sym} 20 230 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 20 200 0 1 {name=l52 lab=VSS}
 T {enable inverter} 40 235 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 320 200 0 0 {name=CC model=cap_cmim w=24e-6 l=24e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 320 200 0 0 {name=CC model=cap_cmim w=28e-6 l=28e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 320 170 0 0 {name=l53 lab=FIRST}
 C {lab_pin.sym} 320 230 0 1 {name=l54 lab=ZERO}
-T {Miller cap 0.86 pF: with Cf at 2 pF, 0.54 pF left 53 deg at tt} 360 235 0 0 0.15 0.15 {}
+T {Miller cap 1.18 pF: with Cf at 6 pF and the converter as load, 0.86 pF left 53 deg at fast; 1.18 pF gives 67, 69, 64 deg at tt, slow, fast} 360 235 0 0 0.15 0.15 {}
 C {sg13g2_pr/rsil.sym} 640 200 0 0 {name=RZ w=0.5e-6 l=100e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 640 170 0 0 {name=l55 lab=ZERO}
 C {lab_pin.sym} 640 230 0 1 {name=l56 lab=OUT}
 T {nulling resistor about 1.4 kohm, above 1/gm of M5: left-half-plane zero} 680 235 0 0 0.15 0.15 {}
-T {In the outer loop the amplifier with Cf crosses unity at 17.5 MHz with 58 deg (pm bench, tt): at the loop's
-highest crossover, 4.5 MHz, it costs about 20 of the 30 deg that the poles inside the loop may take. Its output
+T {In the outer loop the amplifier with Cf crosses unity at 14.2 MHz with 67 deg (pm bench, tt): at the loop's
+highest crossover, 4.5 MHz, it costs about 18 of the 30 deg that the poles inside the loop may take. Its output
 carries only the converter's gate through 12.5 kohm and the 4 uA current sources, with no DC load.} -400 -560 0 0 0.15 0.15 {}

@@ -158,8 +158,8 @@ T {ties SN- to SN+ while the loop is held, so that the integrator starts from a 
 T {Outer loop at tt (chain gains G from the chain bench, poles from the pm bench and the sizes here).
 Integrator: VC = (V(CKN_OUT) - V(CKP_OUT)) / (s Rs Cf), so the loop gain is VDD G / (s Rs Cf) and crossover
 fc = VDD G / (2 pi Rs Cf): 4.5 MHz at the steepest lock point (2 GHz, 40 %), 2.3 MHz at the flattest (0.8 GHz, 60 %).
-Phase that the poles inside the loop cost at 4.5 MHz: amplifier (Cf loop crossing at 17.5 MHz, 58 deg) about 20 deg,
+Phase that the poles inside the loop cost at 4.5 MHz: amplifier (Cf loop crossing at 14.2 MHz, 67 deg) about 18 deg,
 pre-filter (5.2 kohm with Cp, 97 MHz) 2.7 deg, foot diodes (3.3 kohm with 0.45 pF, 106 MHz) 2.4 deg, MA gate
-(12.5 kohm with 0.1 pF, 127 MHz) 2.0 deg, chain and driver delay (0.3 ns) 0.5 deg: 28 deg, PM about 62 deg.
+(12.5 kohm with 0.1 pF, 127 MHz) 2.0 deg, chain and driver delay (0.3 ns) 0.5 deg: 26 deg, PM about 64 deg.
 There is no other capacitor on VC. At slow the 2 GHz chain gain is about six times that at tt (1700 points/V),
 fc moves near the amplifier's crossing and the margin is gone: the loop there is the open item.} -400 -700 0 0 0.15 0.15 {}

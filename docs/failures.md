@@ -170,3 +170,8 @@ At slow, 2 GHz, 40 % in, the outputs are stuck before EN, and the two sense stri
 the SN tie in opposite directions. A 1u/0.13u tie left SN- and SN+ about 0.1 V apart, the amplifier's first stage
 was driven to a rail when its output stage turned on, and VC sat 23.7 mV from VREF 2 ns after EN (vc_start row
 20 mV). The tie is now 8u/0.13u (about 1 kohm); the same run reads 8 mV.
+
+## Amplifier phase margin at fast with Cf at 6 pF (pm bench, CI run)
+With Cf raised from 2 to 6 pF and the converter's gate, behind 12.5 kohm, as the only load on VC, the amplifier's
+loop crossed at 16.4 MHz with 53.1 deg at fast, under the 55 deg row. The Miller capacitor went from 0.86 to
+1.18 pF: 66.7, 68.5 and 64.5 deg at tt, slow and fast (pm bench), crossing at 14.2 MHz at tt.
