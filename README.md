@@ -25,31 +25,53 @@ are equal. A 5-bit sign-magnitude current DAC, set once at production test, canc
 
 ## Results
 
-All figures are from the schematic (xschem leaves with estimated wire loads, ngspice 45, the kit's PSP models);
-nothing is extracted yet and the behavioural model is not built. Each row names the run that made it.
+All figures are from the schematic (xschem leaves with estimated wire loads, ngspice 45, the kit's PSP models), from
+the CI run of `signoff run signoff/moidc.toml` on this tree; nothing is extracted yet and the behavioural model is not
+built. The loop rows come from the loop bench (code 0), the chain rows from the chain bench (the chains and drivers
+open loop, VC forced), pm from the pm bench and step_pct from the dacstep bench. "no lock" means the loop bench
+printed locked = 0; a dash means the bench printed no such figure there. At slow, 2 GHz, the loop is in a limit
+cycle, and at slow, 0.8 GHz, it settles outside the band (see signoff/pending).
 
-| figure | condition | value | limit | source and run |
-|---|---|---|---|---|
-| locked (main_tt) | tt, 2 GHz, 40 % in, code 0 | 1 | 1 | schematic, loop bench (`signoff sim ... loop --corner tt`) |
-| duty CKP_OUT / CKN_OUT | tt, 2 GHz, 40 % in | 49.65 / 49.64 % | 49 to 51 % | schematic, loop bench |
-| common_pct | tt, 2 GHz, 40 % in | -0.35 % | (budget 0.25) | schematic, loop bench |
-| lock_ns | tt, 2 GHz, 40 % in | 75.4 ns | 200 (stretch 100) | schematic, loop bench |
-| power_mw | tt, 2 GHz, 40 % in | 1.78 mW | 2.4 | schematic, loop bench |
-| vc_ripple_mv | tt, 2 GHz, 40 % in | 21.6 mV p-p | (budget 2) | schematic, loop bench |
-| duty CKP_OUT / CKN_OUT | tt, 0.8 GHz, 60 % in | 49.25 / 49.23 %, lock 194 ns | 49 to 51 % | schematic, loop bench |
-| duty | tt, 2 GHz, 60 % in | no lock (limit cycle) | 49 to 51 % | schematic, loop bench; pending |
-| duty | tt, 0.8 GHz, 40 % in | no lock (VC out of range) | 49 to 51 % | schematic, loop bench; pending |
-| residual_pct | tt, 30 mismatch samples | -0.089 to +0.090 % (codes -2 to +1) | +-0.75 % | schematic, trim bench |
-| untrimmed_pct, 3 sigma | tt, 30 mismatch samples | 0.275 % | 0.6 % (project), 1.5 % (stretch) | schematic, trim bench |
-| step_pct, one trim code | tt / slow / fast | 0.103 / 0.092 / 0.111 % | 0.06 to 0.14 % (project) | schematic, dacstep bench |
-| pm_deg (minimum of three VC points) | tt / slow / fast | 71.7 / 72.2 / 72.7 deg | 55 deg | schematic, pm bench |
-| locked | slow / fast, 2 GHz, 40 % in | 0 / 0 (limit cycle / not every cycle in band) | 1 | schematic, loop bench; pending |
-| duty CKP_OUT / CKN_OUT | slow, 0.8 GHz, 60 % in | 50.48 / 50.45 %, lock 132 ns | 49 to 51 % | schematic, loop bench |
-| duty, trimmed mismatch samples | tt, 2 GHz, 40 % in | 5 of 10 lock, 49.05 to 50.83 % | 49 to 51 % | schematic, loopmc bench; pending |
-| vc_start - vbn | tt / slow / fast, 2 GHz, 40 % in | 1.2 to 14.8 mV | 20 mV | schematic, loop bench |
+| figure | tt | slow | fast | limit | row |
+|---|---|---|---|---|---|
+| duty CKP_OUT / CKN_OUT, 2 GHz, 40 % in | 49.96 / 49.94 | no lock | 49.15 / 49.15 | 49 to 51 % | duty_2g |
+| duty CKP_OUT / CKN_OUT, 2 GHz, 60 % in | 50.09 / 50.03 | no lock | 49.21 / 49.15 | 49 to 51 % | duty_2g |
+| duty CKP_OUT / CKN_OUT, 0.8 GHz, 40 % in | 50.03 / 50.02 | no lock | 49.47 / 49.47 | 49 to 51 % | duty_0g8 |
+| duty CKP_OUT / CKN_OUT, 0.8 GHz, 60 % in | 50.12 / 50.03 | no lock | 49.53 / 49.44 | 49 to 51 % | duty_0g8 |
+| common_pct, 2 GHz, 40 % in | -0.05 | - | -0.85 | -0.25 to 0.25 % (project) | common |
+| common_pct, 2 GHz, 60 % in | 0.06 | - | -0.82 | -0.25 to 0.25 % (project) | common |
+| common_pct, 0.8 GHz, 40 % in | 0.03 | - | -0.53 | -0.25 to 0.25 % (project) | common |
+| common_pct, 0.8 GHz, 60 % in | 0.08 | - | -0.51 | -0.25 to 0.25 % (project) | common |
+| lock_ns, 2 GHz, 40 % in | 91.1 | - | 153.0 | 200 ns | lock_2g |
+| overshoot_pct, 2 GHz, 40 % in | 0.06 | - | 0.86 | 2.5 points (project) | overshoot |
+| overshoot_pct, 2 GHz, 60 % in | 1.12 | - | 1.17 | 2.5 points (project) | overshoot |
+| vc_start - VREF, 2 GHz, 40 / 60 % in | 13.4 / 12.7 | 4.6 / 0.2 | 16.0 / 15.5 | 20 mV (project) | vc_start |
+| vc_ripple_mv, 0.8 GHz, 40 % in | 1.40 | 1.42 | 1.45 | (budget 2 mV) | - |
+| power_mw, 2 GHz, 40 % in | 2.02 | - | 2.58 | 2.4 mW at tt | power |
+| pm_deg (least of three VC points) | 66.7 | 68.5 | 64.5 | 55 deg | pm |
+| step_pct, one trim code | 0.103 | 0.092 | 0.111 | 0.06 to 0.14 % (project) | dacstep |
+| chain: sign kept, 2 GHz, 40 / 60 % in | 1 / 1 | 1 / 1 | 1 / 1 | 1 (project) | chain_sign |
+| chain: D(CKP_OUT) at 0.3 V / at VDD - 0.25 V, 0.8 GHz | 23.8 / 100.0 | 26.7 / 100.0 | 16.7 / 84.7 | <= 38 / >= 62 % (project) | chain_range_dn, chain_range_up |
+| chain: gain spread over the four lock points | 2.12 | 10.05 | 1.69 | 5 (project) | chain_spread |
+| chain: VC0 - VREF | 0.6 mV | 0.6 mV | 0.6 mV | 20 mV (project) | chain_balance |
+| chain: gain at the 2 GHz, 40 % lock point (points/V) | 314 | 1658 | 234 | - | - |
 
-The tt, slow and fast figures come from the CI run of `signoff run signoff/moidc.toml` (18 minutes on 8 cores); its
-report (build/signoff/moidc/report.json after `make signoff`) holds every figure at every corner.
+Over mismatch at tt (30 or 10 fixed seeds, from the same CI run):
+
+| figure | value | limit | bench |
+|---|---|---|---|
+| residual after trim | -0.092 to +0.100 % (codes -2 to +1) | +-0.75 % | trim |
+| untrimmed offset, 3 sigma | 0.293 % | 0.6 % (project), 1.5 % (stretch) | trim |
+| trimmed loop, 2 GHz, 40 % in | 7 of 10 lock, 49.40 to 50.56 % | 49 to 51 %, every sample | loopmc |
+| trimmed loop, 2 GHz, 60 % in | 7 of 10 lock, 49.45 to 50.80 % | 49 to 51 %, every sample | loopmc |
+| common error at the chains' balance point | mean 1.31 %, 3 sigma 2.96 % (samples -0.50 to +3.13 %) | 3 sigma 0.35 % (project) | chainmc |
+
+The samples that do not lock settle with a common error the loop cannot see, up to +3.4 %: the chains' mismatch is
+the open item behind duty_mc and chain_mc.
+
+The CI run took 33 minutes on 8 cores (1987 s for .ci/run, 1964 s of it in the spec check), one thread per ngspice
+run. Halving the loop bench's largest time step
+(2.5 ps to 1.25 ps at 2 GHz, tt, 40 % in) moved the locked duty by 0.02 points; doubling it moved it by 0.07 points.
 
 Only `SIGNOFF PASS` from the sign-off tool is a sign-off. This tree gives `SIGNOFF OPEN`: every failing item is listed
 in signoff/pending with its measured figure and reason.
