@@ -75,7 +75,7 @@ def loop_step(sample, condition):
             raise spice.SpiceError("mismatch fingerprint of the loop deck differs from the DC bench's")
         record = raw.read(setup.folder / "loop.raw")
         vdd = setup.corner.vdd
-        result = measure.analyse_loop(record, vdd, measure.enable_time(record, vdd), vc="v(xdut.vc)", vbn="v(xdut.vbn)")
+        result = measure.analyse_loop(record, vdd, measure.enable_time(record, vdd), vc="v(xdut.vc)", vbn="v(xdut.vref)")
         run.values = crossings.printed("\n".join(result.lines()))
         run.summary = result.summary()
         if not result.locked:
