@@ -26,7 +26,7 @@ A second review of the plan, by reading only, added the case below.
 
 | id | finding, in short | test or run that covers it | state |
 |---|---|---|---|
-| R2-1 | a trimmed part is never run away from typical, and the untrimmed budget that keeps codes at 6 or below gated nothing | project row untrimmed_budget (3 sigma of the untrimmed offset <= 0.6 %, 30 samples, trim bench); loopmc with codes frozen at tt, run at 105 C 1.08 V and -40 C 1.32 V | untrimmed_budget met at tt (0.293 %, trim bench, CI run); frozen codes run once outside CI: 0 of 30 samples lock at 105 C 1.08 V and 23 of 30 at -40 C 1.32 V (tt devices, codes frozen at tt, make trim-sweep); every sample's figures are in docs/crossings.md |
+| R2-1 | a trimmed part is never run away from typical, and the untrimmed budget that keeps codes at 6 or below gated nothing | project row untrimmed_budget (3 sigma of the untrimmed offset <= 0.6 %, 30 samples, trim bench); loopmc with codes frozen at tt, run at 105 C 1.08 V and -40 C 1.32 V | untrimmed_budget met at tt (0.293 %, trim bench, CI run); frozen codes run once outside CI: 0 of 30 samples lock at 105 C 1.08 V and 23 of 30 at -40 C 1.32 V (tt devices, codes frozen at tt, make trim-sweep); every sample's figures are in docs/crossings.md; the hot, low-supply case fails for every sample |
 
 The review of the first loop as built (L1 to L6) and the review of the revised plan (P1 to P5) added the rows
 below. Figures are from the schematic: the chain bench (`python3 benches/chain.py --corner CORNER`, run outside CI on
