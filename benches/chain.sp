@@ -32,8 +32,8 @@ XBIAS ibias iamp iref ictl vdd 0 moidc_bias
 XCTL vc vref vgc vgf ictl vdd 0 moidc_vtoi
 XP ckp_in ckp_sh vgc vgf vgc vgf vddc 0 moidc_pwchain
 XN ckn_in ckn_sh vgf vgc vgf vgc vddc 0 moidc_pwchain
-XDP ckp_sh ckp_out vddd 0 moidc_drv
-XDN ckn_sh ckn_out vddd 0 moidc_drv
+XDP ckp_sh ckp_out dxn dxp vddd 0 moidc_drv
+XDN ckn_sh ckn_out dxp dxn vddd 0 moidc_drv
 * estimate: wire load as in the core
 CWVGC vgc 0 15f
 CWVGF vgf 0 15f

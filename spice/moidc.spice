@@ -8,9 +8,9 @@ XBIAS IBIAS IAMP IREF ICTL VDD VSS moidc_bias
 * chains and integrator, sensing the driver outputs
 XCORE CKP_IN CKN_IN CKP_S CKN_S CKP_OUT CKN_OUT SNM SNP VC IAMP ICTL EN VREF VDD VSS moidc_core
 
-* output drivers
-XDRVP CKP_S CKP_OUT VDD VSS moidc_drv
-XDRVN CKN_S CKN_OUT VDD VSS moidc_drv
+* output drivers, their first nodes cross-coupled
+XDRVP CKP_S CKP_OUT DXN DXP VDD VSS moidc_drv
+XDRVN CKN_S CKN_OUT DXP DXN VDD VSS moidc_drv
 
 * trim DAC into the summing nodes
 XDAC T4 T3 T2 T1 T0 IREF SNM SNP VDD VSS moidc_dac

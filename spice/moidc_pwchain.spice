@@ -13,9 +13,11 @@
 * +-0.2 V, so the spread is about 1.5 to 2 (budget 5).
 * Mismatch. Foot 5u/0.5u: sigma(VT) = 3.9 mV / sqrt(2.5) = 2.5 mV, gm/I about 8 /V, 2.0 % of I0, 0.56 ps on a
 * 28 ps edge. Receivers: head 2.5u/0.13u (3.9 mV) and switch 2.6u/0.13u (6.7 mV) trip about 4 mV apart on a ramp of
-* I0 / C = 21 mV/ps, 0.19 ps. Eight starved edges: sigma(common) = 100 sqrt(8) 0.59 ps / (2 T) = 0.17 % at 2 GHz,
-* 3 sigma 0.5 % against the 0.35 % budget; the sharpening inverters' 1u/0.13u NMOS add about 0.3 ps each. The
-* foot diodes are shared by four feet, so their mismatch moves the balance point, which the trim removes.
+* I0 / C = 21 mV/ps, 0.19 ps. A gate-offset scan of one chain (chain deck, tt) gave about 0.07 % of common error
+* per device sigma, 1 % 3 sigma for the twelve starved-stage devices alone, so the chains cannot meet the 0.35 %
+* budget by their own size. The drivers' cross-coupled first nodes (moidc_drv) divide every term ahead of them by
+* about 100; what is left comes from the drivers behind the coupler. The foot diodes are shared by four feet, so
+* their mismatch moves the balance point, which the trim removes.
 
 .subckt moidc_pwchain IN OUT S1 S2 S3 S4 VDD VSS
 

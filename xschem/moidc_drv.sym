@@ -15,9 +15,15 @@ T {IN} -35 -24 0 0 0.15 0.15 {}
 B 5 57.5 -22.5 62.5 -17.5 {name=OUT dir=out}
 L 4 40 -20 60 -20 {}
 T {OUT} 35 -24 0 1 0.15 0.15 {}
-B 5 -62.5 -2.5 -57.5 2.5 {name=VDD dir=inout}
+B 5 -62.5 -2.5 -57.5 2.5 {name=XI dir=in}
 L 4 -60 0 -40 0 {}
-T {VDD} -35 -4 0 0 0.15 0.15 {}
-B 5 -62.5 17.5 -57.5 22.5 {name=VSS dir=inout}
+T {XI} -35 -4 0 0 0.15 0.15 {}
+B 5 57.5 -2.5 62.5 2.5 {name=XO dir=out}
+L 4 40 0 60 0 {}
+T {XO} 35 -4 0 1 0.15 0.15 {}
+B 5 -62.5 17.5 -57.5 22.5 {name=VDD dir=inout}
 L 4 -60 20 -40 20 {}
-T {VSS} -35 16 0 0 0.15 0.15 {}
+T {VDD} -35 16 0 0 0.15 0.15 {}
+B 5 57.5 17.5 62.5 22.5 {name=VSS dir=inout}
+L 4 40 20 60 20 {}
+T {VSS} 35 16 0 1 0.15 0.15 {}

@@ -175,3 +175,28 @@ was driven to a rail when its output stage turned on, and VC sat 23.7 mV from VR
 With Cf raised from 2 to 6 pF and the converter's gate, behind 12.5 kohm, as the only load on VC, the amplifier's
 loop crossed at 16.4 MHz with 53.1 deg at fast, under the 55 deg row. The Miller capacitor went from 0.86 to
 1.18 pF: 66.7, 68.5 and 64.5 deg at tt, slow and fast (pm bench), crossing at 14.2 MHz at tt.
+
+## Common error over corners, and its mismatch (chain and loop benches, tt, slow, fast)
+With the SH inverter's ratio set for tt, the locked loop read a common error within 0.08 % at tt but -0.85 % at
+fast and +1.2 % at slow (0.8 GHz, where the loop then settled out of band). Probing every node of both chains at
+the balance point (chain deck with internal nodes saved, 2 GHz, 50 % in) showed each stage adding its own rise and
+fall imbalance, and the drivers adding -1.2 % at tt and -3.6 % at fast: their x1 stage, a 0.3u NMOS, drove its
+node with 80 to 140 ps edges. A gate-offset scan of every device of one chain (10 mV on each gate in turn, chain
+deck, tt) put the chains' common-error 3 sigma at 2.25 %, led by that 0.3u NMOS and spread over the 1u NMOS of the
+buffers and SH, the heads, the switches and the feet (about 0.07 % each), so no single device could be enlarged
+to meet the 0.35 % row. Three attempts, after the weak cross-coupled inverters between the SH outputs above:
+1. Drivers re-tapered to a fanout of about 2 (x1 4u/1.6u, x2 7.5u/3u): the spread of the chain bench's lock-point
+   common error over tt, slow and fast fell from 3.5 to 1.2 points at 2 GHz, and the gate-offset scan from
+   2.25 % to 1.46 % 3 sigma, but the offset left at tt was -1.0 % at 2 GHz.
+2. A cross-coupled inverter between the SH outputs with P/N near 1 (1.2u/1u to 2.4u/2u): it added +1.4 to +2.1 %
+   to every corner at 2 GHz, with a spread of 0.6 points. Not kept.
+3. A cross-coupled inverter between the drivers' first nodes, its P/N scanned from 1 to 1.7 and its strength from
+   0.3 to 2.5 times x1's NMOS (chain bench at the four lock points, tt, slow and fast). At 2.5 times the pair
+   latches. Kept at 3.2u/2u with x1 2.4u/1u and x2 5u/2u: the locked loop reads -0.19 and -0.18 % at tt, 2 GHz,
+   -0.06 % at tt, 0.8 GHz, +0.09 % at fast, 2 GHz, +0.04 % at fast, 0.8 GHz and -0.16 % at slow, 0.8 GHz, which
+   now locks (loop bench). The power at tt is 2.35 mW. The gate-offset scan shows every device ahead of the
+   coupler divided by about 100; what is left comes from x2, x4 and the coupler (0.50 % 3 sigma), and chain_mc
+   over 30 seeds reads 3 sigma 0.82 %, mean 0.32 % (chainmc bench, tt), against 2.96 % before.
+A fourth step would move the coupler behind x2 or enlarge x2 and x4, which costs more power than the 0.05 mW left
+under the power row. chain_mc stays in signoff/pending. Slow at 2 GHz still loses pulses (see the slow-corner
+entry).
