@@ -11,12 +11,15 @@ converter turns VC into the two foot currents I0 (1 + x) and I0 (1 - x), with x 
 against its own reference VREF near mid-supply. Raising VC lengthens the true output's high time and shortens the
 complement's; each chain's delay change is odd in x, and the chains balance at VC = VREF at every corner. A
 differential RC-active integrator senses both driver outputs through rsil strings and drives VC until the two duties
-are equal. A 5-bit sign-magnitude current DAC, set once at production test, cancels the integrator's offset.
+are equal. The loop cannot see an error common to both outputs (D_p + D_n - 1), so the two output drivers hold
+their first nodes together with a cross-coupled inverter, which divides the chains' share of that error by about 100.
+A 5-bit sign-magnitude current DAC, set once at production test, cancels the integrator's offset.
 
 ```
- CKP_IN -> BUF -> [CS1 CS2 CS3 CS4] -> SH -> [DRV x1 x4 x16] -> CKP_OUT (40 fF) --Rs/2-+-Rs/2--> SN-  <- DAC
-                   VGC VGF VGC VGF                                          Cp to VSS
- CKN_IN -> BUF -> [CS1 CS2 CS3 CS4] -> SH -> [DRV x1 x4 x16] -> CKN_OUT (40 fF) --Rs/2-+-Rs/2--> SN+  <- DAC
+ CKP_IN -> BUF -> [CS1 CS2 CS3 CS4] -> SH -> [DRV x1 x2 x4] -> CKP_OUT (40 fF) --Rs/2-+-Rs/2--> SN-  <- DAC
+                   VGC VGF VGC VGF              x1 outputs                  Cp to VSS
+                                                cross-coupled
+ CKN_IN -> BUF -> [CS1 CS2 CS3 CS4] -> SH -> [DRV x1 x2 x4] -> CKN_OUT (40 fF) --Rs/2-+-Rs/2--> SN+  <- DAC
                    VGF VGC VGF VGC                                          Cp to VSS
         VC <---- two-stage Miller amplifier (PMOS pair), Cf from SN- to VC, Cg from SN+ to VSS, Rls to VSS
    VC, VREF -> converter (PMOS pair, fold, foot diodes) -> VGC, VGF;  EN low ties VC to VREF and SN- to SN+
@@ -29,56 +32,56 @@ All figures are from the schematic (xschem leaves with estimated wire loads, ngs
 the CI run of `signoff run signoff/moidc.toml` on this tree; nothing is extracted yet and the behavioural model is not
 built. The loop rows come from the loop bench (code 0), the chain rows from the chain bench (the chains and drivers
 open loop, VC forced), pm from the pm bench and step_pct from the dacstep bench. "no lock" means the loop bench
-printed locked = 0; a dash means the bench printed no such figure there. At slow, 2 GHz, the loop is in a limit
-cycle, and at slow, 0.8 GHz, it settles outside the band (see signoff/pending).
+printed locked = 0; a dash means the bench printed no such figure there. At slow, 2 GHz, the chains lose every
+pulse a little away from the lock point and the loop is in a limit cycle (see signoff/pending).
 
 | figure | tt | slow | fast | limit | row |
 |---|---|---|---|---|---|
-| duty CKP_OUT / CKN_OUT, 2 GHz, 40 % in | 49.96 / 49.94 | no lock | 49.15 / 49.15 | 49 to 51 % | duty_2g |
-| duty CKP_OUT / CKN_OUT, 2 GHz, 60 % in | 50.09 / 50.03 | no lock | 49.21 / 49.15 | 49 to 51 % | duty_2g |
-| duty CKP_OUT / CKN_OUT, 0.8 GHz, 40 % in | 50.03 / 50.02 | no lock | 49.47 / 49.47 | 49 to 51 % | duty_0g8 |
-| duty CKP_OUT / CKN_OUT, 0.8 GHz, 60 % in | 50.12 / 50.03 | no lock | 49.53 / 49.44 | 49 to 51 % | duty_0g8 |
-| common_pct, 2 GHz, 40 % in | -0.05 | - | -0.85 | -0.25 to 0.25 % (project) | common |
-| common_pct, 2 GHz, 60 % in | 0.06 | - | -0.82 | -0.25 to 0.25 % (project) | common |
-| common_pct, 0.8 GHz, 40 % in | 0.03 | - | -0.53 | -0.25 to 0.25 % (project) | common |
-| common_pct, 0.8 GHz, 60 % in | 0.08 | - | -0.51 | -0.25 to 0.25 % (project) | common |
-| lock_ns, 2 GHz, 40 % in | 91.1 | - | 153.0 | 200 ns | lock_2g |
-| overshoot_pct, 2 GHz, 40 % in | 0.06 | - | 0.86 | 2.5 points (project) | overshoot |
-| overshoot_pct, 2 GHz, 60 % in | 1.12 | - | 1.17 | 2.5 points (project) | overshoot |
-| vc_start - VREF, 2 GHz, 40 / 60 % in | 13.4 / 12.7 | 4.6 / 0.2 | 16.0 / 15.5 | 20 mV (project) | vc_start |
+| duty CKP_OUT / CKN_OUT, 2 GHz, 40 % in | 49.82 / 49.80 | no lock | 50.10 / 50.09 | 49 to 51 % | duty_2g |
+| duty CKP_OUT / CKN_OUT, 2 GHz, 60 % in | 49.84 / 49.79 | no lock | 50.12 / 50.07 | 49 to 51 % | duty_2g |
+| duty CKP_OUT / CKN_OUT, 0.8 GHz, 40 % in | 49.95 / 49.92 | 49.86 / 49.83 | 50.04 / 50.04 | 49 to 51 % | duty_0g8 |
+| duty CKP_OUT / CKN_OUT, 0.8 GHz, 60 % in | 49.98 / 49.89 | 49.89 / 49.80 | 50.08 / 50.00 | 49 to 51 % | duty_0g8 |
+| common_pct, 2 GHz, 40 % in | -0.19 | - | 0.09 | -0.25 to 0.25 % (project) | common |
+| common_pct, 2 GHz, 60 % in | -0.18 | - | 0.09 | -0.25 to 0.25 % (project) | common |
+| common_pct, 0.8 GHz, 40 % in | -0.06 | -0.16 | 0.04 | -0.25 to 0.25 % (project) | common |
+| common_pct, 0.8 GHz, 60 % in | -0.07 | -0.15 | 0.04 | -0.25 to 0.25 % (project) | common |
+| lock_ns, 2 GHz, 40 % in | 97.2 | - | 105.8 | 200 ns | lock_2g |
+| overshoot_pct, 2 GHz, 40 % in | 0.20 | - | 0.11 | 2.5 points (project) | overshoot |
+| overshoot_pct, 2 GHz, 60 % in | 0.28 | - | 0.36 | 2.5 points (project) | overshoot |
+| vc_start - VREF, 2 GHz, 40 / 60 % in | 12.9 / 12.5 | 3.6 / 0.4 | 14.7 / 14.4 | 20 mV (project) | vc_start |
 | vc_ripple_mv, 0.8 GHz, 40 % in | 1.40 | 1.42 | 1.45 | (budget 2 mV) | - |
-| power_mw, 2 GHz, 40 % in | 2.02 | - | 2.58 | 2.4 mW at tt | power |
+| power_mw, 2 GHz, 40 % in | 2.35 | - | 3.03 | 2.4 mW at tt | power |
 | pm_deg (least of three VC points) | 66.7 | 68.5 | 64.5 | 55 deg | pm |
 | step_pct, one trim code | 0.103 | 0.092 | 0.111 | 0.06 to 0.14 % (project) | dacstep |
 | chain: sign kept, 2 GHz, 40 / 60 % in | 1 / 1 | 1 / 1 | 1 / 1 | 1 (project) | chain_sign |
-| chain: D(CKP_OUT) at 0.3 V / at VDD - 0.25 V, 0.8 GHz | 23.8 / 100.0 | 26.7 / 100.0 | 16.7 / 84.7 | <= 38 / >= 62 % (project) | chain_range_dn, chain_range_up |
-| chain: gain spread over the four lock points | 2.12 | 10.05 | 1.69 | 5 (project) | chain_spread |
+| chain: D(CKP_OUT) at 0.3 V / at VDD - 0.25 V, 0.8 GHz | 23.9 / 100.0 | 25.6 / 100.0 | 17.2 / 91.0 | <= 38 / >= 62 % (project) | chain_range_dn, chain_range_up |
+| chain: gain spread over the four lock points | 2.00 | 5.59 | 1.68 | 5 (project) | chain_spread |
 | chain: VC0 - VREF | 0.6 mV | 0.6 mV | 0.6 mV | 20 mV (project) | chain_balance |
-| chain: gain at the 2 GHz, 40 % lock point (points/V) | 314 | 1658 | 234 | - | - |
+| chain: gain at the 2 GHz, 40 % lock point (points/V) | 300 | 925 | 237 | - | - |
 
 Over mismatch at tt (30 or 10 fixed seeds, from the same CI run):
 
 | figure | value | limit | bench |
 |---|---|---|---|
-| residual after trim | -0.092 to +0.100 % (codes -2 to +1) | +-0.75 % | trim |
+| residual after trim | -0.092 to +0.107 % (codes -2 to +1) | +-0.75 % | trim |
 | untrimmed offset, 3 sigma | 0.293 % | 0.6 % (project), 1.5 % (stretch) | trim |
-| trimmed loop, 2 GHz, 40 % in | 7 of 10 lock, 49.40 to 50.56 % | 49 to 51 %, every sample | loopmc |
-| trimmed loop, 2 GHz, 60 % in | 7 of 10 lock, 49.45 to 50.80 % | 49 to 51 %, every sample | loopmc |
-| common error at the chains' balance point | mean 1.31 %, 3 sigma 2.96 % (samples -0.50 to +3.13 %) | 3 sigma 0.35 % (project) | chainmc |
+| trimmed loop, 2 GHz, 40 % in | 10 of 10 lock, 49.38 to 49.99 % | 49 to 51 %, every sample | loopmc |
+| trimmed loop, 2 GHz, 60 % in | 10 of 10 lock, 49.37 to 49.98 % | 49 to 51 %, every sample | loopmc |
+| common error at the chains' balance point | mean 0.32 %, 3 sigma 0.82 % (samples -0.25 to +0.84 %) | 3 sigma 0.35 % (project) | chainmc |
 
-The samples that do not lock settle with a common error the loop cannot see, up to +3.4 %: the chains' mismatch is
-the open item behind duty_mc and chain_mc.
+The chains' common error over mismatch is still over its own budget, but the drivers' coupler keeps it small enough
+that every trimmed sample locks.
 
-The CI run took 33 minutes on 8 cores (1987 s for .ci/run, 1964 s of it in the spec check), one thread per ngspice
-run. Halving the loop bench's largest time step
-(2.5 ps to 1.25 ps at 2 GHz, tt, 40 % in) moved the locked duty by 0.02 points; doubling it moved it by 0.07 points.
+The spec check of this CI run took 1776 s on 8 cores, one thread per ngspice run. Halving the loop bench's largest time step (2.5 ps to
+1.25 ps at 2 GHz, tt, 40 % in) moved the locked duty of either output by under 0.01 points (49.82 and 49.80 %
+against 49.82 and 49.81 %, loop bench).
 
 Only `SIGNOFF PASS` from the sign-off tool is a sign-off. This tree gives `SIGNOFF OPEN`: every failing item is listed
 in signoff/pending with its measured figure and reason.
 
 ## Set-up and use
 
-The project needs ngspice 45, xschem 3.4, the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk), Python 3.11 and
+The project needs ngspice 45, xschem 3.4, KLayout 0.30, the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk), Python 3.11 and
 the `signoff` command (the project's sign-off tool, installed on the design machines; it is not part of this tree).
 Two commands do the whole set-up on a fresh machine:
 
@@ -123,4 +126,6 @@ frequency or duty outside the specification's ranges run with a warning.
 | benches/ | ngspice decks (loop, pm, chain) and command benches (chain, trim, loopmc, dacstep, crossings, trim sweep) with their post scripts |
 | moidc/ | Python package: raw reader, duty and lock measurement, trim search, DC bench, deck runner, stability |
 | signoff/ | sign-off configuration, the locked limits copy, pending list |
+| rules/ | the project's own KLayout rule scripts for the drawn core: latch-up distance (LU.b) and wide-metal spacing |
+| tests/ | pytest; tests/cases holds the inputs the project writes (the rule scripts' GDS cases are generated there at test time) |
 | docs/ | design-review coverage (review.md), design failures (failures.md), crossings (crossings.md), plots |

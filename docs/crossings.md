@@ -8,6 +8,11 @@ of the operating ranges, and `make trim-sweep` freezes each mismatch sample's tr
 with it hot at the low supply and cold at the high supply. Each section names its run, and every figure in it comes
 from the schematic (xschem leaves with estimated wire loads). A section is rewritten only by its own script.
 
+Both runs below were made before the output drivers gained their cross-coupled first nodes, so their common-error
+figures are those of the earlier drivers. A loop bench run of the nominal sample at tt devices, 105 C, 1.08 V,
+2 GHz on the present circuit still does not lock, for the reason given in the design-failures page (hot, low supply
+at 2 GHz).
+
 <!-- crossings begin -->
 ## Block benches at the crossings
 

@@ -200,3 +200,10 @@ to meet the 0.35 % row. Three attempts, after the weak cross-coupled inverters b
 A fourth step would move the coupler behind x2 or enlarge x2 and x4, which costs more power than the 0.05 mW left
 under the power row. chain_mc stays in signoff/pending. Slow at 2 GHz still loses pulses (see the slow-corner
 entry).
+
+## Hot, low supply at 2 GHz: the same pulse loss as slow (loop bench, tt devices, 105 C, 1.08 V)
+With the drivers' coupler in place, the nominal sample (no mismatch) at tt devices, 105 C, 1.08 V, 2 GHz still does
+not lock at 40 or 60 % input: at VC = VREF the chain turns a 40 % input into 3 %, pulses are lost a little away
+from the lock point, and VC cycles between -12 and +220 mV from VREF. At -40 C, 1.32 V the same sample locks at
+49.92 and 49.92 % in 72 ns. The frozen-code sweep's failures at 105 C, 1.08 V therefore come from the chains'
+speed at a low supply, as at slow, and not from the trim; the fix is the one the slow corner needs.

@@ -8,8 +8,8 @@ configuration, and the bench that made each is named in the test column.
 
 | id | finding, in short | test or run that covers it | state |
 |---|---|---|---|
-| DR1 | common error D_p + D_n - 1 invisible to the loop | loop bench prints common_pct at every run; project row common; chain bench prints it at each lock point | open: the locked loop reads within 0.08 % at tt, -0.85 to -0.51 % at fast and +1.2 % at slow, 0.8 GHz (CI run); weak cross-coupled inverters were tried and not kept (docs/failures.md) |
-| DR2 | chain mismatch lands in the common error | chainmc bench over 30 seeds at tt (row chain_mc); duty_mc | open: 3 sigma of the common error 2.96 % over 30 seeds (chainmc bench, CI run); 7 of 10 trimmed samples lock at each input duty (loopmc bench) |
+| DR1 | common error D_p + D_n - 1 invisible to the loop | loop bench prints common_pct at every run; project row common; chain bench prints it at each lock point | now where the loop locks: -0.19 to +0.09 % at tt, fast and slow 0.8 GHz, with the drivers' cross-coupled first nodes (CI run); slow at 2 GHz does not lock (signoff/pending) |
+| DR2 | chain mismatch lands in the common error | chainmc bench over 30 seeds at tt (row chain_mc); duty_mc | open: 3 sigma of the common error 0.82 % over 30 seeds (chainmc bench, CI run), over the 0.35 % row; duty_mc is met, 10 of 10 trimmed samples lock at each input duty (loopmc bench) |
 | DR3 | systematic error budget | loop bench duty_pct, vc_ripple_mv | now: printed by the loop bench |
 | DR4 | rsil self-capacitance loads the drivers; pre-filter needed | power row; vc_ripple_mv | now: Rs strings with a 0.32 pF mid-point Cp; power 2.02 mW at tt; VC ripple 0.13 mV p-p at 2 GHz and 1.40 mV at 0.8 GHz (loop bench, CI run), budget 2 mV |
 | DR5 | pm bench had no DC point; first-crossing PM wrong | pm bench with DC servo; tests of moidc.stability on a stand-in loop of known 60 deg and on an off-target record | now: pm 71.7, 72.2, 72.7 deg at tt, slow, fast |
@@ -37,12 +37,12 @@ of signoff/moidc.toml is named.
 |---|---|---|---|
 | L1 | hyperbolic control law: lost pulses just below VBN, no control above it | feet on mirror gates fed by the control converter (moidc_vtoi); rows chain_sign, chain_range_dn, chain_range_up | now: sign kept at tt, slow and fast (2 GHz, 40 and 60 % in, 0 to VDD); D(CKP_OUT) 23.8, 26.7, 16.7 % at VC = 0.3 V and 100, 100, 84.7 % at VDD - 0.25 V (tt, slow, fast, chain bench) |
 | L2 | under-damped outer loop | loop analysis in moidc_rcnet's and moidc_opamp's header text; row overshoot (loop bench) | open: 0.06 and 1.12 points at tt, 0.86 and 1.17 at fast (2 GHz, 40 and 60 %, CI run); at slow the loop is in a limit cycle (no figure) |
-| L3 | paths not alike at the balance point; common error | row common (locked loop, 0.8 and 2 GHz, 40 and 60 %) | open: within 0.06 % at tt; -0.82 % (2 GHz) and -0.53 % (0.8 GHz) at fast; +1.24 % at slow, 0.8 GHz, where the loop is then not locked |
-| L4 | chain mismatch sends trimmed samples out of band | row chain_mc (30 seeds, chainmc bench); duty_mc | open: 3 sigma of the common error 2.96 % (CI run); 7 of 10 trimmed samples lock at each input duty |
+| L3 | paths not alike at the balance point; common error | row common (locked loop, 0.8 and 2 GHz, 40 and 60 %) | now where the loop locks: -0.19 to -0.06 % at tt, +0.04 to +0.09 % at fast, -0.16 % at slow, 0.8 GHz (CI run); slow at 2 GHz does not lock |
+| L4 | chain mismatch sends trimmed samples out of band | row chain_mc (30 seeds, chainmc bench); duty_mc | duty_mc now: 10 of 10 trimmed samples lock at each input duty; chain_mc open at 3 sigma 0.82 % (CI run) |
 | L5 | kick-back of the feet onto VC; hold capacitor inside the loop | feet gates on VGC and VGF (0.34 pF each, foot diodes at 47 uA); no capacitor on VC; vc_ripple_mv printed by the loop bench | now: VC ripple 0.13 mV p-p at 2 GHz and 1.4 mV at 0.8 GHz (tt, loop bench), budget 2 mV |
 | L6 | run folders committed | `git ls-files` shows no runs/ folder | now: removed; run folders live under build/ |
 | P1 | a current linear in VC still spreads the loop gain 34x | converter with I0 (1 + x) and I0 (1 - x); row chain_spread | open: 2.12 at tt and 1.69 at fast; 10.0 at slow, where the 2 GHz, 40 % gain is 1658 points/V |
 | P2 | records shorter than the slowest time constant | loop deck judges from 6 tau (192 ns at 2 GHz, 600 ns at 0.8 GHz); moidc.measure test of a 0.8 GHz, tau = 60 ns exponential at the deck's stop time | now |
 | P3 | "no lost pulse" and the range rows cannot both hold | row chain_sign counts a stuck output at its rail; moidc.chain tests | now |
 | P4 | EN ties VC to a point that is not the balance point | VREF from a divider, pair balanced by symmetry; EN low ties VC to VREF and SN- to SN+; rows chain_balance and vc_start | now: VC0 - VREF 0.6 mV at tt, slow and fast (chain bench) |
-| P5 | receivers' trip points count in the mismatch | hand analysis in moidc_pwchain's header; weak cross-coupled inverters tried (docs/failures.md); row chain_mc | open: the hand estimate (feet and receivers, 0.5 % 3 sigma) is six times under the 2.96 % measured, so the dominant devices are still to be found |
+| P5 | receivers' trip points count in the mismatch | hand analysis in moidc_pwchain's header; gate-offset scan of every device of one chain; the drivers' cross-coupled first nodes (docs/failures.md); row chain_mc | open: the scan put the chains' own devices at 2.25 % 3 sigma, spread over every stage; the coupler divides them by about 100, and the 0.82 % left (chainmc bench) comes from the drivers behind it |
