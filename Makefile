@@ -54,6 +54,18 @@ chain: setup netlists
 	@mkdir -p docs/plots
 	$(PYTHON) benches/chain.py --corner $(CORNER) --curve docs/plots/chain_$(CORNER).png
 
+# Draw the core with Magic's device generators; the GDS stays in build/layout
+MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+.PHONY: layout
+layout: build/layout/moidc_core.gds
+
+build/layout/moidc_core.gds: layout/moidc_core.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@grep -i "error" build/layout/magic.log && { echo "layout: Magic reported errors, see build/layout/magic.log"; exit 1; } || true
+	@test -s $@ || { echo "layout: Magic wrote no $@, see build/layout/magic.log"; exit 1; }
+
 # Run the crossings and the frozen-code sweep, outside CI
 .PHONY: chain crossings trim-sweep
 crossings: setup netlists
@@ -72,4 +84,4 @@ signoff: setup netlists
 check: test signoff
 
 clean:
-	rm -rf build/netlists build/runs build/signoff
+	rm -rf build/netlists build/runs build/signoff build/layout
