@@ -56,8 +56,12 @@ chain: setup netlists
 
 # Draw the core with Magic's device generators; the GDS stays in build/layout
 MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
-.PHONY: layout
+.PHONY: layout layout-check
 layout: build/layout/moidc_core.gds
+
+# The project's own rule scripts on the drawn core, as CI runs them
+layout-check: layout
+	$(PYTHON) rules/check.py build/layout/moidc_core.gds moidc_core build/layout
 
 build/layout/moidc_core.gds: layout/moidc_core.tcl
 	@mkdir -p build/layout
@@ -80,8 +84,8 @@ test: setup netlists
 signoff: setup netlists
 	@for config in $(SIGNOFF_CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
-# Everything CI runs: build, tests, sign-off
-check: test signoff
+# Everything CI runs: build, tests, the own rules on the layout, sign-off
+check: test layout-check signoff
 
 clean:
 	rm -rf build/netlists build/runs build/signoff build/layout

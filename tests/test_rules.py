@@ -3,7 +3,6 @@
 import shutil
 import subprocess
 import sys
-import xml.etree.ElementTree as ElementTree
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -14,21 +13,17 @@ sys.path.insert(0, str(ROOT / "tests" / "cases"))
 
 import rule_cases  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "rules"))
+
+import check  # noqa: E402
+
 KLAYOUT = shutil.which("klayout")
+CHECK = ROOT / "rules" / "check.py"
 
 
 def markers(script, gds, folder):
     """{rule: count} of the markers that rules/SCRIPT.drc writes on one GDS"""
-    report = folder / f"{gds.stem}.{script}.lyrdb"
-    command = [KLAYOUT, "-b", "-r", str(ROOT / "rules" / f"{script}.drc"),
-               "-rd", f"input={gds}", "-rd", f"top_cell={rule_cases.TOP}", "-rd", f"report={report}"]
-    done = subprocess.run(command, capture_output=True, text=True, timeout=120)
-    assert done.returncode == 0, done.stdout + done.stderr
-    counts = {}
-    for item in ElementTree.parse(report).getroot().iter("item"):
-        rule = item.findtext("category").strip("'")
-        counts[rule] = counts.get(rule, 0) + 1
-    return counts
+    return check.markers(script, gds, rule_cases.TOP, folder / f"{gds.stem}.{script}.lyrdb")
 
 
 @pytest.fixture(scope="module")
@@ -76,3 +71,28 @@ def test_garbled_input_fails(folder):
                "-rd", f"top_cell={rule_cases.TOP}", "-rd", f"report={report}"]
     done = subprocess.run(command, capture_output=True, text=True, timeout=120)
     assert done.returncode != 0
+
+
+def _run_check(gds, folder):
+    return subprocess.run([sys.executable, str(CHECK), str(gds), rule_cases.TOP, str(folder)],
+                          capture_output=True, text=True, timeout=300)
+
+
+def test_check_passes_a_clean_layout(folder):
+    case = next(case for case in rule_cases.CASES if case.name == "m1e_pass")
+    done = _run_check(case.write(folder), folder / "check_pass")
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert "latchup on CASE: no marker" in done.stdout
+
+
+def test_check_fails_a_layout_with_markers(folder):
+    case = next(case for case in rule_cases.CASES if case.name == "lub_far")
+    done = _run_check(case.write(folder), folder / "check_fail")
+    assert done.returncode == 1, done.stdout + done.stderr
+    assert "own/latchup/LU.b: 1 markers" in done.stdout
+
+
+def test_check_stops_on_a_missing_gds(folder):
+    done = _run_check(folder / "absent.gds", folder / "check_missing")
+    assert done.returncode == 2
+    assert "no such GDS" in done.stderr

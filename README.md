@@ -81,13 +81,13 @@ in signoff/pending with its measured figure and reason.
 
 ## Set-up and use
 
-The project needs ngspice 45, xschem 3.4, KLayout 0.30, the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk), Python 3.11 and
+The project needs ngspice 45, xschem 3.4, KLayout 0.30, Magic 8.3, the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk), Python 3.11 and
 the `signoff` command (the project's sign-off tool, installed on the design machines; it is not part of this tree).
 Two commands do the whole set-up on a fresh machine:
 
 ```
 make tran          # installs the Python packages, netlists the leaves, runs the loop at tt, 2 GHz, 40 % input
-.ci/run            # the tests: netlists, pytest, then signoff run on every configuration in signoff/
+.ci/run            # the tests: netlists, pytest, the own rules on the layout, then signoff run on every configuration
 ```
 
 `.ci/run` calls `make check`, which is the test command. Other targets:
@@ -99,6 +99,8 @@ make tran          # installs the Python packages, netlists the leaves, runs the
 | `make chain CORNER=tt` | the chains' open-loop curve (duty of each output against VC, 0 V to VDD in 50 mV steps, 0.8 and 2 GHz, 50 % in) into docs/plots/chain_CORNER.png |
 | `make crossings` | the shortest bench of each block at the crossings of the corners, outside CI; results in docs/crossings.md |
 | `make trim-sweep` | 30 mismatch samples trimmed at tt and run with the code frozen at 105 C 1.08 V and -40 C 1.32 V, outside CI |
+| `make layout` | the core's layout with Magic (layout/moidc_core.tcl) into build/layout/moidc_core.gds; only the two pulse-width chains are drawn so far |
+| `make layout-check` | the project's own rule scripts (rules/) on that GDS; fails on any marker |
 | `make netlists` | xschem leaves into build/netlists |
 | `make test` | pytest |
 | `make signoff` | `signoff run` on every configuration in signoff/ |
@@ -126,6 +128,7 @@ frequency or duty outside the specification's ranges run with a warning.
 | benches/ | ngspice decks (loop, pm, chain) and command benches (chain, trim, loopmc, dacstep, crossings, trim sweep) with their post scripts |
 | moidc/ | Python package: raw reader, duty and lock measurement, trim search, DC bench, deck runner, stability |
 | signoff/ | sign-off configuration, the locked limits copy, pending list |
-| rules/ | the project's own KLayout rule scripts for the drawn core: latch-up distance (LU.b) and wide-metal spacing |
+| layout/ | the core's Magic Tcl layout script (GDS is written to build/layout, never committed) |
+| rules/ | the project's own KLayout rule scripts for the drawn core: latch-up distance (LU.b) and wide-metal spacing, and check.py, which runs them |
 | tests/ | pytest; tests/cases holds the inputs the project writes (the rule scripts' GDS cases are generated there at test time) |
 | docs/ | design-review coverage (review.md), design failures (failures.md), crossings (crossings.md), plots |
