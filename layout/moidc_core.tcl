@@ -20,7 +20,7 @@ proc rect {layer x1 y1 x2 y2} {
 
 # Paint a via centred at (x, y) with 0.3 um of metal on both sides, for the endcap enclosures (M2.c1, V1.c1)
 proc via {layer x y} {
-    set metals [dict get {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4}} $layer]
+    set metals [dict get {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4} via4 {metal4 metal5}} $layer]
     foreach metal $metals {
         rect $metal [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
     }
@@ -112,46 +112,227 @@ pin VDD metal1 -0.5 10.8 0 11.4
 pin VSS metal1 -0.5 -2.6 0 -2.0
 save $out/moidc_pwchain.mag
 
+# Control converter
+# Transistors in two rows over a routing channel: NMOS below with their gates on top, PMOS above with their gates
+# below. Every terminal drops a Metal2 stub to its net's Metal3 track in the channel; the resistors stand right of
+# the rows and the capacitors above the PMOS row, reaching their tracks in Metal2 and Metal4.
+
+# channel tracks, one a net, Metal3
+set nets {VC VREF VGC VGF ICTL P GA DN SA SB DA DB PA PB VSS VDD}
+set i 0
+foreach net $nets { set track($net) [expr {5.3 + 0.6 * $i}]; incr i }
+set prow 15.0
+array set span {}
+set stubs {}
+
+# Drop a Metal2 stub from (x, y) to the net's track and widen the track's span; stop on a stub of another
+# net within Metal2 spacing
+proc stub {net x y {landing 1}} {
+    global track span stubs
+    set t $track($net)
+    set lo [expr {min($y, $t)}]
+    set hi [expr {max($y, $t)}]
+    foreach other $stubs {
+        lassign $other onet ox olo ohi
+        if {$onet ne $net && abs($ox - $x) < 0.51 && $olo < $hi + 0.51 && $ohi > $lo - 0.51} {
+            error "stub of $net at x $x, y $lo to $hi, hits the stub of $onet at x $ox"
+        }
+    }
+    if {$landing} { via via1 $x $y }
+    if {$y < $t} { rect metal2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$t + 0.15}] } \
+    else { rect metal2 [expr {$x - 0.15}] [expr {$t - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}] }
+    via via2 $x $t
+    if {[info exists span($net)]} {
+        lassign $span($net) a b
+        set span($net) [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+    } else { set span($net) [list $x $x] }
+    lappend stubs [list $net $x $lo $hi]
+}
+
+# Place one transistor: NMOS on the bottom row (gates on top), PMOS on the top row (gates below);
+# even strips are the drain, odd strips the source; a source on a rail runs straight to it
+proc mos {name type W L ng x d g s} {
+    global prow
+    set wf [expr {double($W) / $ng}]
+    set pitch [expr {$L + 0.38}]
+    if {$type eq "nmos"} {
+        dev sg13_lv_nmos $name $wf $L $x 0 nf $ng topc 1 botc 0 conn_gates 1
+        set x1 [expr {$x + 0.02}]
+        set gy [expr {$wf + 0.40}]
+        set sy [expr {$wf - 0.04}]
+        rect metal1 [expr {$x - 0.7}] [expr {$wf + 0.32}] [expr {$x + 0.3}] [expr {$wf + 0.48}]
+    } else {
+        dev sg13_lv_pmos $name $wf $L $x $prow nf $ng topc 0 botc 1 conn_gates 1
+        set x1 [expr {$x + 0.33}]
+        set gy [expr {$prow + 0.15}]
+        set sy [expr {$prow + 0.59}]
+        rect metal1 [expr {$x - 0.7}] [expr {$prow + 0.07}] [expr {$x + 0.6}] [expr {$prow + 0.23}]
+    }
+    stub $g [expr {$x - 0.45}] $gy
+    for {set k 0} {$k <= $ng} {incr k} {
+        set sx [expr {$x1 + $k * $pitch}]
+        set net [expr {$k % 2 ? $s : $d}]
+        if {$net eq "VSS"} {
+            rect metal1 $sx -0.8 [expr {$sx + 0.26}] 0.5
+        } elseif {$net eq "VDD"} {
+            rect metal1 $sx [expr {$prow + 4}] [expr {$sx + 0.26}] [expr {$prow + 6.3}]
+        } else {
+            stub $net [expr {$sx + 0.13}] $sy
+        }
+    }
+    return [expr {$x + $ng * $pitch + 0.3 + ($type eq "pmos" ? 0.62 : 0) + 1.4}]
+}
+
+load moidc_vtoi -force
+set x 1.0
+foreach m {
+    {MLB nmos 1.6 1 1 P DN VSS} {MLS nmos 1.6 1 1 GA DN VSS} {MSD nmos 4 1 1 DN DN VSS}
+    {MNA nmos 4 1 1 DA DA VSS} {MNB nmos 4 1 1 DB DB VSS} {MNA2 nmos 8 1 2 PA DA VSS} {MNB2 nmos 8 1 2 PB DB VSS}
+    {MFA nmos 0.84 0.5 1 VGF VGF VSS} {MFB nmos 0.84 0.5 1 VGC VGC VSS}} {
+    set x [mos {*}[lrange $m 0 4] $x {*}[lrange $m 5 end]]
+}
+set nend $x
+foreach m {
+    {MLBP pmos 8 1 2 VREF ICTL VDD} {MLSP pmos 8 1 2 VC ICTL VDD} {MSP pmos 20 1 4 DN ICTL VDD}
+    {MPD pmos 20 1 4 ICTL ICTL VDD} {MTA pmos 20 1 4 SA ICTL VDD} {MTB pmos 20 1 4 SB ICTL VDD}
+    {MA pmos 20 0.5 4 DA GA SA} {MB pmos 20 0.5 4 DB P SB}
+    {MPA pmos 8 0.5 2 PA PA VDD} {MPB pmos 8 0.5 2 PB PB VDD} {MPA2 pmos 16 0.5 4 VGF PA VDD} {MPB2 pmos 16 0.5 4 VGC PB VDD}} {
+    set x [mos {*}[lrange $m 0 4] $x {*}[lrange $m 5 end]]
+}
+set width $x
+set rowend $x
+
+# Resistors: vertical rppd bars right of the rows, each end down to its track in Metal2
+proc res {name l x y a b} {
+    dev rppd $name 0.5 $l $x $y guard 0 bar 0
+    rect metal2 [expr {$x + 0.07}] [expr {$y + $l + 0.485}] [expr {$x + 1.2}] [expr {$y + $l + 0.855}]
+    stub $a [expr {$x + 1.05}] [expr {$y + $l + 0.67}] 0
+    stub $b [expr {$x + 0.25}] [expr {$y + 0.19}] 0
+}
+set rx [expr {$width + 1.5}]
+foreach r {{RT 31.4 VDD VREF} {RB 34.6 VREF VSS} {RLB 41.7 VREF P} {RLS 41.7 VC GA} {RD 40 SA SB}} {
+    lassign $r name l a b
+    res $name $l $rx 15.0 $a $b
+    set rx [expr {$rx + 2.5}]
+}
+set width $rx
+
+# Capacitors: cmim above the PMOS row; each plate reaches its track by a Metal4 line (top plate over a TopMetal1
+# tab and TopVia1 to a Metal5 island, bottom plate over a Metal5 tab)
+# Drop a Metal4 line from a Metal5 point (x, y) to the net's track
+proc drop4 {net x y} {
+    global track span
+    set t $track($net)
+    via via4 $x $y
+    rect metal4 [expr {$x - 0.15}] [expr {$t - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    via via3 $x $t
+    if {[info exists span($net)]} {
+        lassign $span($net) a b
+        set span($net) [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+    } else { set span($net) [list $x $x] }
+}
+proc cap {name w x y top bottom} {
+    dev cap_cmim $name $w $w $x $y dummy 0
+    rect metal5 [expr {$x - 2.0}] [expr {$y + 1.0}] $x [expr {$y + 2.0}]
+    drop4 $bottom [expr {$x - 1.5}] [expr {$y + 1.5}]
+    set e [expr {$x + $w + 0.4}]
+    rect metal6 [expr {$e - 1.0}] [expr {$y + 1.0}] [expr {$e + 4.0}] [expr {$y + 3.0}]
+    rect metal5 [expr {$e + 1.8}] [expr {$y + 1.0}] [expr {$e + 4.0}] [expr {$y + 3.0}]
+    rect via5 [expr {$e + 2.3}] [expr {$y + 1.35}] [expr {$e + 3.6}] [expr {$y + 2.65}]
+    drop4 $top [expr {$e + 2.4}] [expr {$y + 2.0}]
+}
+cap CDA 15 33.0 25.0 VGF VSS
+cap CDB 15 57.0 25.0 VGC VSS
+foreach {cx cy} {81.0 25.0 114.0 25.0 81.0 57.0 114.0 57.0} {
+    cap CREF$cx$cy 25.8 $cx $cy VREF VSS
+}
+
+# rails, ties and the well; the VSS and VDD tracks reach their rails left of the rows
+rect metal1 -1.5 -1.4 $width -0.8
+stub VSS -1.0 -1.1
+rect metal1 -1.5 [expr {$prow + 6.3}] [expr {$nend - 0.3}] [expr {$prow + 6.9}]
+stub VDD -1.0 [expr {$prow + 6.6}]
+rect ptap 0.2 -1.35 [expr {$width - 0.2}] -0.85
+rect ptapc 0.3 -1.25 [expr {$width - 0.3}] -0.95
+rect nwell [expr {$nend - 0.5}] [expr {$prow - 0.1}] [expr {$rowend + 0.3}] [expr {$prow + 7.2}]
+rect metal1 [expr {$nend - 0.3}] [expr {$prow + 6.3}] $rowend [expr {$prow + 6.9}]
+rect ntap [expr {$nend - 0.1}] [expr {$prow + 6.35}] [expr {$rowend - 0.2}] [expr {$prow + 6.85}]
+rect ntapc $nend [expr {$prow + 6.45}] [expr {$rowend - 0.3}] [expr {$prow + 6.75}]
+
+# tracks over their stubs
+foreach net $nets {
+    if {![info exists span($net)]} { puts "no stub on $net"; continue }
+    lassign $span($net) a b
+    rect metal3 [expr {$a - 0.15}] [expr {$track($net) - 0.15}] [expr {$b + 0.15}] [expr {$track($net) + 0.15}]
+}
+
+foreach net {VC VREF VGC VGF ICTL} {
+    lassign $span($net) a b
+    pin $net metal3 [expr {$a - 0.15}] [expr {$track($net) - 0.15}] [expr {$a + 0.15}] [expr {$track($net) + 0.15}]
+}
+pin VSS metal1 0 -1.4 0.5 -0.8
+pin VDD metal1 [expr {$nend - 0.3}] [expr {$prow + 6.3}] [expr {$nend + 0.2}] [expr {$prow + 6.9}]
+save $out/moidc_vtoi.mag
+
 # Core
-# The complement chain is the true chain flipped about the shared VSS rail (y = -2.3 um), so every device keeps its
-# orientation and both rows are wired alike. Each row's near bus feeds its odd stages: VGC in the true chain, VGF in
-# the complement, so the buses cross over in Metal4 at the left end.
+# The converter sits at the origin and the chains to its right, at x = xc. The complement chain is the true chain
+# flipped about the shared VSS rail (y = -2.3 um), so every device keeps its orientation and both rows are wired
+# alike. Each row's near bus feeds its odd stages: VGC in the true chain, VGF in the complement, so the buses cross
+# over in Metal4 at the chains' left end, where they meet the converter's tracks.
+set convend $width
+set xc [expr {ceil($convend) + 10.0}]
 addpath $out
 load moidc_core -force
 box 0 0 0 0
-getcell moidc_pwchain child 0 0 parent 0 0
+getcell moidc_vtoi child 0 0 parent 0 0
+identify XCTL
+getcell moidc_pwchain child 0 0 parent ${xc}um 0
 identify XCHP
-getcell moidc_pwchain v child 0 -2.3um parent 0 -2.3um
+getcell moidc_pwchain v child 0 -2.3um parent ${xc}um -2.3um
 identify XCHN
 
 # Mirror a y of the true chain into the complement chain
 proc flip {y} { return [expr {-4.6 - $y}] }
 
-# cross the buses over: VGC on the true near and complement far bus, VGF on the others
-foreach {net x ytrue ycomp} [list VGC -1.5 $busa [flip $busb] VGF -2.5 $busb [flip $busa]] {
-    rect metal3 [expr {$x - 0.3}] [expr {$ytrue - 0.2}] -0.5 [expr {$ytrue + 0.2}]
-    rect metal3 [expr {$x - 0.3}] [expr {$ycomp - 0.2}] -0.5 [expr {$ycomp + 0.2}]
-    rect metal4 [expr {$x - 0.15}] [expr {$ycomp - 0.2}] [expr {$x + 0.15}] [expr {$ytrue + 0.2}]
+# cross the buses over and take each up to the converter's track
+foreach {net dx ytrue ycomp} [list VGC -1.5 $busa [flip $busb] VGF -2.5 $busb [flip $busa]] {
+    set x [expr {$xc + $dx}]
+    rect metal3 [expr {$x - 0.3}] [expr {$ytrue - 0.2}] [expr {$xc - 0.5}] [expr {$ytrue + 0.2}]
+    rect metal3 [expr {$x - 0.3}] [expr {$ycomp - 0.2}] [expr {$xc - 0.5}] [expr {$ycomp + 0.2}]
+    rect metal4 [expr {$x - 0.15}] [expr {$ycomp - 0.2}] [expr {$x + 0.15}] [expr {$track($net) + 0.15}]
     via via3 $x $ytrue
     via via3 $x $ycomp
+    rect metal3 [expr {[lindex $span($net) 1] - 0.15}] [expr {$track($net) - 0.15}] [expr {$x + 0.15}] [expr {$track($net) + 0.15}]
+    via via3 $x $track($net)
 }
 
-# tie the complement's VDD rail to the true chain's at the left end
-rect metal1 -3.8 10.8 -0.5 11.4
-rect metal1 -3.8 [flip 11.4] -0.5 [flip 10.8]
-rect metal1 -3.8 [flip 11.4] -3.2 11.4
+# tie both chains' VDD rails at their right end, and up to the converter's VDD rail
+set vx [expr {$xc + 7 * $pitch}]
+set vdd_y [expr {$prow + 6.3}]
+rect metal1 [expr {$vx - 0.5}] 10.8 [expr {$vx + 1.0}] 11.4
+rect metal1 [expr {$vx - 0.5}] [flip 11.4] [expr {$vx + 1.0}] [flip 10.8]
+rect metal1 [expr {$vx + 0.4}] [flip 11.4] [expr {$vx + 1.0}] [expr {$vdd_y + 0.6}]
+rect metal1 [expr {$rowend - 0.5}] $vdd_y [expr {$vx + 1.0}] [expr {$vdd_y + 0.6}]
 
-# ports of the chains on the core
-set out_x [expr {6 * $pitch}]
+# join the VSS rails
+rect metal1 [expr {$convend - 0.5}] -2.6 $xc -0.8
+
+# ports on the core
+set out_x [expr {$xc + 6 * $pitch}]
 foreach {name layer x1 y1 x2 y2} [list \
-    CKP_IN metal1 1.36 3.5 1.62 3.8 \
-    CKN_IN metal1 1.36 [flip 3.8] 1.62 [flip 3.5] \
+    CKP_IN metal1 [expr {$xc + 1.36}] 3.5 [expr {$xc + 1.62}] 3.8 \
+    CKN_IN metal1 [expr {$xc + 1.36}] [flip 3.8] [expr {$xc + 1.62}] [flip 3.5] \
     CKP_S metal1 [expr {$out_x + 0.02}] 4.0 [expr {$out_x + 0.28}] 4.3 \
     CKN_S metal1 [expr {$out_x + 0.02}] [flip 4.3] [expr {$out_x + 0.28}] [flip 4.0] \
-    VDD metal1 -0.5 10.8 0 11.4 \
-    VSS metal1 -0.5 -2.6 0 -2.0] {
+    VDD metal1 -1.5 $vdd_y -1.0 [expr {$vdd_y + 0.6}] \
+    VSS metal1 -1.5 -1.4 -1.0 -0.8] {
     rect $layer $x1 $y1 $x2 $y2
     pin $name $layer $x1 $y1 $x2 $y2
+}
+foreach net {VC VREF ICTL} {
+    set x [lindex $span($net) 0]
+    rect metal3 [expr {$x - 0.15}] [expr {$track($net) - 0.15}] [expr {$x + 0.15}] [expr {$track($net) + 0.15}]
+    pin $net metal3 [expr {$x - 0.15}] [expr {$track($net) - 0.15}] [expr {$x + 0.15}] [expr {$track($net) + 0.15}]
 }
 
 # Write the core

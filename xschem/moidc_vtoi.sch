@@ -20,10 +20,10 @@ C {sg13g2_pr/rppd.sym} 600 -100 0 0 {name=RB w=0.5e-6 l=34.6e-6 model=rppd body=
 C {lab_pin.sym} 600 -130 0 0 {name=l102 lab=VREF}
 C {lab_pin.sym} 600 -70 0 0 {name=l103 lab=VSS}
 T {divider bottom, 21 kohm, same width as RT} 640 -50 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 -100 0 0 {name=CREF model=cap_cmim w=51.6e-6 l=51.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 -100 0 0 {name=CREF model=cap_cmim w=25.8e-6 l=25.8e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 1000 -130 0 0 {name=l104 lab=VREF}
 C {lab_pin.sym} 1000 -70 0 0 {name=l105 lab=VSS}
-T {4 pF: holds the balance point against the amplifier's turn-on step, about 30 fC through the EN-low gate: 8 mV} 1040 -50 0 0 0.15 0.15 {}
+T {4 pF in four 25.8 um units (the layout generator draws up to 30 um): holds the balance point against the amplifier's turn-on step, about 30 fC through the EN-low gate: 8 mV} 1040 -50 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1400 -100 0 0 {name=RLB w=0.5e-6 l=41.7e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 -130 0 0 {name=l106 lab=VREF}
 C {lab_pin.sym} 1400 -70 0 0 {name=l107 lab=P}

@@ -207,3 +207,11 @@ not lock at 40 or 60 % input: at VC = VREF the chain turns a 40 % input into 3 %
 from the lock point, and VC cycles between -12 and +220 mV from VREF. At -40 C, 1.32 V the same sample locks at
 49.92 and 49.92 % in 72 ns. The frozen-code sweep's failures at 105 C, 1.08 V therefore come from the chains'
 speed at a low supply, as at slow, and not from the trim; the fix is the one the slow corner needs.
+
+## Via endcaps and shorted links in the first chain layout (kit DRC decks and netgen, layout outside signoff)
+The first chain row put each Metal2 link between stages at one height, so that every link overlapped the next and
+netgen found the chain's nodes shorted into one; the links now alternate between two heights. Its vias had
+0.035 um of metal beyond the cut, which the kit's extra deck refused at the line ends (M2.c1, V1.c1, 40 markers);
+every via now sits in 0.3 um squares of both metals. The converter's first well-tie row ran under the rppd
+resistors (Cnt.g1, Cnt.g2) and now stops at the PMOS row's end. Magic's GDS of an rppd is not extracted as a
+resistor without the EXTBlock marker, which `make layout` adds (layout/extblock.py).
