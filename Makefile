@@ -64,8 +64,7 @@ layout-check: layout
 	$(PYTHON) rules/check.py build/layout/moidc_core.gds moidc_core build/layout
 
 build/layout/moidc_core.gds: layout/moidc_core.tcl
-	@mkdir -p build/layout
-	rm -f $@
+	rm -rf build/layout && mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	@grep -i "error" build/layout/magic.log && { echo "layout: Magic reported errors, see build/layout/magic.log"; exit 1; } || true
 	@test -s $@ || { echo "layout: Magic wrote no $@, see build/layout/magic.log"; exit 1; }

@@ -4,6 +4,9 @@
 set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
 file mkdir $out
 
+# Work in the output folder: Magic renames a cell after the path it is saved to
+cd $out
+
 # Place a kit device from Magic's generator, lower left at (x, y) um
 proc dev {type name w l x y args} {
     box ${x}um ${y}um ${x}um ${y}um
@@ -110,20 +113,25 @@ pin SA metal3 -0.5 [expr {$busa - 0.2}] 0 [expr {$busa + 0.2}]
 pin SB metal3 -0.5 [expr {$busb - 0.2}] 0 [expr {$busb + 0.2}]
 pin VDD metal1 -0.5 10.8 0 11.4
 pin VSS metal1 -0.5 -2.6 0 -2.0
-save $out/moidc_pwchain.mag
+save moidc_pwchain.mag
 
 # Control converter
 # Transistors in two rows over a routing channel: NMOS below with their gates on top, PMOS above with their gates
 # below. Every terminal drops a Metal2 stub to its net's Metal3 track in the channel; the resistors stand right of
 # the rows and the capacitors above the PMOS row, reaching their tracks in Metal2 and Metal4.
 
-# channel tracks, one a net, Metal3
-set nets {VC VREF VGC VGF ICTL P GA DN SA SB DA DB PA PB VSS VDD}
-set i 0
-foreach net $nets { set track($net) [expr {5.3 + 0.6 * $i}]; incr i }
-set prow 15.0
-array set span {}
-set stubs {}
+# Start a cell's channel: one Metal3 track a net, the PMOS row above them, and the VDD rail above its widest finger
+proc channel {names wmax} {
+    global nets track span stubs prow rail
+    set nets $names
+    array unset track
+    array unset span
+    set stubs {}
+    set i 0
+    foreach net $nets { set track($net) [expr {5.3 + 0.6 * $i}]; incr i }
+    set prow [expr {max(15.0, 5.3 + 0.6 * $i + 0.1)}]
+    set rail [expr {$prow + $wmax + 1.3}]
+}
 
 # Drop a Metal2 stub from (x, y) to the net's track and widen the track's span; stop on a stub of another
 # net within Metal2 spacing
@@ -134,7 +142,7 @@ proc stub {net x y {landing 1}} {
     set hi [expr {max($y, $t)}]
     foreach other $stubs {
         lassign $other onet ox olo ohi
-        if {$onet ne $net && abs($ox - $x) < 0.51 && $olo < $hi + 0.51 && $ohi > $lo - 0.51} {
+        if {$onet ne $net && abs($ox - $x) < 0.5099 && $olo < $hi + 0.5099 && $ohi > $lo - 0.5099} {
             error "stub of $net at x $x, y $lo to $hi, hits the stub of $onet at x $ox"
         }
     }
@@ -152,7 +160,7 @@ proc stub {net x y {landing 1}} {
 # Place one transistor: NMOS on the bottom row (gates on top), PMOS on the top row (gates below);
 # even strips are the drain, odd strips the source; a source on a rail runs straight to it
 proc mos {name type W L ng x d g s} {
-    global prow
+    global prow rail
     set wf [expr {double($W) / $ng}]
     set pitch [expr {$L + 0.38}]
     if {$type eq "nmos"} {
@@ -175,7 +183,7 @@ proc mos {name type W L ng x d g s} {
         if {$net eq "VSS"} {
             rect metal1 $sx -0.8 [expr {$sx + 0.26}] 0.5
         } elseif {$net eq "VDD"} {
-            rect metal1 $sx [expr {$prow + 4}] [expr {$sx + 0.26}] [expr {$prow + 6.3}]
+            rect metal1 $sx [expr {$prow + $wf}] [expr {$sx + 0.26}] $rail
         } else {
             stub $net [expr {$sx + 0.13}] $sy
         }
@@ -183,41 +191,14 @@ proc mos {name type W L ng x d g s} {
     return [expr {$x + $ng * $pitch + 0.3 + ($type eq "pmos" ? 0.62 : 0) + 1.4}]
 }
 
-load moidc_vtoi -force
-set x 1.0
-foreach m {
-    {MLB nmos 1.6 1 1 P DN VSS} {MLS nmos 1.6 1 1 GA DN VSS} {MSD nmos 4 1 1 DN DN VSS}
-    {MNA nmos 4 1 1 DA DA VSS} {MNB nmos 4 1 1 DB DB VSS} {MNA2 nmos 8 1 2 PA DA VSS} {MNB2 nmos 8 1 2 PB DB VSS}
-    {MFA nmos 0.84 0.5 1 VGF VGF VSS} {MFB nmos 0.84 0.5 1 VGC VGC VSS}} {
-    set x [mos {*}[lrange $m 0 4] $x {*}[lrange $m 5 end]]
-}
-set nend $x
-foreach m {
-    {MLBP pmos 8 1 2 VREF ICTL VDD} {MLSP pmos 8 1 2 VC ICTL VDD} {MSP pmos 20 1 4 DN ICTL VDD}
-    {MPD pmos 20 1 4 ICTL ICTL VDD} {MTA pmos 20 1 4 SA ICTL VDD} {MTB pmos 20 1 4 SB ICTL VDD}
-    {MA pmos 20 0.5 4 DA GA SA} {MB pmos 20 0.5 4 DB P SB}
-    {MPA pmos 8 0.5 2 PA PA VDD} {MPB pmos 8 0.5 2 PB PB VDD} {MPA2 pmos 16 0.5 4 VGF PA VDD} {MPB2 pmos 16 0.5 4 VGC PB VDD}} {
-    set x [mos {*}[lrange $m 0 4] $x {*}[lrange $m 5 end]]
-}
-set width $x
-set rowend $x
-
-# Resistors: vertical rppd bars right of the rows, each end down to its track in Metal2
-proc res {name l x y a b} {
-    dev rppd $name 0.5 $l $x $y guard 0 bar 0
+# Resistor: a vertical bar (rppd or rsil) right of the rows, each end down to its track in Metal2
+proc res {type name l x y a b} {
+    dev $type $name 0.5 $l $x $y guard 0 bar 0
     rect metal2 [expr {$x + 0.07}] [expr {$y + $l + 0.485}] [expr {$x + 1.2}] [expr {$y + $l + 0.855}]
     stub $a [expr {$x + 1.05}] [expr {$y + $l + 0.67}] 0
     stub $b [expr {$x + 0.25}] [expr {$y + 0.19}] 0
 }
-set rx [expr {$width + 1.5}]
-foreach r {{RT 31.4 VDD VREF} {RB 34.6 VREF VSS} {RLB 41.7 VREF P} {RLS 41.7 VC GA} {RD 40 SA SB}} {
-    lassign $r name l a b
-    res $name $l $rx 15.0 $a $b
-    set rx [expr {$rx + 2.5}]
-}
-set width $rx
-
-# Capacitors: cmim above the PMOS row; each plate reaches its track by a Metal4 line (top plate over a TopMetal1
+# Capacitor: a cmim above the PMOS row; each plate reaches its track by a Metal4 line (top plate over a TopMetal1
 # tab and TopVia1 to a Metal5 island, bottom plate over a Metal5 tab)
 # Drop a Metal4 line from a Metal5 point (x, y) to the net's track
 proc drop4 {net x y} {
@@ -241,38 +222,115 @@ proc cap {name w x y top bottom} {
     rect via5 [expr {$e + 2.3}] [expr {$y + 1.35}] [expr {$e + 3.6}] [expr {$y + 2.65}]
     drop4 $top [expr {$e + 2.4}] [expr {$y + 2.0}]
 }
+# Close a cell's rows: rails with their tie rows, the well, the VSS and VDD tracks tied to their rails left of the
+# rows, and every track drawn over its stubs
+proc close_rows {nend rowend width} {
+    global nets track span prow rail
+    rect metal1 -1.5 -1.4 $width -0.8
+    stub VSS -1.0 -1.1
+    rect metal1 -1.5 $rail [expr {$nend - 0.3}] [expr {$rail + 0.6}]
+    stub VDD -1.0 [expr {$rail + 0.3}]
+    rect ptap 0.2 -1.35 [expr {$width - 0.2}] -0.85
+    rect ptapc 0.3 -1.25 [expr {$width - 0.3}] -0.95
+    rect nwell [expr {$nend - 0.5}] [expr {$prow - 0.1}] [expr {$rowend + 0.3}] [expr {$rail + 0.9}]
+    rect metal1 [expr {$nend - 0.3}] $rail $rowend [expr {$rail + 0.6}]
+    rect ntap [expr {$nend - 0.1}] [expr {$rail + 0.05}] [expr {$rowend - 0.2}] [expr {$rail + 0.55}]
+    rect ntapc $nend [expr {$rail + 0.15}] [expr {$rowend - 0.3}] [expr {$rail + 0.45}]
+    foreach net $nets {
+        if {![info exists span($net)]} { error "no stub on $net" }
+        lassign $span($net) a b
+        # a track of one stub still needs the Metal3 minimum area (M3.d)
+        set b [expr {max($b, $a + 0.6)}]
+        rect metal3 [expr {$a - 0.15}] [expr {$track($net) - 0.15}] [expr {$b + 0.15}] [expr {$track($net) + 0.15}]
+    }
+}
+
+# Label the named tracks at their left ends, and the rails
+proc channel_pins {names nend} {
+    global track span rail
+    foreach net $names {
+        lassign $span($net) a b
+        pin $net metal3 [expr {$a - 0.15}] [expr {$track($net) - 0.15}] [expr {$a + 0.15}] [expr {$track($net) + 0.15}]
+    }
+    pin VSS metal1 -1.5 -1.4 -1.0 -0.8
+    pin VDD metal1 -1.5 $rail -1.0 [expr {$rail + 0.6}]
+}
+
+# Amplifier
+# Drawn as its own cell and not yet placed in the core. The input pair is split into single fingers in ABBA order
+# with a dummy at each end, so that both halves share one centroid.
+load moidc_opamp -force
+channel {INP INN OUT IB EN TAIL MIRROR FIRST SRCN SRCP ENB ZERO VSS VDD} 16
+set x 1.0
+foreach m {
+    {M3 nmos 8 3 1 MIRROR MIRROR VSS} {M4 nmos 8 3 1 FIRST MIRROR VSS} {M5 nmos 40 3 5 OUT FIRST SRCN}
+    {MSN nmos 8 0.13 2 SRCN EN VSS} {MPARK nmos 0.5 0.13 1 FIRST ENB MIRROR} {MIN nmos 0.5 0.13 1 ENB EN VSS}} {
+    set x [mos {*}[lrange $m 0 4] $x {*}[lrange $m 5 end]]
+}
+set nend $x
+foreach m {{MB pmos 16 2 1 IB IB VDD} {MT pmos 32 2 2 TAIL IB VDD}} {
+    set x [mos {*}[lrange $m 0 4] $x {*}[lrange $m 5 end]]
+}
+set x [mos MDL pmos 10 2 1 $x VDD VDD VDD]
+foreach {i side} {0 A 1 B 2 B 3 A 4 A 5 B 6 B 7 A 8 A 9 B 10 B 11 A 12 A 13 B 14 B 15 A} {
+    if {$side eq "A"} { set x [mos M1_$i pmos 10 2 1 $x MIRROR INN TAIL] } \
+    else { set x [mos M2_$i pmos 10 2 1 $x FIRST INP TAIL] }
+}
+set x [mos MDR pmos 10 2 1 $x VDD VDD VDD]
+foreach m {{M6 pmos 96 2 6 OUT IB SRCP} {MSP pmos 16 0.13 4 SRCP ENB VDD} {MIP pmos 1 0.13 1 ENB EN VDD}} {
+    set x [mos {*}[lrange $m 0 4] $x {*}[lrange $m 5 end]]
+}
+set rowend $x
+res rsil RZ 100 [expr {$rowend + 1.5}] 15.0 ZERO OUT
+set width [expr {$rowend + 4.0}]
+cap CC 28 [expr {$nend + 1.0}] [expr {$rail + 3.7}] FIRST ZERO
+close_rows $nend $rowend $width
+channel_pins {INP INN OUT IB EN} $nend
+save moidc_opamp.mag
+select top cell
+gds write moidc_opamp.gds
+
+# Converter
+load moidc_vtoi -force
+channel {VC VREF VGC VGF ICTL P GA DN SA SB DA DB PA PB VSS VDD} 5
+set x 1.0
+foreach m {
+    {MLB nmos 1.6 1 1 P DN VSS} {MLS nmos 1.6 1 1 GA DN VSS} {MSD nmos 4 1 1 DN DN VSS}
+    {MNA nmos 4 1 1 DA DA VSS} {MNB nmos 4 1 1 DB DB VSS} {MNA2 nmos 8 1 2 PA DA VSS} {MNB2 nmos 8 1 2 PB DB VSS}
+    {MFA nmos 0.84 0.5 1 VGF VGF VSS} {MFB nmos 0.84 0.5 1 VGC VGC VSS}} {
+    set x [mos {*}[lrange $m 0 4] $x {*}[lrange $m 5 end]]
+}
+set nend $x
+foreach m {
+    {MLBP pmos 8 1 2 VREF ICTL VDD} {MLSP pmos 8 1 2 VC ICTL VDD} {MSP pmos 20 1 4 DN ICTL VDD}
+    {MPD pmos 20 1 4 ICTL ICTL VDD} {MTA pmos 20 1 4 SA ICTL VDD} {MTB pmos 20 1 4 SB ICTL VDD}
+    {MA pmos 20 0.5 4 DA GA SA} {MB pmos 20 0.5 4 DB P SB}
+    {MPA pmos 8 0.5 2 PA PA VDD} {MPB pmos 8 0.5 2 PB PB VDD} {MPA2 pmos 16 0.5 4 VGF PA VDD} {MPB2 pmos 16 0.5 4 VGC PB VDD}} {
+    set x [mos {*}[lrange $m 0 4] $x {*}[lrange $m 5 end]]
+}
+set width $x
+set rowend $x
+
+# resistors
+set rx [expr {$width + 1.5}]
+foreach r {{RT 31.4 VDD VREF} {RB 34.6 VREF VSS} {RLB 41.7 VREF P} {RLS 41.7 VC GA} {RD 40 SA SB}} {
+    lassign $r name l a b
+    res rppd $name $l $rx 15.0 $a $b
+    set rx [expr {$rx + 2.5}]
+}
+set width $rx
+
+# capacitors
 cap CDA 15 33.0 25.0 VGF VSS
 cap CDB 15 57.0 25.0 VGC VSS
 foreach {cx cy} {81.0 25.0 114.0 25.0 81.0 57.0 114.0 57.0} {
     cap CREF$cx$cy 25.8 $cx $cy VREF VSS
 }
 
-# rails, ties and the well; the VSS and VDD tracks reach their rails left of the rows
-rect metal1 -1.5 -1.4 $width -0.8
-stub VSS -1.0 -1.1
-rect metal1 -1.5 [expr {$prow + 6.3}] [expr {$nend - 0.3}] [expr {$prow + 6.9}]
-stub VDD -1.0 [expr {$prow + 6.6}]
-rect ptap 0.2 -1.35 [expr {$width - 0.2}] -0.85
-rect ptapc 0.3 -1.25 [expr {$width - 0.3}] -0.95
-rect nwell [expr {$nend - 0.5}] [expr {$prow - 0.1}] [expr {$rowend + 0.3}] [expr {$prow + 7.2}]
-rect metal1 [expr {$nend - 0.3}] [expr {$prow + 6.3}] $rowend [expr {$prow + 6.9}]
-rect ntap [expr {$nend - 0.1}] [expr {$prow + 6.35}] [expr {$rowend - 0.2}] [expr {$prow + 6.85}]
-rect ntapc $nend [expr {$prow + 6.45}] [expr {$rowend - 0.3}] [expr {$prow + 6.75}]
+close_rows $nend $rowend $width
 
-# tracks over their stubs
-foreach net $nets {
-    if {![info exists span($net)]} { puts "no stub on $net"; continue }
-    lassign $span($net) a b
-    rect metal3 [expr {$a - 0.15}] [expr {$track($net) - 0.15}] [expr {$b + 0.15}] [expr {$track($net) + 0.15}]
-}
-
-foreach net {VC VREF VGC VGF ICTL} {
-    lassign $span($net) a b
-    pin $net metal3 [expr {$a - 0.15}] [expr {$track($net) - 0.15}] [expr {$a + 0.15}] [expr {$track($net) + 0.15}]
-}
-pin VSS metal1 0 -1.4 0.5 -0.8
-pin VDD metal1 [expr {$nend - 0.3}] [expr {$prow + 6.3}] [expr {$nend + 0.2}] [expr {$prow + 6.9}]
-save $out/moidc_vtoi.mag
+channel_pins {VC VREF VGC VGF ICTL} $nend
+save moidc_vtoi.mag
 
 # Core
 # The converter sits at the origin and the chains to its right, at x = xc. The complement chain is the true chain
@@ -281,7 +339,6 @@ save $out/moidc_vtoi.mag
 # over in Metal4 at the chains' left end, where they meet the converter's tracks.
 set convend $width
 set xc [expr {ceil($convend) + 10.0}]
-addpath $out
 load moidc_core -force
 box 0 0 0 0
 getcell moidc_vtoi child 0 0 parent 0 0
@@ -308,7 +365,7 @@ foreach {net dx ytrue ycomp} [list VGC -1.5 $busa [flip $busb] VGF -2.5 $busb [f
 
 # tie both chains' VDD rails at their right end, and up to the converter's VDD rail
 set vx [expr {$xc + 7 * $pitch}]
-set vdd_y [expr {$prow + 6.3}]
+set vdd_y $rail
 rect metal1 [expr {$vx - 0.5}] 10.8 [expr {$vx + 1.0}] 11.4
 rect metal1 [expr {$vx - 0.5}] [flip 11.4] [expr {$vx + 1.0}] [flip 10.8]
 rect metal1 [expr {$vx + 0.4}] [flip 11.4] [expr {$vx + 1.0}] [expr {$vdd_y + 0.6}]
@@ -337,5 +394,5 @@ foreach net {VC VREF ICTL} {
 
 # Write the core
 select top cell
-gds write $out/moidc_core.gds
+gds write moidc_core.gds
 quit -noprompt

@@ -99,7 +99,7 @@ make tran          # installs the Python packages, netlists the leaves, runs the
 | `make chain CORNER=tt` | the chains' open-loop curve (duty of each output against VC, 0 V to VDD in 50 mV steps, 0.8 and 2 GHz, 50 % in) into docs/plots/chain_CORNER.png |
 | `make crossings` | the shortest bench of each block at the crossings of the corners, outside CI; results in docs/crossings.md |
 | `make trim-sweep` | 30 mismatch samples trimmed at tt and run with the code frozen at 105 C 1.08 V and -40 C 1.32 V, outside CI |
-| `make layout` | the core's layout with Magic (layout/moidc_core.tcl) into build/layout/moidc_core.gds; the two pulse-width chains and the control converter are drawn so far, the integrator is not |
+| `make layout` | the core's layout with Magic (layout/moidc_core.tcl) into build/layout/moidc_core.gds; the two pulse-width chains and the control converter are drawn and wired, the amplifier is drawn as its own cell (build/layout/moidc_opamp.gds), the sense network is not |
 | `make layout-check` | the project's own rule scripts (rules/) on that GDS; fails on any marker |
 | `make netlists` | xschem leaves into build/netlists |
 | `make test` | pytest |

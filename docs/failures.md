@@ -214,4 +214,7 @@ netgen found the chain's nodes shorted into one; the links now alternate between
 0.035 um of metal beyond the cut, which the kit's extra deck refused at the line ends (M2.c1, V1.c1, 40 markers);
 every via now sits in 0.3 um squares of both metals. The converter's first well-tie row ran under the rppd
 resistors (Cnt.g1, Cnt.g2) and now stops at the PMOS row's end. Magic's GDS of an rppd is not extracted as a
-resistor without the EXTBlock marker, which `make layout` adds (layout/extblock.py).
+resistor without the EXTBlock marker, which `make layout` adds (layout/extblock.py). In the amplifier the VDD rail,
+set for the converter's 5 um fingers, first ran through its 16 um fingers (Cnt.b, NBL.b and others); the rail now
+sits above each cell's widest finger. A channel track with a single stub broke the Metal3 minimum area (M3.d) and
+is now at least 0.9 um long.
