@@ -56,7 +56,8 @@ chain: setup netlists
 
 # Draw the core with Magic's device generators; the GDS stays in build/layout
 MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
-.PHONY: layout layout-check
+.PHONY: layout layout-check layout-plot
+PYTHON_EXE ?= $(PYTHON)
 layout: build/layout/moidc_core.gds
 
 # The project's own rule scripts on the drawn core, as CI runs them
@@ -69,6 +70,10 @@ build/layout/moidc_core.gds: layout/moidc_core.tcl
 	@grep -i "error" build/layout/magic.log && { echo "layout: Magic reported errors, see build/layout/magic.log"; exit 1; } || true
 	@test -s $@ || { echo "layout: Magic wrote no $@, see build/layout/magic.log"; exit 1; }
 	$(PYTHON) layout/extblock.py $@
+
+# Picture of the drawn core for the docs (generated; committed with this generator)
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/moidc_core.gds moidc_core docs/plots/moidc_core_layout.png
 
 # Run the crossings and the frozen-code sweep, outside CI
 .PHONY: chain crossings trim-sweep

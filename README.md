@@ -79,6 +79,17 @@ against 49.82 and 49.81 %, loop bench).
 Only `SIGNOFF PASS` from the sign-off tool is a sign-off. This tree gives `SIGNOFF OPEN`: every failing item is listed
 in signoff/pending with its measured figure and reason.
 
+## Layout
+
+The core is being drawn by one Magic script, layout/moidc_core.tcl, from the kit's device generators. The two
+pulse-width chains (the complement chain flipped about their shared VSS rail) and the control converter are drawn
+and wired; the amplifier is drawn as a cell of its own; the sense network with Cf, Cg and Cp is not drawn yet. On
+what is drawn, the kit's main and extra KLayout decks and the project's rules/ scripts give no marker, and netgen
+matches Magic's extraction of the GDS to the schematic (runs outside signoff). Nothing is extracted for
+simulation yet. The picture is from `make layout-plot`:
+
+![core layout, partly drawn](docs/plots/moidc_core_layout.png)
+
 ## Set-up and use
 
 The project needs ngspice 45, xschem 3.4, KLayout 0.30, Magic 8.3, the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk), Python 3.11 and
@@ -100,6 +111,7 @@ make tran          # installs the Python packages, netlists the leaves, runs the
 | `make crossings` | the shortest bench of each block at the crossings of the corners, outside CI; results in docs/crossings.md |
 | `make trim-sweep` | 30 mismatch samples trimmed at tt and run with the code frozen at 105 C 1.08 V and -40 C 1.32 V, outside CI |
 | `make layout` | the core's layout with Magic (layout/moidc_core.tcl) into build/layout/moidc_core.gds; the two pulse-width chains and the control converter are drawn and wired, the amplifier is drawn as its own cell (build/layout/moidc_opamp.gds), the sense network is not |
+| `make layout-plot` | docs/plots/moidc_core_layout.png from that GDS (KLayout, the kit's layer colours, scale bar) |
 | `make layout-check` | the project's own rule scripts (rules/) on that GDS; fails on any marker |
 | `make netlists` | xschem leaves into build/netlists |
 | `make test` | pytest |
