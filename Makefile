@@ -69,7 +69,7 @@ build/layout/moidc_core.gds: layout/moidc_core.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	@grep -i "error" build/layout/magic.log && { echo "layout: Magic reported errors, see build/layout/magic.log"; exit 1; } || true
 	@test -s $@ || { echo "layout: Magic wrote no $@, see build/layout/magic.log"; exit 1; }
-	$(PYTHON) layout/extblock.py $@
+	for gds in build/layout/*.gds; do $(PYTHON) layout/extblock.py $$gds || exit 1; done
 
 # Picture of the drawn core for the docs (generated; committed with this generator)
 layout-plot: layout

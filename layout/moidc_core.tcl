@@ -122,8 +122,9 @@ save moidc_pwchain.mag
 
 # Start a cell's channel: one Metal3 track a net, the PMOS row above them, and the VDD rail above its widest finger
 proc channel {names wmax} {
-    global nets track span stubs prow rail
+    global nets track span stubs drops prow rail
     set nets $names
+    set drops {}
     array unset track
     array unset span
     set stubs {}
@@ -202,8 +203,15 @@ proc res {type name l x y a b} {
 # tab and TopVia1 to a Metal5 island, bottom plate over a Metal5 tab)
 # Drop a Metal4 line from a Metal5 point (x, y) to the net's track
 proc drop4 {net x y} {
-    global track span
+    global track span drops
     set t $track($net)
+    foreach other $drops {
+        lassign $other onet ox olo ohi
+        if {$onet ne $net && abs($ox - $x) < 0.5099 && $olo < $y + 0.5099 && $ohi > $t - 0.5099} {
+            error "Metal4 drop of $net at x $x hits the drop of $onet at x $ox"
+        }
+    }
+    lappend drops [list $net $x $t $y]
     via via4 $x $y
     rect metal4 [expr {$x - 0.15}] [expr {$t - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
     via via3 $x $t
@@ -212,15 +220,17 @@ proc drop4 {net x y} {
         set span($net) [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
     } else { set span($net) [list $x $x] }
 }
-proc cap {name w x y top bottom} {
+# (lane moves both drops 0.6 um outwards, so that the drops of stacked capacitors pass each other)
+proc cap {name w x y top bottom {lane 0}} {
+    set o [expr {0.6 * $lane}]
     dev cap_cmim $name $w $w $x $y dummy 0
-    rect metal5 [expr {$x - 2.0}] [expr {$y + 1.0}] $x [expr {$y + 2.0}]
-    drop4 $bottom [expr {$x - 1.5}] [expr {$y + 1.5}]
+    rect metal5 [expr {$x - 2.0 - $o}] [expr {$y + 1.0}] $x [expr {$y + 2.0}]
+    drop4 $bottom [expr {$x - 1.5 - $o}] [expr {$y + 1.5}]
     set e [expr {$x + $w + 0.4}]
-    rect metal6 [expr {$e - 1.0}] [expr {$y + 1.0}] [expr {$e + 4.0}] [expr {$y + 3.0}]
-    rect metal5 [expr {$e + 1.8}] [expr {$y + 1.0}] [expr {$e + 4.0}] [expr {$y + 3.0}]
-    rect via5 [expr {$e + 2.3}] [expr {$y + 1.35}] [expr {$e + 3.6}] [expr {$y + 2.65}]
-    drop4 $top [expr {$e + 2.4}] [expr {$y + 2.0}]
+    rect metal6 [expr {$e - 1.0}] [expr {$y + 1.0}] [expr {$e + 4.0 + $o}] [expr {$y + 3.0}]
+    rect metal5 [expr {$e + 1.8 + $o}] [expr {$y + 1.0}] [expr {$e + 4.0 + $o}] [expr {$y + 3.0}]
+    rect via5 [expr {$e + 2.3 + $o}] [expr {$y + 1.35}] [expr {$e + 3.6 + $o}] [expr {$y + 2.65}]
+    drop4 $top [expr {$e + 2.4 + $o}] [expr {$y + 2.0}]
 }
 # Close a cell's rows: rails with their tie rows, the well, the VSS and VDD tracks tied to their rails left of the
 # rows, and every track drawn over its stubs
@@ -289,6 +299,79 @@ channel_pins {INP INN OUT IB EN} $nend
 save moidc_opamp.mag
 select top cell
 gds write moidc_opamp.gds
+
+# Sense network
+# Drawn as its own cell and not yet placed in the core. The two sense strings stand as bars in ABBA order, and so do
+# the two level-shift strings, each group between dummy bars tied to VSS. Cf and Cg are 16 units each in a
+# checkerboard of four rows, so that both share one centroid, inside a ring of dummy units tied to VSS.
+load moidc_rcnet -force
+channel {SENSEP SENSEN SNM SNP VC EN VREF P1 P2 P3 PMID P5 P6 P7 N1 N2 N3 NMID N5 N6 N7
+    LM1 LM2 LM3 LP1 LP2 LP3 ENB END ENR VSS VDD} 8
+set x 1.0
+foreach m {
+    {MTN nmos 4 0.13 1 VC ENB VREF} {MSS nmos 8 0.13 2 SNM ENB SNP}
+    {MIN nmos 0.5 0.13 1 ENB ENR VSS} {MIN2 nmos 0.5 0.13 1 END ENB VSS}} {
+    set x [mos {*}[lrange $m 0 4] $x {*}[lrange $m 5 end]]
+}
+set nend $x
+foreach m {{MTP pmos 8 0.13 1 VC END VREF} {MIP pmos 1 0.13 1 ENB ENR VDD} {MIP2 pmos 1 0.13 1 END ENB VDD}} {
+    set x [mos {*}[lrange $m 0 4] $x {*}[lrange $m 5 end]]
+}
+set rowend $x
+
+# resistor bars: a dummy, the sense strings in ABBA, a dummy, the level-shift strings in ABBA, a dummy
+set sense {SENSEP P1 P2 P3 PMID P5 P6 P7 SNM}
+set senseN {SENSEN N1 N2 N3 NMID N5 N6 N7 SNP}
+set shiftM {SNM LM1 LM2 LM3 VSS}
+set shiftP {SNP LP1 LP2 LP3 VSS}
+set bars {{VSS VSS}}
+foreach {k side} {0 A 0 B 1 B 1 A 2 A 2 B 3 B 3 A 4 A 4 B 5 B 5 A 6 A 6 B 7 B 7 A} {
+    set chain [expr {$side eq "A" ? $sense : $senseN}]
+    lappend bars [list [lindex $chain $k] [lindex $chain [expr {$k + 1}]]]
+}
+lappend bars {VSS VSS}
+foreach {k side} {0 A 0 B 1 B 1 A 2 A 2 B 3 B 3 A} {
+    set chain [expr {$side eq "A" ? $shiftM : $shiftP}]
+    lappend bars [list [lindex $chain $k] [lindex $chain [expr {$k + 1}]]]
+}
+lappend bars {VSS VSS}
+set rx [expr {$rowend + 1.5}]
+set n 0
+foreach bar $bars {
+    lassign $bar a b
+    res rsil RS$n 184.4 $rx $prow $a $b
+    set rx [expr {$rx + 2.5}]
+    incr n
+}
+res rppd RDLY 167 $rx $prow EN ENR
+set rx [expr {$rx + 2.5}]
+
+# Cp and the enable delay's capacitor beside the rows, then the Cf and Cg array with its dummy ring
+set cy [expr {$rail + 3.7}]
+cap CPP 14.6 [expr {$nend + 3.0}] $cy PMID VSS
+cap CPN 14.6 [expr {$nend + 3.0}] [expr {$cy + 22.0}] NMID VSS 1
+cap CDLY 5.8 [expr {$nend + 3.0}] [expr {$cy + 44.0}] ENR VSS 2
+set ax [expr {$rx + 6.0}]
+for {set r 0} {$r < 6} {incr r} {
+    for {set c 0} {$c < 10} {incr c} {
+        set ux [expr {$ax + $c * 29.0}]
+        set uy [expr {$cy + $r * 20.0}]
+        if {$r == 0 || $r == 5 || $c == 0 || $c == 9} {
+            cap CD$r$c 15.8 $ux $uy VSS VSS $r
+        } elseif {($r + $c) % 2} {
+            cap CF$r$c 15.8 $ux $uy SNM VC $r
+        } else {
+            cap CG$r$c 15.8 $ux $uy SNP VSS $r
+        }
+    }
+}
+set width [expr {$ax + 10 * 29.0}]
+
+close_rows $nend $rowend $width
+channel_pins {SENSEP SENSEN SNM SNP VC EN VREF} $nend
+save moidc_rcnet.mag
+select top cell
+gds write moidc_rcnet.gds
 
 # Converter
 load moidc_vtoi -force

@@ -98,11 +98,11 @@ C {sg13g2_pr/cap_cmim.sym} 320 200 0 0 {name=CPN model=cap_cmim w=14.6e-6 l=14.6
 C {lab_pin.sym} 320 170 0 0 {name=l51 lab=NMID}
 C {lab_pin.sym} 320 230 0 1 {name=l52 lab=VSS}
 T {matched to CPP} 360 235 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 640 200 0 0 {name=CF model=cap_cmim w=63.2e-6 l=63.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 640 200 0 0 {name=CF model=cap_cmim w=15.8e-6 l=15.8e-6 m=16 spiceprefix=X}
 C {lab_pin.sym} 640 170 0 0 {name=l53 lab=SNM}
 C {lab_pin.sym} 640 230 0 1 {name=l54 lab=VC}
-T {Cf 6 pF: Rs Cf = 123 ns sets tau = Rs Cf / (VDD G) from 35 ns (2 GHz, G 2.9 /V) to 68 ns (0.8 GHz, 60 %, G 1.5 /V) at tt; see the loop analysis} 680 235 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 960 200 0 0 {name=CG model=cap_cmim w=63.2e-6 l=63.2e-6 m=1 spiceprefix=X}
+T {Cf 6 pF in 16 units of 15.8 um, checkerboarded with Cg in the layout: Rs Cf = 123 ns sets tau = Rs Cf / (VDD G) from 35 ns (2 GHz, G 2.9 /V) to 68 ns (0.8 GHz, 60 %, G 1.5 /V) at tt; see the loop analysis} 680 235 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 960 200 0 0 {name=CG model=cap_cmim w=15.8e-6 l=15.8e-6 m=16 spiceprefix=X}
 C {lab_pin.sym} 960 170 0 0 {name=l55 lab=SNP}
 C {lab_pin.sym} 960 230 0 1 {name=l56 lab=VSS}
 T {matched to CF} 1000 235 0 0 0.15 0.15 {}

@@ -83,7 +83,9 @@ in signoff/pending with its measured figure and reason.
 
 The core is being drawn by one Magic script, layout/moidc_core.tcl, from the kit's device generators. The two
 pulse-width chains (the complement chain flipped about their shared VSS rail) and the control converter are drawn
-and wired; the amplifier is drawn as a cell of its own; the sense network with Cf, Cg and Cp is not drawn yet. On
+and wired. The amplifier (input pair in single fingers, ABBA, with dummies) and the sense network (both sense
+strings and both level-shift strings as rsil bars in ABBA between dummies, Cf and Cg as 16 units each in a
+checkerboard inside a ring of dummy units) are drawn as cells of their own and are not yet placed in the core. On
 what is drawn, the kit's main and extra KLayout decks and the project's rules/ scripts give no marker, and netgen
 matches Magic's extraction of the GDS to the schematic (runs outside signoff). Nothing is extracted for
 simulation yet. The picture is from `make layout-plot`:
@@ -110,7 +112,7 @@ make tran          # installs the Python packages, netlists the leaves, runs the
 | `make chain CORNER=tt` | the chains' open-loop curve (duty of each output against VC, 0 V to VDD in 50 mV steps, 0.8 and 2 GHz, 50 % in) into docs/plots/chain_CORNER.png |
 | `make crossings` | the shortest bench of each block at the crossings of the corners, outside CI; results in docs/crossings.md |
 | `make trim-sweep` | 30 mismatch samples trimmed at tt and run with the code frozen at 105 C 1.08 V and -40 C 1.32 V, outside CI |
-| `make layout` | the core's layout with Magic (layout/moidc_core.tcl) into build/layout/moidc_core.gds; the two pulse-width chains and the control converter are drawn and wired, the amplifier is drawn as its own cell (build/layout/moidc_opamp.gds), the sense network is not |
+| `make layout` | the core's layout with Magic (layout/moidc_core.tcl) into build/layout/moidc_core.gds; the two pulse-width chains and the control converter are drawn and wired; the amplifier and the sense network are drawn as cells of their own (build/layout/moidc_opamp.gds, moidc_rcnet.gds), not yet placed |
 | `make layout-plot` | docs/plots/moidc_core_layout.png from that GDS (KLayout, the kit's layer colours, scale bar) |
 | `make layout-check` | the project's own rule scripts (rules/) on that GDS; fails on any marker |
 | `make netlists` | xschem leaves into build/netlists |
