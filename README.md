@@ -45,13 +45,13 @@ pulse a little away from the lock point and the loop is in a limit cycle (see si
 | common_pct, 2 GHz, 60 % in | -0.18 | - | 0.09 | -0.25 to 0.25 % (project) | common |
 | common_pct, 0.8 GHz, 40 % in | -0.06 | -0.16 | 0.04 | -0.25 to 0.25 % (project) | common |
 | common_pct, 0.8 GHz, 60 % in | -0.07 | -0.15 | 0.04 | -0.25 to 0.25 % (project) | common |
-| lock_ns, 2 GHz, 40 % in | 97.2 | - | 105.8 | 200 ns | lock_2g |
+| lock_ns, 2 GHz, 40 % in | 97.7 | - | 105.8 | 200 ns | lock_2g |
 | overshoot_pct, 2 GHz, 40 % in | 0.20 | - | 0.11 | 2.5 points (project) | overshoot |
-| overshoot_pct, 2 GHz, 60 % in | 0.28 | - | 0.36 | 2.5 points (project) | overshoot |
-| vc_start - VREF, 2 GHz, 40 / 60 % in | 12.9 / 12.5 | 3.6 / 0.4 | 14.7 / 14.4 | 20 mV (project) | vc_start |
+| overshoot_pct, 2 GHz, 60 % in | 0.24 | - | 0.31 | 2.5 points (project) | overshoot |
+| vc_start - VREF, 2 GHz, 40 / 60 % in | 12.9 / 12.5 | 3.6 / 0.3 | 14.7 / 14.3 | 20 mV (project) | vc_start |
 | vc_ripple_mv, 0.8 GHz, 40 % in | 1.40 | 1.42 | 1.45 | (budget 2 mV) | - |
 | power_mw, 2 GHz, 40 % in | 2.35 | - | 3.03 | 2.4 mW at tt | power |
-| pm_deg (least of three VC points) | 66.7 | 68.5 | 64.5 | 55 deg | pm |
+| pm_deg (least of three VC points) | 66.6 | 68.5 | 64.4 | 55 deg | pm |
 | step_pct, one trim code | 0.103 | 0.092 | 0.111 | 0.06 to 0.14 % (project) | dacstep |
 | chain: sign kept, 2 GHz, 40 / 60 % in | 1 / 1 | 1 / 1 | 1 / 1 | 1 (project) | chain_sign |
 | chain: D(CKP_OUT) at 0.3 V / at VDD - 0.25 V, 0.8 GHz | 23.9 / 100.0 | 25.6 / 100.0 | 17.2 / 91.0 | <= 38 / >= 62 % (project) | chain_range_dn, chain_range_up |
@@ -59,20 +59,22 @@ pulse a little away from the lock point and the loop is in a limit cycle (see si
 | chain: VC0 - VREF | 0.6 mV | 0.6 mV | 0.6 mV | 20 mV (project) | chain_balance |
 | chain: gain at the 2 GHz, 40 % lock point (points/V) | 300 | 925 | 237 | - | - |
 
+chainmc: 30 samples, mean 0.324, 3 sigma 0.821, from -0.247 to 0.837
+
 Over mismatch at tt (30 or 10 fixed seeds, from the same CI run):
 
 | figure | value | limit | bench |
 |---|---|---|---|
 | residual after trim | -0.092 to +0.107 % (codes -2 to +1) | +-0.75 % | trim |
 | untrimmed offset, 3 sigma | 0.293 % | 0.6 % (project), 1.5 % (stretch) | trim |
-| trimmed loop, 2 GHz, 40 % in | 10 of 10 lock, 49.38 to 49.99 % | 49 to 51 %, every sample | loopmc |
+| trimmed loop, 2 GHz, 40 % in | 10 of 10 lock, 49.38 to 50.00 % | 49 to 51 %, every sample | loopmc |
 | trimmed loop, 2 GHz, 60 % in | 10 of 10 lock, 49.37 to 49.98 % | 49 to 51 %, every sample | loopmc |
 | common error at the chains' balance point | mean 0.32 %, 3 sigma 0.82 % (samples -0.25 to +0.84 %) | 3 sigma 0.35 % (project) | chainmc |
 
 The chains' common error over mismatch is still over its own budget, but the drivers' coupler keeps it small enough
 that every trimmed sample locks.
 
-The spec check of this CI run took 1776 s on 8 cores, one thread per ngspice run. Halving the loop bench's largest time step (2.5 ps to
+The spec check of this CI run took 2039 s on 8 cores (2107 s for .ci/run), one thread per ngspice run. Halving the loop bench's largest time step (2.5 ps to
 1.25 ps at 2 GHz, tt, 40 % in) moved the locked duty of either output by under 0.01 points (49.82 and 49.80 %
 against 49.82 and 49.81 %, loop bench).
 
