@@ -52,10 +52,10 @@ C {lab_pin.sym} 1020 230 0 0 {name=p31 lab=XO}
 C {lab_pin.sym} 980 200 0 0 {name=p32 lab=XI}
 C {lab_pin.sym} 1020 170 0 0 {name=p33 lab=VDD}
 C {lab_pin.sym} 1020 200 0 0 {name=p34 lab=VDD}
-T {coupler from the other driver's first node: pulls the two crossings together, so that the chains' common error is divided down (chain bench, 1.0 to 2.2 points of spread over corners down to 0.4). P/N 1.6, not 2.5: the coupler's own rise and fall strengths add to both outputs alike; 1.6 leaves the locked loop's common error within 0.2 % at tt, slow and fast (loop bench), and the power at tt 2.35 mW} 1040 250 0 0 0.2 0.2 {}
+T {coupler from the other driver's first node: pulls the two crossings together, so that the chains' common error is divided down (chain bench, 1.0 to 2.2 points of spread over corners down to 0.4). P/N 1.6, not 2.5: the coupler's own rise and fall strengths add to both outputs alike; 1.6 leaves the locked loop's common error within 0.2 % wherever it locks at tt, slow and fast (loop bench), and the power at tt 2.35 mW} 1040 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 200 0 0 {name=MKN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 170 0 0 {name=p35 lab=XO}
 C {lab_pin.sym} 1380 200 0 0 {name=p36 lab=XI}
 C {lab_pin.sym} 1420 230 0 0 {name=p37 lab=VSS}
 C {lab_pin.sym} 1420 200 0 0 {name=p38 lab=VSS}
-T {twice x1's NMOS: about three times this the pair latches and the outputs stick (chain bench)} 1440 250 0 0 0.2 0.2 {}
+T {twice x1's NMOS: at four times x1's NMOS the pair latches and the outputs stick, and at three times the common error at slow, 2 GHz grows to -1.4 % (chain bench)} 1440 250 0 0 0.2 0.2 {}
