@@ -192,7 +192,8 @@ to meet the 0.35 % row. Three attempts, after the weak cross-coupled inverters b
    to every corner at 2 GHz, with a spread of 0.6 points. Not kept.
 3. A cross-coupled inverter between the drivers' first nodes, its P/N scanned from 1 to 1.7 and its strength from
    0.1 to 4 times x1's NMOS (chain bench at the four lock points, tt, slow and fast). At 4 times the pair latches,
-   and at 3 times the common error at slow, 2 GHz grows to -1.4 %. Kept at 3.2u/2u with x1 2.4u/1u and x2 5u/2u: the locked loop reads -0.19 and -0.18 % at tt, 2 GHz,
+   and at 3 times the common error at slow, 2 GHz grows to -1.4 %. Kept at 3.2u/2u with x1 2.4u/1u and x2 5u/2u:
+   the locked loop reads -0.19 and -0.18 % at tt, 2 GHz,
    -0.06 % at tt, 0.8 GHz, +0.09 % at fast, 2 GHz, +0.04 % at fast, 0.8 GHz and -0.16 % at slow, 0.8 GHz, which
    now locks (loop bench). The power at tt is 2.35 mW. The gate-offset scan shows every device ahead of the
    coupler divided by about 100; what is left comes from x2, x4 and the coupler (0.50 % 3 sigma), and chain_mc
