@@ -266,9 +266,40 @@ proc channel_pins {names nend} {
     pin VDD metal1 -1.5 $rail -1.0 [expr {$rail + 0.6}]
 }
 
+# Stretch a shield track (VSS) over the spans of the tracks that it parts
+proc shield {net others} {
+    global span
+    lassign $span($net) a b
+    foreach other $others {
+        lassign $span($other) c d
+        set a [expr {min($a, $c)}]
+        set b [expr {max($b, $d)}]
+    }
+    set span($net) [list $a $b]
+}
+
+# Keep a finished cell's tracks, spans, rail and width for the core (cell(NAME,...))
+proc keep {name width} {
+    global track span rail cell
+    foreach net [array names track] { set cell($name,track,$net) $track($net) }
+    foreach net [array names span] { set cell($name,span,$net) $span($net) }
+    set cell($name,rail) $rail
+    set cell($name,width) $width
+}
+
+# Guard ring of substrate ties (p+ with contacts under a Metal1 ring), outer corners in um
+proc ring {x1 y1 x2 y2} {
+    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + 0.6}] $x1 [expr {$y2 - 0.6}] $x2 $y2 \
+            $x1 $y1 [expr {$x1 + 0.6}] $y2 [expr {$x2 - 0.6}] $y1 $x2 $y2] {
+        rect ptap $a $b $c $d
+        rect metal1 $a $b $c $d
+        rect ptapc [expr {$a + 0.15}] [expr {$b + 0.15}] [expr {$c - 0.15}] [expr {$d - 0.15}]
+    }
+}
+
 # Amplifier
-# Drawn as its own cell and not yet placed in the core. The input pair is split into single fingers in ABBA order
-# with a dummy at each end, so that both halves share one centroid.
+# The input pair is split into single fingers in ABBA order with a dummy at each end, so that both halves share one
+# centroid. The core draws a guard ring round the cell.
 load moidc_opamp -force
 channel {INP INN OUT IB EN TAIL MIRROR FIRST SRCN SRCP ENB ZERO VSS VDD} 16
 set x 1.0
@@ -292,21 +323,22 @@ foreach m {{M6 pmos 96 2 6 OUT IB SRCP} {MSP pmos 16 0.13 4 SRCP ENB VDD} {MIP p
 }
 set rowend $x
 res rsil RZ 100 [expr {$rowend + 1.5}] 15.0 ZERO OUT
+set cell(opamp,top) [expr {15.0 + 100 + 0.9}]
 set width [expr {$rowend + 4.0}]
 cap CC 28 [expr {$nend + 1.0}] [expr {$rail + 3.7}] FIRST ZERO
 close_rows $nend $rowend $width
 channel_pins {INP INN OUT IB EN} $nend
+keep opamp $width
 save moidc_opamp.mag
-select top cell
-gds write moidc_opamp.gds
 
 # Sense network
-# Drawn as its own cell and not yet placed in the core. The two sense strings stand as bars in ABBA order, and so do
-# the two level-shift strings, each group between dummy bars tied to VSS. Cf and Cg are 16 units each in a
+# The two sense strings stand as bars in ABBA order, and so do the two level-shift strings, each group between dummy
+# bars tied to VSS, all inside a guard ring. Cf and Cg are 16 units each in a
 # checkerboard of four rows, so that both share one centroid, inside a ring of dummy units tied to VSS.
 load moidc_rcnet -force
-channel {SENSEP SENSEN SNM SNP VC EN VREF P1 P2 P3 PMID P5 P6 P7 N1 N2 N3 NMID N5 N6 N7
-    LM1 LM2 LM3 LP1 LP2 LP3 ENB END ENR VSS VDD} 8
+# (a VSS track parts the clock-carrying sense ends from SN- and SN+)
+channel {SENSEP SENSEN VSS SNM SNP VC EN VREF P1 P2 P3 PMID P5 P6 P7 N1 N2 N3 NMID N5 N6 N7
+    LM1 LM2 LM3 LP1 LP2 LP3 ENB END ENR VDD} 8
 set x 1.0
 foreach m {
     {MTN nmos 4 0.13 1 VC ENB VREF} {MSS nmos 8 0.13 2 SNM ENB SNP}
@@ -335,7 +367,8 @@ foreach {k side} {0 A 0 B 1 B 1 A 2 A 2 B 3 B 3 A} {
     lappend bars [list [lindex $chain $k] [lindex $chain [expr {$k + 1}]]]
 }
 lappend bars {VSS VSS}
-set rx [expr {$rowend + 1.5}]
+set rx [expr {$rowend + 4.5}]
+set rx0 $rx
 set n 0
 foreach bar $bars {
     lassign $bar a b
@@ -345,6 +378,9 @@ foreach bar $bars {
 }
 res rppd RDLY 167 $rx $prow EN ENR
 set rx [expr {$rx + 2.5}]
+# a guard ring round all the bars, tied to the VSS track between the first two bars
+ring [expr {$rowend + 2.6}] [expr {$prow - 1.8}] $rx [expr {$prow + 184.4 + 2.0}]
+stub VSS [expr {$rx0 + 1.8}] [expr {$prow - 1.5}]
 
 # Cp and the enable delay's capacitor beside the rows, then the Cf and Cg array with its dummy ring
 set cy [expr {$rail + 3.7}]
@@ -367,15 +403,16 @@ for {set r 0} {$r < 6} {incr r} {
 }
 set width [expr {$ax + 10 * 29.0}]
 
+shield VSS {SENSEP SENSEN SNM}
 close_rows $nend $rowend $width
 channel_pins {SENSEP SENSEN SNM SNP VC EN VREF} $nend
+keep rcnet $width
 save moidc_rcnet.mag
-select top cell
-gds write moidc_rcnet.gds
 
 # Converter
 load moidc_vtoi -force
-channel {VC VREF VGC VGF ICTL P GA DN SA SB DA DB PA PB VSS VDD} 5
+# (a VSS track parts VC and VREF from the mirror gates, which carry the chains' kickback)
+channel {VC VREF VSS VGC VGF ICTL P GA DN SA SB DA DB PA PB VDD} 5
 set x 1.0
 foreach m {
     {MLB nmos 1.6 1 1 P DN VSS} {MLS nmos 1.6 1 1 GA DN VSS} {MSD nmos 4 1 1 DN DN VSS}
@@ -410,9 +447,11 @@ foreach {cx cy} {81.0 25.0 114.0 25.0 81.0 57.0 114.0 57.0} {
     cap CREF$cx$cy 25.8 $cx $cy VREF VSS
 }
 
+shield VSS {VC VREF VGC}
 close_rows $nend $rowend $width
 
 channel_pins {VC VREF VGC VGF ICTL} $nend
+keep vtoi $width
 save moidc_vtoi.mag
 
 # Core
@@ -475,7 +514,103 @@ foreach net {VC VREF ICTL} {
     pin $net metal3 [expr {$x - 0.15}] [expr {$track($net) - 0.15}] [expr {$x + 0.15}] [expr {$track($net) + 0.15}]
 }
 
-# Write the core
+# Amplifier right of the chains, inside a guard ring; a VSS wall in Metal4 between them
+set ox [expr {$xc + 36.0}]
+box 0 0 0 0
+getcell moidc_opamp child 0 0 parent ${ox}um 0
+identify XAMP
+set ow $cell(opamp,width)
+set otop $cell(opamp,top)
+set orail $cell(opamp,rail)
+ring [expr {$ox - 3.1}] -3.2 [expr {$ox + $ow + 1.6}] [expr {$otop + 1.6}]
+# the ring joins the amplifier's VSS rail at both ends
+rect metal1 [expr {$ox - 2.5}] -1.4 [expr {$ox - 1.5}] -0.8
+rect metal1 [expr {$ox + $ow}] -1.4 [expr {$ox + $ow + 1.0}] -0.8
+# VSS from the chains' shared rail to the ring in Metal2, over the chains' VDD tie
+rect metal2 [expr {$xc + 19.9}] -2.8 [expr {$ox - 2.65}] -1.8
+foreach x [list [expr {$xc + 20.2}] [expr {$xc + 20.7}]] { via via1 $x -2.3 }
+foreach y {-2.55 -2.0} { via via1 [expr {$ox - 2.8}] $y }
+set wall [expr {$ox - 7.5}]
+rect metal4 [expr {$wall - 0.5}] -17.0 [expr {$wall + 0.5}] 14.0
+via via2 $wall -2.3
+via via3 $wall -2.3
+rect metal3 [expr {$wall - 0.3}] -2.6 [expr {$wall + 0.3}] -2.0
+# VDD from the chains' tie up to the amplifier's rail in Metal2
+rect metal1 [expr {$vx + 0.4}] $vdd_y [expr {$vx + 1.0}] [expr {$orail + 0.6}]
+rect metal2 [expr {$vx + 0.4}] [expr {$orail - 0.45}] [expr {$ox + 0.3}] [expr {$orail + 0.6}]
+foreach y [list [expr {$orail + 0.3}] [expr {$orail - 0.25}]] { via via1 [expr {$vx + 0.7}] $y }
+foreach x [list [expr {$ox - 0.45}] [expr {$ox + 0.1}]] { via via1 $x [expr {$orail + 0.3}] }
+
+# Sense network above both, its bottom clear of a channel of four tracks (VC, SN-, SN+, EN) between them
+set ry 123.5
+box 0 0 0 0
+getcell moidc_rcnet child 0 0 parent 0 ${ry}um
+identify XNET
+set rrail $cell(rcnet,rail)
+set chan [dict create VC 118.6 SNM 119.3 SNP 120.0 EN 120.7]
+
+# A cell's track taken out of its left end in Metal3 to a Metal4 column at x, which runs to y
+proc column_to {name net cx cy x y} {
+    global cell
+    set t [expr {$cy + $cell($name,track,$net)}]
+    set a [expr {$cx + [lindex $cell($name,span,$net) 0]}]
+    rect metal3 [expr {$x - 0.15}] [expr {$t - 0.15}] [expr {$a + 0.15}] [expr {$t + 0.15}]
+    via via3 $x $t
+    rect metal4 [expr {$x - 0.15}] [expr {min($t, $y) - 0.15}] [expr {$x + 0.15}] [expr {max($t, $y) + 0.15}]
+    via via3 $x $y
+}
+# A channel track in Metal3 between two columns
+proc chan_track {y x1 x2} {
+    rect metal3 [expr {min($x1, $x2) - 0.15}] [expr {$y - 0.15}] [expr {max($x1, $x2) + 0.15}] [expr {$y + 0.15}]
+}
+
+# amplifier columns just left of its ring: IN+ is SN+, IN- is SN-, OUT is VC
+foreach {net x to} [list INP [expr {$ox - 4.2}] SNP INN [expr {$ox - 4.9}] SNM OUT [expr {$ox - 5.6}] VC \
+        EN [expr {$ox - 6.3}] EN] {
+    column_to opamp $net $ox 0 $x [dict get $chan $to]
+    set ocol($to) $x
+}
+# the left columns: VC and VREF from the converter to the sense network, SN-, SN+ and EN from the channel
+column_to vtoi VC 0 0 -3.0 [expr {$ry + $cell(rcnet,track,VC)}]
+column_to rcnet VC 0 $ry -3.0 [dict get $chan VC]
+column_to vtoi VREF 0 0 -3.7 [expr {$ry + $cell(rcnet,track,VREF)}]
+column_to rcnet VREF 0 $ry -3.7 [expr {$ry + $cell(rcnet,track,VREF)}]
+foreach {net x} {SNM -4.4 SNP -5.1 EN -5.8} {
+    column_to rcnet $net 0 $ry $x [dict get $chan $net]
+    chan_track [dict get $chan $net] $x $ocol($net)
+}
+chan_track [dict get $chan VC] -3.0 $ocol(VC)
+
+# the amplifier's bias input out to its port
+set t $cell(opamp,track,IB)
+rect metal3 [expr {$ox - 3.75}] [expr {$t - 0.15}] [expr {$ox + [lindex $cell(opamp,span,IB) 0] + 0.15}] [expr {$t + 0.15}]
+
+# supplies of the sense network down the left side: VSS in Metal2, VDD in Metal1
+set vrail $cell(vtoi,rail)
+rect metal1 -8.3 -1.4 -1.5 -0.8
+rect metal1 -8.3 [expr {$ry - 1.4}] -1.5 [expr {$ry - 0.8}]
+rect metal2 -8.15 -1.25 -7.85 [expr {$ry - 0.95}]
+via via1 -8.0 -1.1
+via via1 -8.0 [expr {$ry - 1.1}]
+rect metal1 -10.3 $vrail -1.5 [expr {$vrail + 0.6}]
+rect metal1 -10.3 [expr {$ry + $rrail}] -1.5 [expr {$ry + $rrail + 0.6}]
+rect metal1 -10.3 $vrail -9.7 [expr {$ry + $rrail + 0.6}]
+
+# ports of the integrator
+foreach {name cname net cx cy} [list SENSEP rcnet SENSEP 0 $ry SENSEN rcnet SENSEN 0 $ry] {
+    set x [expr {$cx + [lindex $cell($cname,span,$net) 0]}]
+    set y [expr {$cy + $cell($cname,track,$net)}]
+    rect metal3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    pin $name metal3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+}
+foreach {name x} {SNM -4.4 SNP -5.1 EN -5.8} {
+    set y [expr {$ry + $cell(rcnet,track,$name)}]
+    pin $name metal3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+}
+pin IAMP metal3 [expr {$ox - 3.75}] [expr {$t - 0.15}] [expr {$ox - 3.45}] [expr {$t + 0.15}]
+
+# Write the core, and only the core: Magic leaves out the resistors' EXTBlock (and rppd's pSD) when it writes a
+# cell for the second time in a session
 select top cell
 gds write moidc_core.gds
 quit -noprompt
