@@ -219,3 +219,12 @@ resistor without the EXTBlock marker, which `make layout` adds (layout/extblock.
 set for the converter's 5 um fingers, first ran through its 16 um fingers (Cnt.b, NBL.b and others); the rail now
 sits above each cell's widest finger. A channel track with a single stub broke the Metal3 minimum area (M3.d) and
 is now at least 0.9 um long.
+
+## Resistors lost from the whole core's GDS (netgen on Magic's extraction, then signoff lvs)
+With the amplifier and the sense network placed, netgen found no rsil in the core and one rppd too few, and the
+sense ends, SN+, VC and VSS came out as merged pins. The script wrote each cell's GDS before the core's, and Magic
+leaves a cell's generated layers out when it writes that cell a second time in one session: the rsil bars lost
+their EXTBlock (111/0) and the enable delay's rppd its pSD (14/0), so neither was extracted as a resistor. The
+script now writes the core only; the three markers were found by comparing each resistor cell in the two files.
+After the fix the kit's main and extra decks give no marker, netgen matches, and `signoff run` passes drc, lvs
+and pex on the core (area 140,485 um2, wiring 3,368 fF).
