@@ -31,18 +31,26 @@ VT1 t1 0 {b1*vdd}
 VT0 t0 0 {b0*vdd}
 
 * DUT
+* The hand-written levels and the xschem leaves outside the core; the core's own leaves come with the cells of the
+* run. A cell that the run is given replaces its copy here: the drawn core's extracted netlist under
+* signoff/moidc_core.toml, each leaf under signoff/moidc.toml and make tran.
 .include spice/moidc_pwchain.spice
 .include spice/moidc_integ.spice
 .include spice/moidc_core.spice
 .include spice/moidc.spice
+.include build/netlists/moidc_bias.spice
+.include build/netlists/moidc_drv.spice
+.include build/netlists/moidc_dac.spice
 XDUT ckp_in ckn_in ckp_out ckn_out en t4 t3 t2 t1 t0 ibias vdd 0 moidc
 CLP ckp_out 0 {cload}
 CLN ckn_out 0 {cload}
 
 * probes
-* sense network as after a long run of the clock with EN low, SN- and SN+ tied: Cp, Cf and Cg hold their precharge
+* sense network as after a long run of the clock with EN low, SN- and SN+ tied: Cf and Cg hold their precharge.
+* The sense strings' midpoints (Cp through two half strings, about 1.7 ns) settle from the operating point well
+* inside the 20 ns before EN, so only nets of the macro's own level are set: names inside the core differ in its
+* extracted netlist. Setting the midpoints as well moved no figure (lock_ns 97.65 either way, tt, 2 GHz, 40 %).
 .ic v(xdut.snm)={vdd/6} v(xdut.snp)={vdd/6}
-+ v(xdut.xcore.xint.xnet.pmid)={(din*vdd + vdd/6)/2} v(xdut.xcore.xint.xnet.nmid)={((1-din)*vdd + vdd/6)/2}
 .save v(ckp_out) v(ckn_out) v(en) v(xdut.vc) v(xdut.vref) i(vdd_src)
 .options method=gear reltol=1e-4
 .tran 1p {tstop} 0 {tmax}

@@ -12,11 +12,13 @@ LEVELS = ("moidc_pwchain", "moidc_integ", "moidc_core")
 SWEEP_V = 0.030
 SWEEP_STEP_V = 50e-6
 
-# Devices whose drawn threshold shift identifies a mismatch sample: the input pair and a DAC unit
+# Devices whose drawn threshold shift identifies a mismatch sample. All lie outside the core, whose device names
+# change when its extracted netlist stands in for the schematic: a bias mirror, whose shift is drawn before the
+# core's, and the first and last DAC units, drawn after them, which move with any change in the devices ahead
 FINGERPRINT = (
-    "n.xdut.xcore.xint.xamp.xm1.nsg13_lv_pmos",
-    "n.xdut.xcore.xint.xamp.xm2.nsg13_lv_pmos",
+    "n.xdut.xbias.xmn1.nsg13_lv_nmos",
     "n.xdut.xdac.xmu0_0.nsg13_lv_pmos",
+    "n.xdut.xdac.xmu3_7.nsg13_lv_pmos",
 )
 FINGERPRINT_LINE = re.compile(r"^@(\S+)\[delvto\]\s*=\s*(\S+)")
 VALUE_LINE = re.compile(r"^(vc_minus_vref)\s*=\s*(\S+)")

@@ -17,6 +17,8 @@ NETLISTS = ROOT / "build" / "netlists"
 # Kit corner libraries replaced per corner; a deck holds the typical lines
 KIT_LIB = re.compile(r"^\s*\.lib\s+\S*corner(MOSlv|MOShv|RES|CAP|HBT|DIO)\.lib\s+\S+", re.IGNORECASE)
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE)
+SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
+ENDS = re.compile(r"^\s*\.ends\b(?:\s+(\S+))?", re.IGNORECASE)
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\s*$")
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 PASSIVES = {"typ": "typ", "wcs": "wcs", "bcs": "bcs"}
@@ -137,8 +139,47 @@ def cells_netlist(directory=None):
     return "".join(path.read_text() + "\n" for path in files)
 
 
-def expand(text, base=ROOT, seen=()):
-    """Deck text with its kit libraries dropped and project includes inlined."""
+def subckt_names(text):
+    """Names (lower case) of the subcircuits that a netlist text defines."""
+    return {match.group(1).lower() for match in map(SUBCKT.match, text.splitlines()) if match}
+
+
+def drop_subckts(text, names, source="netlist"):
+    """Text without its .subckt ... .ends blocks whose name is in names; an unbalanced block fails, whatever its name.
+
+    The cells that a run is given (leaf netlists, or signoff's schematic or extracted cells) define those names, so
+    the copy in an included file never stands in for a listed cell."""
+    names = {name.lower() for name in names}
+    out, dropped = [], []
+    stack = []
+    for number, line in enumerate(text.splitlines(), 1):
+        opened, closed = SUBCKT.match(line), ENDS.match(line)
+        if opened:
+            name = opened.group(1).lower()
+            stack.append((name, number, not stack and name in names))
+            if stack[-1][2]:
+                dropped.append(name)
+        keep = not any(drop for _, _, drop in stack)
+        if closed:
+            if not stack:
+                raise SpiceError(f"{source}, line {number}: .ends with no open .subckt")
+            name, _, _ = stack.pop()
+            if closed.group(1) and closed.group(1).lower() != name:
+                raise SpiceError(f"{source}, line {number}: '{line.strip()}' closes .subckt {name}")
+        if keep:
+            out.append(line)
+    if stack:
+        name, number, _ = stack[-1]
+        raise SpiceError(f"{source}, line {number}: .subckt {name} has no .ends")
+    if dropped:
+        out.insert(0, f"* {', '.join(dropped)}: taken from the cells, this file's copy left out")
+    return "\n".join(out)
+
+
+def expand(text, base=ROOT, seen=(), defined=frozenset()):
+    """Deck text with its kit libraries dropped and project includes inlined.
+
+    An included file loses every subcircuit that the cells already define (defined: lower-case names)."""
     out = []
     for line in text.splitlines():
         if KIT_LIB.match(line):
@@ -152,7 +193,8 @@ def expand(text, base=ROOT, seen=()):
                 if resolved in seen:
                     raise SpiceError(f"include loop through {path}")
                 out.append(f"* from {target}")
-                out.append(expand(path.read_text(), base, seen + (resolved,)))
+                inlined = expand(path.read_text(), base, seen + (resolved,), defined)
+                out.append(drop_subckts(inlined, defined, str(target)))
                 continue
             if not path.is_file():
                 raise SpiceError(f"included file not found: {match.group(1)}")
@@ -172,7 +214,7 @@ def with_overrides(text, overrides):
 
 
 def compose(deck_text, chosen, overrides=None, seed=None, cells=None):
-    """A complete run deck: title, header, cells, deck body, overrides."""
+    """A complete run deck: title, header, cells, deck body, overrides; the cells' subcircuits win over included copies."""
     lines = deck_text.splitlines()
     if not lines:
         raise SpiceError("empty deck")
@@ -180,7 +222,7 @@ def compose(deck_text, chosen, overrides=None, seed=None, cells=None):
     cells = cells_netlist() if cells is None else cells
     # The supply goes last too, since a deck's own .param vdd would otherwise win
     merged = {"vdd": f"{chosen.vdd:g}", **chosen.params, **(overrides or {})}
-    text = f"{title}\n{header(chosen, seed)}{cells}\n{expand(body)}\n"
+    text = f"{title}\n{header(chosen, seed)}{cells}\n{expand(body, defined=subckt_names(cells))}\n"
     return with_overrides(text, merged)
 
 
@@ -307,7 +349,8 @@ class Setup:
         lines = deck_text.splitlines()
         if not lines:
             raise SpiceError("empty deck")
-        text = f"{lines[0]}\n{self.header}\n{self.cells}\n{expand(chr(10).join(lines[1:]))}\n"
+        body = expand("\n".join(lines[1:]), defined=subckt_names(self.cells))
+        text = f"{lines[0]}\n{self.header}\n{self.cells}\n{body}\n"
         return with_overrides(text, {"vdd": f"{self.corner.vdd:g}", **(overrides or {})})
 
     def simulate(self, name, deck_text, overrides=None, tolerate=()):

@@ -14,7 +14,8 @@ XCHN CKN_IN CKN_S VGF VGC VGF VGC VDD VSS moidc_pwchain
 * difference integrator
 XINT SENSEP SENSEN SNM SNP VC IAMP EN VREF VDD VSS moidc_integ
 
-* estimate: wire load, removed once drawn (mirror gates across both chains, VC to the converter)
+* estimate: wire load of the schematic core (mirror gates across both chains, VC to the converter); the LVS
+* reference (make core-netlist) leaves it out, and the extracted core replaces this subcircuit where it is simulated
 CWVGC VGC VSS 15f
 CWVGF VGF VSS 15f
 CWVC VC VSS 5f

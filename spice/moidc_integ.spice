@@ -3,7 +3,8 @@
 XAMP SNP SNM VC IAMP EN VDD VSS moidc_opamp
 XNET SENSEP SENSEN SNM SNP VC EN VREF VDD VSS moidc_rcnet
 
-* estimate: wire load, removed once drawn
+* estimate: wire load of the schematic core; left out of the LVS reference (make core-netlist) and replaced by
+* the extracted core wherever that is simulated
 CWVC VC VSS 20f
 CWSNM SNM VSS 10f
 CWSNP SNP VSS 10f

@@ -34,7 +34,8 @@ XC4 C3 C4 S4 VDD VSS moidc_csinv
 * sharpening inverter
 XSH C4 OUT VDD VSS moidc_inv
 
-* estimate: wire load, removed once drawn
+* estimate: wire load of the schematic core; left out of the LVS reference (make core-netlist) and replaced by
+* the extracted core wherever that is simulated
 CW1 S1 VSS 5f
 CW2 S2 VSS 5f
 CW3 S3 VSS 5f

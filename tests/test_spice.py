@@ -28,6 +28,61 @@ def test_include_loop_fails(tmp_path):
         spice.expand(".include a.spice\n", base=tmp_path)
 
 
+CELLS = """.subckt shared A B
+RCELL A B 1k
+.ends shared
+"""
+
+LEVEL = """* a level with its own copy of a listed cell
+.subckt shared A B
+RLEVEL A B 2k
+.ends shared
+.subckt kept A B
+XS A B shared
+.ends
+"""
+
+
+def test_cell_defined_in_cells_and_include_is_taken_from_cells(tmp_path):
+    (tmp_path / "level.spice").write_text(LEVEL)
+    out = spice.expand(".include level.spice\nX1 a b kept\n", base=tmp_path, defined=spice.subckt_names(CELLS))
+    assert "RLEVEL" not in out and ".subckt shared" not in out
+    assert ".subckt kept A B" in out and "XS A B shared" in out and "X1 a b kept" in out
+
+
+def test_include_keeps_every_subckt_when_cells_do_not_define_it(tmp_path):
+    (tmp_path / "level.spice").write_text(LEVEL)
+    out = spice.expand(".include level.spice\n", base=tmp_path, defined=spice.subckt_names(".subckt other A\n.ends\n"))
+    assert "RLEVEL A B 2k" in out and ".subckt kept A B" in out
+
+
+def test_loop_deck_takes_the_core_from_the_cells(tmp_path):
+    ports = (spice.ROOT / "spice" / "moidc_core.spice").read_text().split(".subckt moidc_core", 1)[1].splitlines()[0]
+    flat = f".subckt moidc_core{ports}\nRFLAT VDD VSS 1meg\n.ends moidc_core\n"
+    setup = spice.Setup("* header", flat, spice.corner("tt"), tmp_path)
+    out = setup.compose((spice.ROOT / "benches" / "loop.sp").read_text())
+    assert out.lower().count(".subckt moidc_core ") == 1 and "RFLAT VDD VSS 1meg" in out
+    assert "XINT SENSEP SENSEN" not in out
+    assert ".subckt moidc_integ " in out and ".subckt moidc " in out
+
+
+@pytest.mark.parametrize(
+    "text, message",
+    [
+        (".subckt shared A B\nR1 A B 1k\n", "has no .ends"),
+        (".subckt kept A B\nR1 A B 1k\n.ends\n.subckt shared A B\nR2 A B 1k\n", "has no .ends"),
+        ("R1 A B 1k\n.ends\n", "no open .subckt"),
+        (".subckt shared A B\nR1 A B 1k\n.ends other\n", "closes .subckt shared"),
+    ],
+)
+def test_malformed_block_in_an_include_fails(tmp_path, text, message):
+    (tmp_path / "level.spice").write_text(text)
+    with pytest.raises(spice.SpiceError, match=message):
+        spice.expand(".include level.spice\n", base=tmp_path, defined=spice.subckt_names(CELLS))
+    with pytest.raises(spice.SpiceError, match=message):
+        spice.expand(".include level.spice\n", base=tmp_path)
+
+
 def test_overrides_go_before_end():
     out = spice.with_overrides("title\nR1 a 0 1\n.end\n", {"fin": 8e8, "din": 0.6})
     lines = out.strip().splitlines()

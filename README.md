@@ -29,7 +29,7 @@ A 5-bit sign-magnitude current DAC, set once at production test, cancels the int
 ## Results
 
 All figures are from the schematic (xschem leaves with estimated wire loads, ngspice 45, the kit's PSP models), from
-the CI run of `signoff run signoff/moidc.toml` on this tree; nothing is extracted yet and the behavioural model is not
+the CI run of `signoff run signoff/moidc.toml` on this tree (the extracted core has its own table below); the behavioural model is not
 built. The loop rows come from the loop bench (code 0), the chain rows from the chain bench (the chains and drivers
 open loop, VC forced), pm from the pm bench and step_pct from the dacstep bench. "no lock" means the loop bench
 printed locked = 0; a dash means the bench printed no such figure there. At slow, 2 GHz, the chains lose every
@@ -81,18 +81,43 @@ against 49.82 and 49.81 %, loop bench).
 Only `SIGNOFF PASS` from the sign-off tool is a sign-off. This tree gives `SIGNOFF OPEN`: every failing item is listed
 in signoff/pending with its measured figure and reason.
 
+### Extracted core
+
+signoff/moidc_core.toml runs the same loop bench with the drawn core extracted (Magic, capacitance only) in place of
+the schematic core, for its row core_lock (locked at 2 GHz, 40 % in). Figures from `signoff sim
+signoff/moidc_core.toml loop` at tt and from the same deck at slow and fast, run outside signoff on this tree:
+
+| figure, 2 GHz, 40 % in | schematic tt | extracted tt | extracted slow | extracted fast |
+|---|---|---|---|---|
+| locked (core_lock, min 1) | 1 | 1 | 0 | 1 |
+| duty CKP_OUT / CKN_OUT | 49.82 / 49.80 | 49.999 / 49.973 | no lock | 50.318 / 50.336 |
+| common_pct | -0.19 | -0.014 | - | +0.327 |
+| lock_ns | 97.7 | 67.2 | - | 128.8 |
+| power_mw | 2.35 | 2.463 | - | 3.164 |
+
+On the extracted core the power at tt and the common error at fast exceed their rows' limits (2.4 mW, 0.25 %), so
+signoff/moidc.toml still simulates the schematic core; see signoff/pending (moidc-extracted-core) and
+docs/failures.md.
+
 ## Layout
 
-The core is being drawn by one Magic script, layout/moidc_core.tcl, from the kit's device generators. The two
-pulse-width chains (the complement chain flipped about their shared VSS rail) and the control converter are drawn
-and wired. The amplifier (input pair in single fingers, ABBA, with dummies) and the sense network (both sense
-strings and both level-shift strings as rsil bars in ABBA between dummies, Cf and Cg as 16 units each in a
-checkerboard inside a ring of dummy units) are drawn as cells of their own and are not yet placed in the core. On
-what is drawn, the kit's main and extra KLayout decks and the project's rules/ scripts give no marker, and netgen
-matches Magic's extraction of the GDS to the schematic (runs outside signoff). Nothing is extracted for
-simulation yet. The picture is from `make layout-plot`:
+The core (both pulse-width chains, the control converter and the integrator) is drawn by one Magic script,
+layout/moidc_core.tcl, from the kit's device generators; `make layout` writes build/layout/moidc_core.gds.
+- The complement chain is the true chain flipped about their shared VSS rail, so every device keeps its orientation
+  and both are wired alike; the two mirror-gate buses cross over in Metal4 at the chains' end.
+- The amplifier's input pair stands as 16 single fingers in ABBA order with a dummy at each end, inside a guard
+  ring; a Metal4 wall tied to VSS stands between it and the chains.
+- The sense network's two sense strings and two level-shift strings are rsil bars in ABBA order between dummy bars,
+  inside a guard ring; Cf and Cg are 16 cmim units each in a checkerboard inside a ring of dummy units.
+- A VSS track parts the clock-carrying sense ends from SN- and SN+, and VC and VREF from the mirror gates.
 
-![core layout, partly drawn](docs/plots/moidc_core_layout.png)
+`signoff run signoff/moidc_core.toml` passes drc (the kit's deck), lvs and pex on it: area 140,485 um2, wiring
+capacitance 3,368 fF in all. Among it are VC 725 fF, SN- 750 fF and SN+ 720 fF, of which 413 fF lies between SN-
+and SN+ (the Metal4 drops of the Cf and Cg units run side by side). The mirror gates VGC and VGF carry 53 and
+47 fF, and each chain node 1.4 to 3.7 fF. The project's own scripts for LU.b and the wide-metal spacing rules
+(rules/) run in `make layout-check`. The picture is from `make layout-plot`:
+
+![core layout](docs/plots/moidc_core_layout.png)
 
 ## Set-up and use
 
@@ -114,7 +139,7 @@ make tran          # installs the Python packages, netlists the leaves, runs the
 | `make chain CORNER=tt` | the chains' open-loop curve (duty of each output against VC, 0 V to VDD in 50 mV steps, 0.8 and 2 GHz, 50 % in) into docs/plots/chain_CORNER.png |
 | `make crossings` | the shortest bench of each block at the crossings of the corners, outside CI; results in docs/crossings.md |
 | `make trim-sweep` | 30 mismatch samples trimmed at tt and run with the code frozen at 105 C 1.08 V and -40 C 1.32 V, outside CI |
-| `make layout` | the core's layout with Magic (layout/moidc_core.tcl) into build/layout/moidc_core.gds; the two pulse-width chains and the control converter are drawn and wired; the amplifier and the sense network are drawn as cells of their own (build/layout/moidc_opamp.gds, moidc_rcnet.gds), not yet placed |
+| `make layout` | the core's layout with Magic (layout/moidc_core.tcl) into build/layout/moidc_core.gds |
 | `make layout-plot` | docs/plots/moidc_core_layout.png from that GDS (KLayout, the kit's layer colours, scale bar) |
 | `make layout-check` | the project's own rule scripts (rules/) on that GDS; fails on any marker |
 | `make netlists` | xschem leaves into build/netlists |

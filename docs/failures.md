@@ -228,3 +228,15 @@ their EXTBlock (111/0) and the enable delay's rppd its pSD (14/0), so neither wa
 script now writes the core only; the three markers were found by comparing each resistor cell in the two files.
 After the fix the kit's main and extra decks give no marker, netgen matches, and `signoff run` passes drc, lvs
 and pex on the core (area 140,485 um2, wiring 3,368 fF).
+
+## Extracted core: power and common error past their rows (loop bench on the extracted core, tt and fast)
+With the drawn core extracted (Magic, capacitance only) in the loop at 2 GHz, 40 % in, tt locks in 67 ns against
+98 ns on the schematic, at 49.999 / 49.973 % (common -0.014 %), and fast in 129 ns at 50.318 / 50.336 % (common
++0.327 %); slow does not lock, as on the schematic. Two rows that the schematic meets are missed: power at tt is
+2.463 mW against the 2.4 mW row (2.349 mW on the schematic), and common at fast is +0.33 % against 0.25 %
+(+0.09 % on the schematic). Cause, from the extracted netlist: the chains' nodes carry 1.4 to 3.7 fF of wiring
+each where the schematic has none, and VC, SN- and SN+ carry 725, 750 and 720 fF (413 fF between SN- and SN+,
+where the Metal4 drops of the Cf and Cg units run side by side), against 25 and 10 fF estimated. Halving the
+loop's time step moved the tt duties by under 0.01 points. Not mended yet: signoff/moidc.toml keeps the
+schematic core until the chains' stages are drawn tighter (or their power cut) and the common error at fast is
+brought back inside its row; the entry moidc-extracted-core in signoff/pending says so.
