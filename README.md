@@ -84,8 +84,8 @@ in signoff/pending with its measured figure and reason.
 ### Extracted core
 
 signoff/moidc_core.toml runs the same loop bench with the drawn core extracted (Magic, capacitance only) in place of
-the schematic core, for its row core_lock (locked at 2 GHz, 40 % in). Figures from `signoff sim
-signoff/moidc_core.toml loop` at tt and from the same deck at slow and fast, run outside signoff on this tree:
+the schematic core, for its row core_lock (locked at 2 GHz, 40 % in). Figures from the CI run of `signoff run
+signoff/moidc_core.toml` on this tree (extracted) and of signoff/moidc.toml (schematic):
 
 | figure, 2 GHz, 40 % in | schematic tt | extracted tt | extracted slow | extracted fast |
 |---|---|---|---|---|
