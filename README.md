@@ -111,8 +111,9 @@ layout/moidc_core.tcl, from the kit's device generators; `make layout` writes bu
   inside a guard ring; Cf and Cg are 16 cmim units each in a checkerboard inside a ring of dummy units.
 - A VSS track parts the clock-carrying sense ends from SN- and SN+, and VC and VREF from the mirror gates.
 
-`signoff run signoff/moidc_core.toml` passes drc (the kit's deck), lvs and pex on it: area 140,485 um2, wiring
-capacitance 3,368 fF in all. Among it are VC 725 fF, SN- 750 fF and SN+ 720 fF, of which 413 fF lies between SN-
+In the CI run on this tree, `signoff run signoff/moidc_core.toml` passes drc (the kit's deck), lvs and pex on it:
+area 140,485 um2, wiring capacitance 3,368 fF in all (extracted, Magic, capacitance only). From that extracted
+netlist: VC 725 fF, SN- 750 fF and SN+ 720 fF, of which 413 fF lies between SN-
 and SN+ (the Metal4 drops of the Cf and Cg units run side by side). The mirror gates VGC and VGF carry 53 and
 47 fF, and each chain node 1.4 to 3.7 fF. The project's own scripts for LU.b and the wide-metal spacing rules
 (rules/) run in `make layout-check`. The picture is from `make layout-plot`:
