@@ -47,7 +47,9 @@ CSN ckn_out 0 30f
 
 * control
 .options method=gear reltol=1e-4
-.tran 1p {tstop}
+* largest step 1/200 of a period: against 1 ps it moved no common error by more than 0.008 points and no lock
+* point's gain by more than 0.3 %, at 2.5 times the speed (chain bench at tt)
+.tran 1p {tstop} 0 {per/200}
 .control
 set num_threads=1
 run
