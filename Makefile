@@ -20,7 +20,7 @@ NETLISTS := $(LEAVES:%=build/netlists/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup netlists tran trim test signoff check clean
+.PHONY: all setup netlists tran trim model trim-yield test signoff check clean
 
 all: netlists
 
@@ -70,10 +70,50 @@ tran: setup netlists
 trim: setup netlists
 	$(PYTHON) benches/trim.py --corner $(CORNER) --seed $(SEED)
 
+# Behavioural model: block benches into a parameter file, then the duty sweep. DIN and FIN given on the command
+# line replace the sweep's own defaults (make tran keeps DIN=0.40 and FIN=2e9); MODEL_PARAMS given on the command
+# line skips the block benches and sweeps that file.
+MODEL_DIN ?= 0.35:0.65
+MODEL_FIN ?= 0.8e9,1.2e9,1.6e9,2e9
+MODEL_FINS := 0.8e9,1.2e9,1.6e9,2e9
+MODEL_PARAMS ?= build/model/params-$(CORNER).json
+model_din = $(if $(filter command line,$(origin DIN)),$(DIN),$(MODEL_DIN))
+model_fin = $(if $(filter command line,$(origin FIN)),$(FIN),$(MODEL_FIN))
+model: setup netlists
+	@mkdir -p build/model docs/plots
+	$(if $(filter command line,$(origin MODEL_PARAMS)),,$(PYTHON) benches/model.py --corner $(CORNER) --params-only \
+		--fins $(MODEL_FINS) --params-out $(MODEL_PARAMS))
+	$(PYTHON) -m moidc.model sweep --params $(MODEL_PARAMS) --din $(model_din) --fin $(model_fin) \
+		--plot docs/plots/duty_vs_input.png --points docs/data/loop_points.csv --plot-fin docs/plots/duty_vs_frequency.png
+
+# Trim yield: the production trim of 30 mismatch samples at tt on the DC bench (two at once), their untrimmed
+# offsets, then 1000 offsets of that spread trimmed on the model
+TRIM_YIELD_SEEDS := $(shell seq 1 30)
+TRIM_STEPS ?= tt=0.103,slow=0.092,fast=0.111
+trim-yield: setup netlists
+	@mkdir -p build/model
+	printf '%s\n' $(TRIM_YIELD_SEEDS) | xargs -P 2 -I SEED sh -c \
+		'$(PYTHON) benches/trim.py --corner tt --seed SEED --dir build/model/trim-SEED > build/model/trim-SEED.out'
+	$(PYTHON) -m moidc.model untrimmed $(TRIM_YIELD_SEEDS:%=build/model/trim-%.out) --out build/model/untrimmed.csv
+	$(PYTHON) -m moidc.model trim-yield --untrimmed build/model/untrimmed.csv --steps $(TRIM_STEPS) \
+		--samples 1000 --seed 1 --plot docs/plots/trim_residual.png
+
 # Chain curve (duty of each output against VC) at one corner, into docs/plots
 chain: setup netlists
 	@mkdir -p docs/plots
 	$(PYTHON) benches/chain.py --corner $(CORNER) --curve docs/plots/chain_$(CORNER).png
+
+# Output jitter estimate from .noise at one corner, outside CI
+# Lock transient at tt, 2 GHz, 40 % in: VC and each output's cycle duty from EN, into docs/plots
+.PHONY: lock-plot
+lock-plot: setup netlists
+	$(PYTHON) -m moidc.tran --corner tt --fin 2e9 --din 0.40 --dir build/runs/lock-plot
+	$(PYTHON) -m moidc.lockplot build/runs/lock-plot/loop.raw docs/plots/lock_tt.png --vdd 1.2 \
+		--title "Lock transient, tt (1.2 V, 27 C), 2 GHz, 40 % in: loop bench, schematic (make lock-plot)"
+
+.PHONY: noise
+noise: setup netlists
+	$(PYTHON) benches/noise.py --corner $(CORNER)
 
 # Draw the core with Magic's device generators; the GDS stays in build/layout
 MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc

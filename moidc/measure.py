@@ -122,7 +122,9 @@ def later(a, b):
 
 
 @dataclass
-class LoopResult:
+class CycleJudgement:
+    """Lock and window figures of a pair of per-cycle duty records."""
+
     locked: bool
     reason: str
     lock_s: float | None
@@ -130,6 +132,10 @@ class LoopResult:
     lock_n_s: float | None
     duty_p_pct: float
     duty_n_pct: float
+
+
+@dataclass
+class LoopResult(CycleJudgement):
     common_pct: float
     window_start: float
     window_end: float
@@ -212,6 +218,23 @@ def _last_out(starts, duty, t_en, band_pct):
     return starts[k], duty[k]
 
 
+def _output(name, starts, duty, t_en, window_cycles, band_pct):
+    """One output's cycles, its window (the last window_cycles) and lock time; a record too short fails."""
+    after = np.count_nonzero(starts >= t_en)
+    if after < window_cycles:
+        raise MeasureError(
+            f"record ends before a full window: {name} has {after} complete cycles "
+            f"after t_en = {t_en * 1e9:.3f} ns, the window needs {window_cycles}"
+        )
+    return {
+        "name": name,
+        "starts": starts,
+        "duty": duty,
+        "window": slice(len(starts) - window_cycles, len(starts)),
+        "lock": lock_time(starts, duty, t_en, band_pct),
+    }
+
+
 def analyse_loop(
     raw,
     vdd,
@@ -240,54 +263,16 @@ def analyse_loop(
     outputs = {}
     for label, name in (("p", p), ("n", n)):
         rising, duty = _cycles(t, _vector(raw, name), threshold, name)
-        starts = rising[:-1]
-        after = np.count_nonzero(starts >= t_en)
-        if after < window_cycles:
-            raise MeasureError(
-                f"record ends before a full window: {name} has {after} complete cycles "
-                f"after t_en = {t_en * 1e9:.3f} ns, the window needs {window_cycles}"
-            )
-        outputs[label] = {
-            "name": name,
-            "starts": starts,
-            "ends": rising[1:],
-            "duty": duty,
-            "window": slice(len(starts) - window_cycles, len(starts)),
-            "lock": lock_time(starts, duty, t_en, band_pct),
-        }
-    lock = later(outputs["p"]["lock"], outputs["n"]["lock"])
-
-    # The window of each output must start at or after the lock point of the pair.
-    reason = ""
-    if lock is None or any(
-        output["starts"][output["window"]][0] - t_en < lock for output in outputs.values()
-    ):
-        reason = _band_reason(outputs, t_en, band_pct, lock)
-    means = {}
-    for label, output in outputs.items():
-        window_duty = output["duty"][output["window"]]
-        means[label] = float(np.mean(window_duty))
-        quarter = window_cycles // 4
-        first = float(np.mean(window_duty[:quarter]))
-        last = float(np.mean(window_duty[-quarter:]))
-        if not reason and not abs(first - last) <= settle_pct:
-            reason = (
-                f"{output['name']} window quarters differ by {abs(first - last):.4f} % "
-                f"(first {first:.4f} %, last {last:.4f} %, limit {settle_pct} %)"
-            )
+        outputs[label] = _output(name, rising[:-1], duty, t_en, window_cycles, band_pct)
+        outputs[label]["ends"] = rising[1:]
+    judged = _judged_fields(outputs, t_en, window_cycles, band_pct, settle_pct)
 
     ckp = outputs["p"]
     window_start = float(ckp["starts"][ckp["window"]][0])
     window_end = float(ckp["ends"][ckp["window"]][-1])
     result = LoopResult(
-        locked=not reason,
-        reason=reason,
-        lock_s=lock,
-        lock_p_s=outputs["p"]["lock"],
-        lock_n_s=outputs["n"]["lock"],
-        duty_p_pct=means["p"],
-        duty_n_pct=means["n"],
-        common_pct=(means["p"] + means["n"] - 100.0) / 2.0,
+        **judged,
+        common_pct=(judged["duty_p_pct"] + judged["duty_n_pct"] - 100.0) / 2.0,
         window_start=window_start,
         window_end=window_end,
     )
@@ -311,6 +296,71 @@ def analyse_loop(
     if vbn is not None:
         result.vbn = _mean_over(t, _vector(raw, vbn), window_start, window_end)
     return result
+
+
+def _judge(outputs, t_en, window_cycles, band_pct, settle_pct):
+    """Lock of the pair, the reason it is not locked (empty when locked) and each output's window mean."""
+    lock = later(outputs["p"]["lock"], outputs["n"]["lock"])
+
+    # The window of each output must start at or after the lock point of the pair.
+    reason = ""
+    if lock is None or any(
+        output["starts"][output["window"]][0] - t_en < lock for output in outputs.values()
+    ):
+        reason = _band_reason(outputs, t_en, band_pct, lock)
+    means = {}
+    for label, output in outputs.items():
+        window_duty = output["duty"][output["window"]]
+        means[label] = float(np.mean(window_duty))
+        quarter = window_cycles // 4
+        first = float(np.mean(window_duty[:quarter]))
+        last = float(np.mean(window_duty[-quarter:]))
+        if not reason and not abs(first - last) <= settle_pct:
+            reason = (
+                f"{output['name']} window quarters differ by {abs(first - last):.4f} % "
+                f"(first {first:.4f} %, last {last:.4f} %, limit {settle_pct} %)"
+            )
+    return lock, reason, means
+
+
+def judge_cycles(
+    starts_p,
+    duty_p,
+    starts_n,
+    duty_n,
+    t_en,
+    window_cycles=200,
+    band_pct=1.0,
+    settle_pct=0.05,
+    names=("CKP_OUT", "CKN_OUT"),
+):
+    """analyse_loop's lock and window rules on per-cycle arrays (cycle starts in s, duty in %, NaN a glitch)."""
+    if window_cycles < 4:
+        raise MeasureError(f"window of {window_cycles} cycles has no quarters")
+    outputs = {}
+    for label, name, starts, duty in (("p", names[0], starts_p, duty_p), ("n", names[1], starts_n, duty_n)):
+        starts = np.asarray(starts, dtype=float)
+        duty = np.asarray(duty, dtype=float)
+        if starts.ndim != 1 or starts.shape != duty.shape:
+            raise MeasureError(f"{name}: cycle starts and duty differ in shape: {starts.shape} and {duty.shape}")
+        if not np.all(np.isfinite(starts)) or np.any(np.diff(starts) <= 0):
+            raise MeasureError(f"{name}: cycle starts must be finite and rising")
+        outputs[label] = _output(name, starts, duty, t_en, window_cycles, band_pct)
+    return CycleJudgement(**_judged_fields(outputs, t_en, window_cycles, band_pct, settle_pct))
+
+
+def _judged_fields(outputs, t_en, window_cycles, band_pct, settle_pct):
+    """The CycleJudgement fields of both outputs' cycles."""
+    lock, reason, means = _judge(outputs, t_en, window_cycles, band_pct, settle_pct)
+    return {
+        "locked": not reason,
+        "reason": reason,
+        "lock_s": lock,
+        "lock_p_s": outputs["p"]["lock"],
+        "lock_n_s": outputs["n"]["lock"],
+        "duty_p_pct": means["p"],
+        "duty_n_pct": means["n"],
+    }
 
 
 def start_figures(raw, t_en, vc="v(vc)", vbn="v(vbn)"):

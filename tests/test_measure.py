@@ -16,6 +16,7 @@ from moidc.measure import (
     cycle_duty,
     duty_from_edges,
     edges,
+    judge_cycles,
     later,
     lock_time,
     overshoot,
@@ -579,3 +580,40 @@ def test_start_figures_missing_vector_fails(tmp_path):
 def test_start_figures_enable_outside_the_record_fails(tmp_path):
     with pytest.raises(MeasureError):
         start_figures(_start_record(tmp_path), 99e-9, vc="v(vc)", vbn="v(vbn)")
+
+
+# Lock and window rules on per-cycle arrays
+
+
+@pytest.mark.parametrize(
+    "duty_p,duty_n",
+    [
+        (settling(1), settling(-1)),
+        (settling(-1), settling(1)),
+        (steady(50.4), steady(49.7)),
+        (steady(47.0), steady(50.0)),
+        (steady(50.0), steady(52.5)),
+    ],
+)
+def test_judge_cycles_agrees_with_analyse_loop(synth, tmp_path, duty_p, duty_n):
+    record = raw.read(synth.loop_record(tmp_path / "loop.raw", duty_p, duty_n))
+    whole = analyse_loop(record, 1.2, T_EN)
+    starts_p, cycles_p = cycle_duty(record.time, record["v(ckp_out)"], 0.6)
+    starts_n, cycles_n = cycle_duty(record.time, record["v(ckn_out)"], 0.6)
+    judged = judge_cycles(starts_p, cycles_p, starts_n, cycles_n, T_EN, names=("v(ckp_out)", "v(ckn_out)"))
+    assert judged.locked == whole.locked
+    assert judged.reason == whole.reason
+    assert judged.lock_s == whole.lock_s
+    assert (judged.duty_p_pct, judged.duty_n_pct) == (whole.duty_p_pct, whole.duty_n_pct)
+
+
+def test_judge_cycles_needs_a_full_window():
+    starts = 500e-12 * np.arange(150)
+    with pytest.raises(MeasureError, match="full window"):
+        judge_cycles(starts, np.full(150, 50.0), starts, np.full(150, 50.0), 0.0)
+
+
+def test_judge_cycles_refuses_unequal_arrays():
+    starts = 500e-12 * np.arange(300)
+    with pytest.raises(MeasureError, match="differ in shape"):
+        judge_cycles(starts, np.full(299, 50.0), starts, np.full(300, 50.0), 0.0)
