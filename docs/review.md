@@ -20,7 +20,7 @@ configuration, and the bench that made each is named in the test column.
 | DR10 | lock detection without a window | moidc.measure tests: band entered late, drift through the band, limit cycle, no edges, exponential tail | now |
 | DR11 | trim step drifts with Rs(T)/VDD | project row untrimmed_budget (3 sigma <= 0.6 %); dacstep bench and row; make trim-sweep | now: untrimmed_budget row (0.275 % at tt) and dacstep row (0.103, 0.092, 0.111 % per code at tt, slow, fast, dacstep bench); make trim-sweep is not built |
 | DR12 | trim search returning its bound; fixed 0.6 V threshold | moidc.trim and moidc.dcbench tests (no crossing is an error); moidc.measure tests at 1.08 and 1.32 V | now |
-| DR13 | one slope cannot show saturation | model sweep against the chain bench's curve | later: the model is not built |
+| DR13 | one slope cannot show saturation | the model reads each output's duty against VC as the chain bench's curve at the corner (model bench, moidc.model.chain_duty); range_lo and range_hi from the model's sweep | now: the model corrects 35 to 65 % in at 0.8 GHz at tt and fast and 36 to 65 % at slow (model bench, `signoff sim`, schematic); both ends at tt and fast are where the curve's 50 % run may be shifted no further, so the range is at least that wide |
 
 A second review of the plan, by reading only, added the case below.
 
@@ -46,3 +46,23 @@ of signoff/moidc.toml is named.
 | P3 | "no lost pulse" and the range rows cannot both hold | row chain_sign counts a stuck output at its rail; moidc.chain tests | now |
 | P4 | EN ties VC to a point that is not the balance point | VREF from a divider, pair balanced by symmetry; EN low ties VC to VREF and SN- to SN+; rows chain_balance and vc_start | now: VC0 - VREF 0.6 mV at tt, slow and fast (chain bench) |
 | P5 | receivers' trip points count in the mismatch | hand analysis in moidc_pwchain's header; gate-offset scan of every device of one chain; the drivers' cross-coupled first nodes (docs/failures.md); row chain_mc | open: the scan put the chains' own devices at 2.25 % 3 sigma, spread over every stage; the coupler divides them by about 100, and the 0.82 % left (chainmc bench) comes from the drivers behind it |
+
+The review of the corner closure and the drawn core (S1 to S8) and the review of the plan as revised after it (Q1 to
+Q5) added the rows below. Most of them ask for circuit changes (the common-error loop, the converter, a faster path)
+that are not built in this tree; "later" marks those, and the rows that they bind stand in signoff/pending.
+
+| id | finding, in short | test or run that covers it | state |
+|---|---|---|---|
+| S1 | slow, 2 GHz: the loop is a relaxation oscillator; the outputs toggle over a VC window narrower than slew times delay, and the drivers' coupler is a latch | chain bench VC staircase per corner with window_mv (row chain_window); driver-pair run from both coupler states (row drivers_follow) | later: neither bench is built; main_corners, duty_2g, lock_2g and overshoot stand in signoff/pending for slow at 2 GHz |
+| S2 | the converter's total current collapses on one side at slow | converter DC bench with replica feet (row vtoi_sum) | later: not built |
+| S3 | the path amplifies the input's duty error at slow | chain bench error_gain at SH and at the outputs (row chain_error_gain) | later: not built |
+| S4 | no margin required between a lock point and the nearest stuck output | chain bench window_mv (row chain_window >= 100 mV) | later: not built |
+| S5 | power spent where the output does not need it; 2.463 mW on the extracted core | power row on the extracted core, per-block budget in the README | later: the macro's runs still simulate the schematic core (signoff/pending, moidc-extracted-core) |
+| S6 | no replica of the switch under the foot diodes | converter DC bench reads each foot current through a replica foot and switch | later: not built |
+| S7 | loosely packed core, 413 fF between SN- and SN+ | moidc_core.area_um2 and the SN- to SN+ coupling from the core's extraction | later: the core is not redrawn yet (140,485 um2, 413 fF, CI run of signoff/moidc_core.toml) |
+| S8 | CI over 30 minutes and 200 core-minutes | run count and minutes per bench in the README; records and time steps no longer than their figures need | now: the loop deck's largest step is 5 ps at 2 GHz and the chain deck's 1/200 of a period (each checked by halving, see the decks' comments); the CI time is in the README |
+| Q1 | a coupler weak enough never to latch cannot hold the common error | common-error loop; chain_mc and duty_mc with it closed; driver-pair run | later: not built; chain_mc stands in signoff/pending |
+| Q2 | a fixed floor of 0.4 I0 removes the 0.8 GHz reach | converter bench least foot current and x at the range ends; range rows | later: not built; the range rows are met on the present converter (chain bench, CI run) |
+| Q3 | a fixed window does not test the relaxation; tau against the loop's delay | loop bench tau_ns at every corner and the hot crossing; written analysis of t_d | later: tau_ns is not printed yet |
+| Q4 | error gain judged at SH and at VREF only | chain bench error_gain at the outputs, at VREF and at the 2 GHz, 40 % lock point | later: not built |
+| Q5 | the hot, low-supply crossing sits outside every row | hot-crossing rows in CI; `make crossings` on the final circuit | later: the hot crossing fails as slow does (docs/crossings.md, signoff/pending loopmc-frozen-codes and crossings-misses) |
