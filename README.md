@@ -29,8 +29,9 @@ A 5-bit sign-magnitude current DAC, set once at production test, cancels the int
 ## Results
 
 All figures are from the schematic (xschem leaves with estimated wire loads, ngspice 45, the kit's PSP models), from
-the CI run of `signoff run signoff/moidc.toml` on this tree (the extracted core has its own table below); the behavioural model is not
-built. The loop rows come from the loop bench (code 0), the chain rows from the chain bench (the chains and drivers
+the CI run of `signoff run signoff/moidc.toml` on this tree (the extracted core has its own table below), except the
+model rows, which come from the behavioural model on the same corner's block benches. The datasheet
+(docs/datasheet.md) gives every row with its min, typ and max, the plots and the noise estimate. The loop rows come from the loop bench (code 0), the chain rows from the chain bench (the chains and drivers
 open loop, VC forced), pm from the pm bench and step_pct from the dacstep bench. "no lock" means the loop bench
 printed locked = 0; a dash means the bench printed no such figure there. At slow, 2 GHz, the chains lose every
 pulse a little away from the lock point and the loop is in a limit cycle (see signoff/pending).
@@ -45,9 +46,9 @@ pulse a little away from the lock point and the loop is in a limit cycle (see si
 | common_pct, 2 GHz, 60 % in | -0.18 | - | 0.09 | -0.25 to 0.25 % (project) | common |
 | common_pct, 0.8 GHz, 40 % in | -0.06 | -0.16 | 0.04 | -0.25 to 0.25 % (project) | common |
 | common_pct, 0.8 GHz, 60 % in | -0.07 | -0.15 | 0.04 | -0.25 to 0.25 % (project) | common |
-| lock_ns, 2 GHz, 40 % in | 97.7 | - | 105.8 | 200 ns | lock_2g |
-| overshoot_pct, 2 GHz, 40 % in | 0.20 | - | 0.11 | 2.5 points (project) | overshoot |
-| overshoot_pct, 2 GHz, 60 % in | 0.24 | - | 0.31 | 2.5 points (project) | overshoot |
+| lock_ns, 2 GHz, 40 % in | 97.2 | - | 106.3 | 200 ns | lock_2g |
+| overshoot_pct, 2 GHz, 40 % in | 0.21 | - | 0.11 | 2.5 points (project) | overshoot |
+| overshoot_pct, 2 GHz, 60 % in | 0.25 | - | 0.28 | 2.5 points (project) | overshoot |
 | vc_start - VREF, 2 GHz, 40 / 60 % in | 12.9 / 12.5 | 3.6 / 0.3 | 14.7 / 14.3 | 20 mV (project) | vc_start |
 | vc_ripple_mv, 0.8 GHz, 40 % in | 1.40 | 1.42 | 1.45 | (budget 2 mV) | - |
 | power_mw, 2 GHz, 40 % in | 2.35 | - | 3.03 | 2.4 mW at tt | power |
@@ -67,19 +68,63 @@ Over mismatch at tt (30 or 10 fixed seeds, from the same CI run):
 |---|---|---|---|
 | residual after trim | -0.092 to +0.107 % (codes -2 to +1) | +-0.75 % | trim |
 | untrimmed offset, 3 sigma | 0.293 % | 0.6 % (project), 1.5 % (stretch) | trim |
-| trimmed loop, 2 GHz, 40 % in | 10 of 10 lock, 49.38 to 50.00 % | 49 to 51 %, every sample | loopmc |
-| trimmed loop, 2 GHz, 60 % in | 10 of 10 lock, 49.37 to 49.98 % | 49 to 51 %, every sample | loopmc |
+| trimmed loop, 2 GHz, 40 % in | 10 of 10 lock, 49.36 to 49.98 % (codes -2 to 0) | 49 to 51 %, every sample | loopmc |
+| trimmed loop, 2 GHz, 60 % in | 10 of 10 lock, 49.37 to 49.99 % (codes -2 to 0) | 49 to 51 %, every sample | loopmc |
 | common error at the chains' balance point | mean 0.32 %, 3 sigma 0.82 % (samples -0.25 to +0.84 %) | 3 sigma 0.35 % (project) | chainmc |
 
 The chains' common error over mismatch is still over its own budget, but the drivers' coupler keeps it small enough
 that every trimmed sample locks.
 
-The spec check of this CI run took 2039 s on 8 cores (2107 s for .ci/run), one thread per ngspice run. Halving the loop bench's largest time step (2.5 ps to
-1.25 ps at 2 GHz, tt, 40 % in) moved the locked duty of either output by under 0.01 points (49.82 and 49.80 %
-against 49.82 and 49.81 %, loop bench).
+CI on this tree (`.ci/run` on a clean clone of commit 133bd85, 8 cores, one thread per ngspice run) passed in
+2415 s, with 210 core-minutes of user and system time in all. The benches' runs, each timed from its folder's first
+file to its last (so under the load of the runs beside it), add up as follows:
+
+| configuration | bench | runs | core-minutes | per run |
+|---|---|---|---|---|
+| moidc | loop (12 cases: 3 corners, 0.8 and 2 GHz, 40 and 60 % in) | 12 | 65.7 | 2 GHz about 3.7, 0.8 GHz about 7.3 |
+| moidc | loopmc (10 samples, 40 and 60 % in, trim then loop) | 20 | 74.1 | 3.7 |
+| moidc | chain (3 corners, 55 chain runs each) | 3 | 14.3 | 4.8 |
+| moidc | model (3 corners, 39 chain runs, integ, DAC; the transistor loop at tt) | 3 | 13.9 | 2.9 to 7.3 |
+| moidc | chainmc (30 samples) | 30 | 7.9 | 0.26 |
+| moidc | trim (30 samples) | 30 | 4.1 | 0.14 |
+| moidc | dacstep, pm | 6 | 0.5 | 0.1 |
+| moidc | faults: dacstep at 3 corners, model at tt | 4 | about 7.5 | - |
+| moidc_core | loop on the extracted core (3 corners) | 3 | 16.8 | 5.6 |
+| both | pytest, layout, rule scripts, DRC, LVS, extraction, layout fault | - | about 5 | - |
+
+That is over the 200 core-minute aim, and a 2-core machine would take at least 105 minutes, near the 120-minute limit. The loop runs are most of
+it. Each deck's time step was checked by halving: halving the loop bench's largest step (5 ps to 2.5 ps at 2 GHz, tt,
+40 % in) moved each locked duty by 0.004 points (49.82 and 49.80 % either way) and the lock time by 0.5 ns, and the
+chain deck's step of 1/200 of a period against 1 ps moved no common error by more than 0.008 points.
 
 Only `SIGNOFF PASS` from the sign-off tool is a sign-off. This tree gives `SIGNOFF OPEN`: every failing item is listed
 in signoff/pending with its measured figure and reason.
+
+### Behavioural model
+
+moidc/model.py steps the loop once per clock cycle: each output's duty against VC from the chain bench's curves at
+the corner, the integrator VC' = (V(CKN_OUT) - V(CKP_OUT)) / (Rs Cf) through the pre-filter pole and the amplifier's
+finite gain, and the DAC step. The model bench (benches/model.py) simulates those blocks at each corner (39 chain
+runs, the integrator and amplifier AC deck benches/integ.sp, two DC-bench runs for the DAC), writes the parameter
+file, runs the model, and at tt also runs the transistor loop for the comparison. Figures from the same CI run:
+
+| figure | tt | slow | fast | limit | row |
+|---|---|---|---|---|---|
+| lock time, model against transistors, 2 GHz, 40 % in | 113.0 against 97.2 ns: 16.3 % | - | - | 25 % | model_lock |
+| outer phase margin, least of the four lock points | 76.2 deg | -26.1 deg (2 GHz, 40 %) | 77.0 deg | 60 deg (project) | pm_outer |
+| input duty corrected to 50 +-1 % at 0.8 GHz | 35 to 65 % | 36 to 65 % | 35 to 65 % | 35 and 65 % (stretch) | range_lo, range_hi |
+| Rs, Cf as the integrator behaves, pre-filter pole | 20.0 kohm, 7.07 pF, 85 MHz | 18.1 kohm, 7.75 pF, 87 MHz | 21.4 kohm, 6.43 pF, 87 MHz | - | - |
+| amplifier gain, pole, unity gain | 63.1 dB, 16 kHz, 13.6 MHz | 63.6 dB, 16 kHz, 14.3 MHz | 62.2 dB, 17 kHz, 12.7 MHz | - | - |
+
+The model's negative margin at slow, 2 GHz, 40 % in is the slow chain's own gain there (12.3 /V through the lock
+point against 2.8 /V at tt), the cause of the relaxation cycle that the transistor loop shows. At tt and fast both
+range ends are where one simulated curve may be shifted no further, so the range is at least that wide. Cf is the
+value that the integrator's slope gives (7.07 pF at tt against 6.03 pF drawn): it carries the amplifier's finite
+gain-bandwidth and the level-shift divider, which the model's own amplifier term then counts a second time. The model
+does not lock at fast in the loop bench's record: its duty still creeps by 0.05 % across the window. Its common error
+is about +0.3 % where the transistor loop gives -0.19 % at tt, since the chain bench's curves carry the chains' and
+drivers' own common error without the sense network's load. `make model` and `make trim-yield` run the sweeps and the
+trim yield on the model (docs/trim.md gives the yield: 100 % of 1000 samples within +-0.75 %).
 
 ### Extracted core
 
@@ -90,10 +135,10 @@ signoff/moidc_core.toml` on this tree (extracted) and of signoff/moidc.toml (sch
 | figure, 2 GHz, 40 % in | schematic tt | extracted tt | extracted slow | extracted fast |
 |---|---|---|---|---|
 | locked (core_lock, min 1) | 1 | 1 | 0 | 1 |
-| duty CKP_OUT / CKN_OUT | 49.82 / 49.80 | 49.999 / 49.973 | no lock | 50.318 / 50.336 |
-| common_pct | -0.19 | -0.014 | - | +0.327 |
-| lock_ns | 97.7 | 67.2 | - | 128.8 |
-| power_mw | 2.35 | 2.463 | - | 3.164 |
+| duty CKP_OUT / CKN_OUT | 49.82 / 49.80 | 50.007 / 49.958 | no lock | 50.316 / 50.336 |
+| common_pct | -0.19 | -0.018 | - | +0.326 |
+| lock_ns | 97.2 | 66.7 | - | 128.8 |
+| power_mw | 2.35 | 2.462 | - | 3.165 |
 
 On the extracted core the power at tt and the common error at fast exceed their rows' limits (2.4 mW, 0.25 %), so
 signoff/moidc.toml still simulates the schematic core; see signoff/pending (moidc-extracted-core) and
@@ -138,6 +183,10 @@ make tran          # installs the Python packages, netlists the leaves, runs the
 | `make tran CORNER=slow VDD=1.08 T=-40 FIN=2e9 DIN=0.40 CODE=0` | loop transient; prints both duties, common error, lock time, power and the raw file's place. CORNER is tt, slow, fast or a process name (tt ss ff sf fs); VDD and T default to the corner's |
 | `make trim CORNER=tt SEED=3` | production trim of mismatch sample 3 on the DC bench; prints the code (T4..T0) and the residual |
 | `make chain CORNER=tt` | the chains' open-loop curve (duty of each output against VC, 0 V to VDD in 50 mV steps, 0.8 and 2 GHz, 50 % in) into docs/plots/chain_CORNER.png |
+| `make model CORNER=tt DIN=0.35:0.65` | block benches at the corner into build/model/params-CORNER.json, then the behavioural model's sweep of input duty (0.01 steps) at 0.8, 1.2, 1.6 and 2 GHz: a table of locked duty and lock time, docs/plots/duty_vs_input.png and docs/plots/duty_vs_frequency.png (`MODEL_PARAMS=FILE` sweeps a parameter file without the benches) |
+| `make trim-yield` | the trim of 30 mismatch samples at tt (two at once), then 1000 offsets of their spread trimmed on the model; residual histogram and yield, docs/plots/trim_residual.png |
+| `make noise CORNER=tt` | output jitter estimated from .noise of the chains at their switching points |
+| `make lock-plot` | the loop at tt, 2 GHz, 40 % in, and docs/plots/lock_tt.png (VC and each output's cycle duty from EN) |
 | `make crossings` | the shortest bench of each block at the crossings of the corners, outside CI; results in docs/crossings.md |
 | `make trim-sweep` | 30 mismatch samples trimmed at tt and run with the code frozen at 105 C 1.08 V and -40 C 1.32 V, outside CI |
 | `make layout` | the core's layout with Magic (layout/moidc_core.tcl) into build/layout/moidc_core.gds |
@@ -167,10 +216,10 @@ frequency or duty outside the specification's ranges run with a warning.
 |---|---|
 | xschem/ | leaf schematics and symbols (moidc_csinv, moidc_inv, moidc_drv, moidc_vtoi, moidc_opamp, moidc_rcnet, moidc_dac, moidc_bias) |
 | spice/ | hand-written levels: moidc_pwchain, moidc_integ, moidc_core, moidc |
-| benches/ | ngspice decks (loop, pm, chain) and command benches (chain, trim, loopmc, dacstep, crossings, trim sweep) with their post scripts |
-| moidc/ | Python package: raw reader, duty and lock measurement, trim search, DC bench, deck runner, stability |
+| benches/ | ngspice decks (loop, pm, chain, integ, noise) and command benches (chain, trim, loopmc, dacstep, model, crossings, trim sweep, noise) with their post scripts |
+| moidc/ | Python package: raw reader, duty and lock measurement, trim search, DC bench, deck runner, stability, the behavioural model (model.py) and its parameter extraction (extract.py), the noise estimate, the lock picture |
 | signoff/ | sign-off configuration, the locked limits copy, pending list |
 | layout/ | the core's Magic Tcl layout script (GDS is written to build/layout, never committed) |
 | rules/ | the project's own KLayout rule scripts for the drawn core: latch-up distance (LU.b) and wide-metal spacing, and check.py, which runs them |
 | tests/ | pytest; tests/cases holds the inputs the project writes (the rule scripts' GDS cases are generated there at test time) |
-| docs/ | design-review coverage (review.md), design failures (failures.md), crossings (crossings.md), plots |
+| docs/ | the datasheet (datasheet.md), the production trim procedure (trim.md), design-review coverage (review.md), design failures (failures.md), crossings (crossings.md), plots and their data (data/) |

@@ -240,3 +240,25 @@ where the Metal4 drops of the Cf and Cg units run side by side), against 25 and 
 loop's time step moved the tt duties by under 0.01 points. Not mended yet: signoff/moidc.toml keeps the
 schematic core until the chains' stages are drawn tighter (or their power cut) and the common error at fast is
 brought back inside its row; the entry moidc-extracted-core in signoff/pending says so.
+
+## Planted Cf slip that no model row caught (model bench, tt)
+Cf drawn at half its area (each unit 11.2 um square) was the first slip planted for the model bench. It moved the
+model's figures but crossed no row: pm_outer fell from 76.2 to 67.4 deg and lock_err_pct rose to 22.8 %, since the
+amplifier speeds up as its load shrinks and the transistor loop's lock time barely moved (93.9 ns, overshooting to
+52 %). Cf at a quarter area and the chain's controlled foot at half width stopped the transistor or the model loop
+from locking at tt instead. The planted fault is now the pre-filter capacitors copied with the m=16 of Cf and Cg
+beside them, which drops the pre-filter pole to about 6 MHz: the transistor loop no longer locks at tt, so
+model_lock has no figure, and the model's pm_outer falls to 52 deg. It was first aimed at pm_outer, which fails at
+slow on the clean circuit, so signoff could not count it as caught (CI run); it is now aimed at model_lock, which is
+met clean at tt.
+
+## CI past its core-minute aim (CI runs)
+The loop runs dominate CI: the loop bench's twelve runs took 74.7 core-minutes (the six at 0.8 GHz about 8.4 minutes
+each, their 876 ns records set by the slowest 0.8 GHz time constant, 64 ns at tt, 60 % in) and loopmc's twenty
+2 GHz runs 78.9 (CI run of signoff/moidc.toml, commit d84083e). A 5 ps largest step at 2 GHz with KLU, and a step of
+1/200 of a period in the chain deck, cut the 2 GHz loop runs by about 40 % and the chain bench by 60 % (each
+checked by halving, as the decks' comments say). Longer steps at 0.8 GHz ran no faster (their steps are set by
+the edges), a looser truncation-error tolerance (trtol 14) moved the locked duty by 0.026 points, and records of
+12 instead of 16 cycles in the chain deck saved 12 % while moving a lock point's gain by 1.6 %, so none of these
+was kept. The model bench and its fault add about 21 core-minutes. CI stays over its 200 core-minute aim; the
+figures are in the README.

@@ -60,7 +60,7 @@ that are not built in this tree; "later" marks those, and the rows that they bin
 | S5 | power spent where the output does not need it; 2.463 mW on the extracted core | power row on the extracted core, per-block budget in the README | later: the macro's runs still simulate the schematic core (signoff/pending, moidc-extracted-core) |
 | S6 | no replica of the switch under the foot diodes | converter DC bench reads each foot current through a replica foot and switch | later: not built |
 | S7 | loosely packed core, 413 fF between SN- and SN+ | moidc_core.area_um2 and the SN- to SN+ coupling from the core's extraction | later: the core is not redrawn yet (140,485 um2, 413 fF, CI run of signoff/moidc_core.toml) |
-| S8 | CI over 30 minutes and 200 core-minutes | run count and minutes per bench in the README; records and time steps no longer than their figures need | now: the loop deck's largest step is 5 ps at 2 GHz and the chain deck's 1/200 of a period (each checked by halving, see the decks' comments); the CI time is in the README |
+| S8 | CI over 30 minutes and 200 core-minutes | run count and minutes per bench in the README; records and time steps no longer than their figures need | open: the loop deck's largest step is 5 ps at 2 GHz (with KLU) and the chain deck's 1/200 of a period, each checked by halving (see the decks' comments); CI took 2415 s and 210 core-minutes with the model bench added (CI run of commit 133bd85), over the aim; runs and minutes per bench are in the README, and signoff/pending holds ci-core-minutes |
 | Q1 | a coupler weak enough never to latch cannot hold the common error | common-error loop; chain_mc and duty_mc with it closed; driver-pair run | later: not built; chain_mc stands in signoff/pending |
 | Q2 | a fixed floor of 0.4 I0 removes the 0.8 GHz reach | converter bench least foot current and x at the range ends; range rows | later: not built; the range rows are met on the present converter (chain bench, CI run) |
 | Q3 | a fixed window does not test the relaxation; tau against the loop's delay | loop bench tau_ns at every corner and the hot crossing; written analysis of t_d | later: tau_ns is not printed yet |

@@ -1,0 +1,147 @@
+# MOIDC datasheet
+
+MOIDC is a duty-cycle-correction macro for the half-rate transmit clock of an optical-link SerDes on IHP SG13G2,
+built from sg13_lv devices only. It takes a complementary clock of 0.8 to 2 GHz with 40 to 60 % duty and drives
+complementary outputs, each into the serializer's clock buffer (40 fF), targeted at 50 +-1 % after one production
+trim. It runs from one 1.08 to 1.32 V supply over -40 to 105 C, biased by a 10 uA current into IBIAS.
+
+Each phase passes a pulse-width chain of four current-starved inverters whose starved feet sit on two mirror gates.
+A control converter turns the control voltage VC into the two foot currents I0 (1 + x) and I0 (1 - x), so one VC
+lengthens the true output's high time and shortens the complement's. A differential RC-active integrator senses both
+output drivers through rsil strings and drives VC until the two duties are equal. A 5-bit sign-magnitude current DAC,
+set once at production test, cancels the integrator's offset.
+
+```
+ CKP_IN -> BUF -> [CS1 CS2 CS3 CS4] -> SH -> [DRV x1 x2 x4] -> CKP_OUT (40 fF) --Rs/2-+-Rs/2--> SN-  <- DAC
+                   VGC VGF VGC VGF              x1 outputs                  Cp to VSS
+                                                cross-coupled
+ CKN_IN -> BUF -> [CS1 CS2 CS3 CS4] -> SH -> [DRV x1 x2 x4] -> CKN_OUT (40 fF) --Rs/2-+-Rs/2--> SN+  <- DAC
+                   VGF VGC VGF VGC                                          Cp to VSS
+        VC <---- two-stage Miller amplifier (PMOS pair), Cf from SN- to VC, Cg from SN+ to VSS, Rls to VSS
+   VC, VREF -> converter (PMOS pair, fold, foot diodes) -> VGC, VGF;  EN low ties VC to VREF and SN- to SN+
+   IBIAS -> BIAS -> amplifier bias, DAC reference, converter bias
+```
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| CKP_IN, CKN_IN | in | complementary clock, 0.8 to 2 GHz, 40 to 60 % duty |
+| CKP_OUT, CKN_OUT | out | corrected complementary clock, 40 fF load each |
+| EN | in | high: the loop runs from VC = VREF; low: amplifier output off, VC held at VREF, SN- tied to SN+, clock passed uncorrected |
+| T4..T0 | in | trim code, sign-magnitude (T4 the sign); 00000 and 10000 add nothing |
+| IBIAS | in | 10 uA bias current into the macro, its only reference |
+| VDD, VSS | supply | 1.08 to 1.32 V; VSS is the substrate |
+
+## Operating conditions
+
+| quantity | range |
+|---|---|
+| supply VDD | 1.08 to 1.32 V |
+| temperature | -40 to 105 C |
+| clock | 0.8 to 2 GHz, input duty 40 to 60 %, from 50 ohm with 30 ps edges |
+| load | 40 fF on each output |
+| bias | 10 uA into IBIAS |
+
+The sign-off corners are tt (1.20 V, 27 C), slow (ss devices, 1.08 V, -40 C, worst-case resistors and capacitors)
+and fast (ff devices, 1.32 V, 105 C, best-case resistors and capacitors).
+
+## Performance
+
+All figures below come from one CI run of `signoff run signoff/moidc.toml` on this tree (commit 133bd85), at the tt, slow and
+fast corners, unless the source column names another run. "schematic" means the xschem leaves with estimated wire
+loads, "model" the behavioural model on the same corner's block benches, and "extracted" the drawn core from its
+layout with the rest of the macro as schematic. The min and max columns are over the three corners; a corner that
+gives no figure is named.
+
+| row | condition | limit | min | typ (tt) | max | source |
+|---|---|---|---|---|---|---|
+| main_tt | loop locks, 2 GHz, 40 % in | 1 at tt | - | 1 | - | schematic, loop bench |
+| main_corners | loop locks at every corner, 2 GHz, 40 % in | 1 | 0 (slow) | 1 | 1 | schematic, loop bench |
+| duty_2g | each output's locked duty, 2 GHz, 40 and 60 % in | 49 to 51 % | 49.79 (tt) | 49.79 to 49.84 | 50.12 (fast) | schematic, loop bench; slow does not lock |
+| duty_0g8 | each output's locked duty, 0.8 GHz, 40 and 60 % in | 49 to 51 % | 49.80 (slow) | 49.89 to 49.98 | 50.08 (fast) | schematic, loop bench |
+| duty_mc | each output, 10 mismatch samples trimmed at tt, 2 GHz, 40 and 60 % in | 49 to 51 % | 49.36 | - | 49.99 | schematic, loopmc bench, tt only; 20 of 20 runs lock, codes -2 to 0 |
+| residual | duty offset after trim, 30 samples | +-0.75 % | -0.092 | - | +0.107 | schematic, trim bench, tt only |
+| untrimmed, untrimmed_budget | untrimmed offset, 3 sigma about a mean of +0.005 %, 30 samples | 1.5 % (stretch), 0.6 % (project) | - | 0.293 | - | schematic, trim bench, tt only |
+| lock_2g | lock time from EN, 2 GHz, 40 % in | 200 ns | 97.2 (tt) | 97.2 | 106.3 (fast) | schematic, loop bench; slow does not lock |
+| lock_100 | the same, stretch | 100 ns | 97.2 (tt) | 97.2 | 106.3 (fast) | schematic, loop bench (stretch, missed at fast) |
+| pm | amplifier phase margin with its network and load | 55 deg | 64.4 (fast) | 66.6 | 68.5 (slow) | schematic, pm bench |
+| power | supply power, 2 GHz, 1.2 V, 27 C, locked | 2.4 mW | - | 2.349 | - | schematic, loop bench, tt only |
+| model_lock | model against transistor lock time, 2 GHz, 40 % in | 25 % | - | 16.3 (113.0 against 97.2 ns) | - | model and schematic, model bench, tt only |
+| range_lo, range_hi | input duty corrected to 50 +-1 % at 0.8 GHz | 35 and 65 % (stretch) | 36 to 65 (slow) | 35 to 65 | 35 to 65 (fast) | model, model bench; at tt and fast the span of one simulated curve ends there, so the range is at least that wide |
+| pm_outer | outer loop's phase margin, least of the four lock points | 60 deg (project) | -26.1 (slow, 2 GHz, 40 %) | 76.2 | 77.0 (fast) | model, model bench |
+| vc_start | VC 2 ns after EN against VREF | 20 mV (project) | 3.5 (slow) | 12.9 | 14.7 (fast) | schematic, loop bench |
+| common | common error of the locked loop, 0.8 and 2 GHz, 40 and 60 % in | +-0.25 % (project) | -0.19 (tt) | -0.19 to -0.06 | +0.09 (fast) | schematic, loop bench; slow at 2 GHz does not lock |
+| overshoot | largest duty excursion past 50 % after EN, 2 GHz | 2.5 points (project) | 0.11 (fast) | 0.21, 0.25 | 0.28 (fast) | schematic, loop bench; slow at 2 GHz does not lock |
+| dacstep | duty per trim code | 0.06 to 0.14 % (project) | 0.092 (slow) | 0.103 | 0.111 (fast) | schematic, dacstep bench |
+| chain_sign | sign of the correction kept from VSS to VDD | 1 (project) | 1 | 1 | 1 | schematic, chain bench |
+| chain_range_dn, chain_range_up | CKP_OUT duty at VC = 0.3 V and VDD - 0.25 V, 0.8 GHz | <= 38 and >= 62 % (project) | 17.2 / 91.0 (fast) | 23.9 / 100 | 25.6 / 100 (slow) | schematic, chain bench |
+| chain_spread | loop gain spread over the four lock points | 5 (project) | 1.68 (fast) | 2.00 | 5.61 (slow) | schematic, chain bench |
+| chain_balance | balance point against VREF | 20 mV (project) | 0.59 | 0.60 | 0.60 | schematic, chain bench |
+| chain_mc | chains' common error, 3 sigma over 30 samples, 2 GHz | 0.35 % (project) | - | 0.82 (mean 0.32) | - | schematic, chainmc bench, tt only |
+| core_lock | loop locks with the drawn core extracted, 2 GHz, 40 % in | 1 | 0 (slow) | 1 | 1 | extracted, loop bench under signoff/moidc_core.toml |
+
+Other figures of the same runs: VC ripple after lock 0.13 mV p-p at 2 GHz and 1.40 to 1.46 mV at 0.8 GHz (budget
+2 mV), power at fast 3.03 mW, lock at 0.8 GHz 85 to 240 ns (loop bench, schematic).
+
+## Using the macro
+
+Hold EN low while the clock starts. The loop benches hold it low for 20 ns after a clock that is already running,
+with the sense network set to the state it reaches while EN is low; a start from supply and clock at zero is not
+shown yet, so the time EN must stay low after the clock starts is not specified here. When EN rises, VC starts
+from VREF, the chains' balance point, and the outputs reach 50 +-1 % in the lock time given above.
+
+The trim code is set once at production test, at typical conditions with a 50 % input, by a sign search on the DC
+bench. The procedure, the step per code at each corner and the yield are in the production trim page (docs/trim.md).
+
+The lock transient below is the loop bench at tt, 2 GHz, 40 % input (schematic, `make lock-plot`). VC first dips
+for about 10 ns while the amplifier's output stage turns on, then settles at 0.733 V, and both outputs' cycle duties
+enter the 50 +-1 % band 97 ns after EN.
+
+![lock transient](plots/lock_tt.png)
+
+## Correction range and frequency
+
+The behavioural model (moidc/model.py) steps the loop once per clock cycle with parameters from block benches at
+the corner: each output's duty against VC from the chain bench, Rs, Cf and the pre-filter pole from the integrator
+bench, the amplifier's gain and poles, and the DAC step. At tt it locks in 113 ns at 2 GHz, 40 % in, against 97 ns
+for the transistors (16 % apart, row model_lock). It is compared with the transistors on that figure only. Its
+common error is about +0.3 % where the transistor loop gives -0.2 %, because the chain bench's curves carry the
+chains' and drivers' own common error without the sense network's load. The plots below are from `make model` at
+tt (model, on the block benches' parameters).
+
+![duty against input duty](plots/duty_vs_input.png)
+
+![duty against frequency](plots/duty_vs_frequency.png)
+
+The chain's open-loop curve, each output's duty against VC with 50 % in, is from `make chain` (schematic):
+
+![chain curve at tt](plots/chain_tt.png)
+
+## Noise
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the output jitter is an estimate
+from .noise on the schematic. Each stage output of both chains is held at VDD/2 in turn with VC at VREF, the noise
+of that stage's own devices is integrated to 10 GHz and divided by the stage's slew at VDD/2 (2 GHz, 50 % input),
+and the stages add in root sum of squares per edge. Integrated from 5 MHz, below which the loop removes the noise,
+the duty jitter of either output is 0.39 ps rms (0.079 % of a 2 GHz cycle) at tt, 0.40 ps (0.079 %) at slow and
+0.43 ps (0.086 %) at fast. From 1 kHz it is 0.57, 0.66 and 0.56 ps rms (0.114, 0.132 and 0.112 %). Each edge alone
+carries 0.28 to 0.32 ps rms from 5 MHz. These figures are from `make noise CORNER=tt`, `CORNER=slow` and
+`CORNER=fast` (schematic).
+
+## Layout
+
+The core (both pulse-width chains, the control converter and the integrator) is drawn by layout/moidc_core.tcl with
+Magic's device generators: 140,485 um2, DRC clean on the kit's decks and the project's two rule scripts, LVS clean,
+extracted for capacitance (CI run of signoff/moidc_core.toml). The drivers, the DAC and the bias are not drawn yet.
+
+![core layout](plots/moidc_core_layout.png)
+
+## Known limits
+
+The slow corner (ss, 1.08 V, -40 C) does not lock at 2 GHz: the chain passes a 40 % input only within about 100 mV
+of VC above VREF, and the loop falls into a relaxation cycle. The model shows the same case with a negative outer
+phase margin (-26 deg at 2 GHz, 40 % in). The hot, low-supply crossing (105 C, 1.08 V) fails the same way. The
+chains' common error over mismatch is 0.82 % at 3 sigma against its 0.35 % budget. The macro's runs simulate the
+schematic core, since the extracted core misses the power and common-error rows. Every open item stands in
+signoff/pending with its figure and reason.
