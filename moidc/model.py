@@ -669,6 +669,26 @@ def read_points(path):
     return points
 
 
+def _duty_axes(axes):
+    """The 50 +-1 % band, the duty scale, grid and legend of a locked-duty plot."""
+    for level in (49.0, 51.0):
+        axes.axhline(level, color="gray", linewidth=0.6, linestyle=":")
+    axes.set_ylim(48.5, 51.5)
+    axes.set_ylabel("locked output duty (%)")
+    axes.grid(True, linewidth=0.4)
+    axes.legend(fontsize=7, loc="lower center", ncol=2)
+
+
+def _save(figure, out):
+    """Write a figure to out, making its folder, and close it."""
+    import matplotlib.pyplot as plt
+
+    figure.tight_layout()
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(out)
+    plt.close(figure)
+
+
 def _plot_sweep(results, points, out):
     import matplotlib
 
@@ -695,22 +715,14 @@ def _plot_sweep(results, points, out):
         for run in runs_named:
             axes.plot([], [], "o", color="black", markerfacecolor="none", label=f"CKP_OUT, transistors: {run}")
             axes.plot([], [], "x", color="black", label=f"CKN_OUT, transistors: {run}")
-        for level in (49.0, 51.0):
-            axes.axhline(level, color="gray", linewidth=0.6, linestyle=":")
-        axes.set_ylim(48.5, 51.5)
         axes.set_xlabel("input duty (%)")
-        axes.set_ylabel("locked output duty (%)")
         axes.set_title(
             f"Locked duty, model on {path} (block benches)\n{corner['name']}, VDD {corner['vdd']:g} V, "
             f"{corner['temp']:g} C, with the transistor loop's points",
             fontsize=9,
         )
-        axes.grid(True, linewidth=0.4)
-        axes.legend(fontsize=7, loc="lower center", ncol=2)
-    figure.tight_layout()
-    Path(out).parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(out)
-    plt.close(figure)
+        _duty_axes(axes)
+    _save(figure, out)
 
 
 def frequency_sweep(params, dins=(0.40, 0.60), step=0.1e9):
@@ -742,19 +754,11 @@ def _plot_frequency(results, out):
                 axes.plot(missed, [48.7] * len(missed), "v", color=colours.get(din, "tab:gray"))
         if any(not run.locked for run in runs):
             axes.plot([], [], "v", color="black", label="no lock (600 ns + 205 cycles from EN)")
-        for level in (49.0, 51.0):
-            axes.axhline(level, color="gray", linewidth=0.6, linestyle=":")
-        axes.set_ylim(48.5, 51.5)
         axes.set_xlabel("clock frequency (GHz)")
-        axes.set_ylabel("locked output duty (%)")
         axes.set_title(f"Locked duty against frequency, model on {path} (block benches)\n{corner['name']}, "
                        f"VDD {corner['vdd']:g} V, {corner['temp']:g} C", fontsize=9)
-        axes.grid(True, linewidth=0.4)
-        axes.legend(fontsize=7, loc="lower center", ncol=2)
-    figure.tight_layout()
-    Path(out).parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(out)
-    plt.close(figure)
+        _duty_axes(axes)
+    _save(figure, out)
 
 
 def _command_sweep(arguments):
@@ -857,10 +861,7 @@ def _plot_trim(residuals, steps, edges, out, title):
     axes.set_title(title, fontsize=9)
     axes.grid(True, linewidth=0.4)
     axes.legend(fontsize=8)
-    figure.tight_layout()
-    Path(out).parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(out)
-    plt.close(figure)
+    _save(figure, out)
 
 
 def _command_trim_yield(arguments):
