@@ -117,12 +117,13 @@ file, runs the model, and at tt also runs the transistor loop for the comparison
 | amplifier gain, pole, unity gain | 63.1 dB, 16 kHz, 13.6 MHz | 63.6 dB, 16 kHz, 14.3 MHz | 62.2 dB, 17 kHz, 12.7 MHz | - | - |
 
 The model's negative margin at slow, 2 GHz, 40 % in is the slow chain's own gain there (12.3 /V through the lock
-point against 2.8 /V at tt), the cause of the relaxation cycle that the transistor loop shows. At tt and fast both
+point against 2.8 /V at tt, model bench, `signoff sim` outside CI), the cause of the relaxation cycle that the transistor loop shows. At tt and fast both
 range ends are where one simulated curve may be shifted no further, so the range is at least that wide. Cf is the
 value that the integrator's slope gives (7.07 pF at tt against 6.03 pF drawn): it carries the amplifier's finite
 gain-bandwidth and the level-shift divider, which the model's own amplifier term then counts a second time. The model
-does not lock at fast in the loop bench's record: its duty still creeps by 0.05 % across the window. Its common error
-is about +0.3 % where the transistor loop gives -0.19 % at tt, since the chain bench's curves carry the chains' and
+does not lock at fast in the loop bench's record: its duty still creeps by 0.05 % across the window (model bench, CI
+run). Its common error is about +0.3 % (model, `make model` at tt) where the transistor loop gives -0.19 % at tt
+(schematic, loop bench, CI run), since the chain bench's curves carry the chains' and
 drivers' own common error without the sense network's load. `make model` and `make trim-yield` run the sweeps and the
 trim yield on the model (docs/trim.md gives the yield: 100 % of 1000 samples within +-0.75 %).
 

@@ -105,8 +105,9 @@ enter the 50 +-1 % band 97 ns after EN.
 The behavioural model (moidc/model.py) steps the loop once per clock cycle with parameters from block benches at
 the corner: each output's duty against VC from the chain bench, Rs, Cf and the pre-filter pole from the integrator
 bench, the amplifier's gain and poles, and the DAC step. At tt it locks in 113 ns at 2 GHz, 40 % in, against 97 ns
-for the transistors (16 % apart, row model_lock). It is compared with the transistors on that figure only. Its
-common error is about +0.3 % where the transistor loop gives -0.2 %, because the chain bench's curves carry the
+for the transistors (16 % apart, row model_lock; model bench, model against schematic, CI run). It is compared with
+the transistors on that figure only. Its common error is about +0.3 % (model, `make model` at tt) where the
+transistor loop gives -0.19 % (schematic, loop bench, CI run), because the chain bench's curves carry the
 chains' and drivers' own common error without the sense network's load. The plots below are from `make model` at
 tt (model, on the block benches' parameters).
 
@@ -141,7 +142,7 @@ extracted for capacitance (CI run of signoff/moidc_core.toml). The drivers, the 
 
 The slow corner (ss, 1.08 V, -40 C) does not lock at 2 GHz: the chain passes a 40 % input only within about 100 mV
 of VC above VREF, and the loop falls into a relaxation cycle. The model shows the same case with a negative outer
-phase margin (-26 deg at 2 GHz, 40 % in). The hot, low-supply crossing (105 C, 1.08 V) fails the same way. The
-chains' common error over mismatch is 0.82 % at 3 sigma against its 0.35 % budget. The macro's runs simulate the
+phase margin (-26 deg at 2 GHz, 40 % in; model bench, CI run). The hot, low-supply crossing (105 C, 1.08 V) fails the same way. The
+chains' common error over mismatch is 0.82 % at 3 sigma against its 0.35 % budget (schematic, chainmc bench, CI run). The macro's runs simulate the
 schematic core, since the extracted core misses the power and common-error rows. Every open item stands in
 signoff/pending with its figure and reason.

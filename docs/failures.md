@@ -242,8 +242,9 @@ schematic core until the chains' stages are drawn tighter (or their power cut) a
 brought back inside its row; the entry moidc-extracted-core in signoff/pending says so.
 
 ## Planted Cf slip that no model row caught (model bench, tt)
-Cf drawn at half its area (each unit 11.2 um square) was the first slip planted for the model bench. It moved the
-model's figures but crossed no row: pm_outer fell from 76.2 to 67.4 deg and lock_err_pct rose to 22.8 %, since the
+Cf drawn at half its area (each unit 11.2 um square) was the first slip planted for the model bench. Run on a
+patched copy outside CI (model bench, `--corner tt`, model against schematic), it moved the model's figures but
+crossed no row: pm_outer fell from 76.2 to 67.4 deg and lock_err_pct rose to 22.8 %, since the
 amplifier speeds up as its load shrinks and the transistor loop's lock time barely moved (93.9 ns, overshooting to
 52 %). Cf at a quarter area and the chain's controlled foot at half width stopped the transistor or the model loop
 from locking at tt instead. The planted fault is now the pre-filter capacitors copied with the m=16 of Cf and Cg
