@@ -8,10 +8,10 @@ MOIDC loop: lock and locked duty of both outputs
 * parameters
 .param vdd=1.2 fin=2e9 din=0.40 code=0
 .param ten=20n tedge=30p ibias=10u cload=40f
-* the judged window starts 6 tau after EN for the slowest tau seen at each frequency (about 100 ns at 0.8 GHz,
-* 32 ns at 2 GHz, loop bench at tt, slow and fast, on earlier circuits; on this one the slowest at 0.8 GHz is
-* 64 ns, tt, 60 % in, after a 40 ns start, so the record is kept)
-.param tjudge={fin < 1.4e9 ? 600n : 192n}
+* the judged window starts about 6 tau after EN for the slowest tau seen at each frequency: 64 ns at 0.8 GHz
+* (tt, 60 % in, which also locks last, at 240 ns) and 32 ns at 2 GHz (loop bench at tt, slow and fast). Cutting
+* the 0.8 GHz wait from 600 to 432 ns moved no duty by more than 0.01 points and no lock time (tt, 60 % in)
+.param tjudge={fin < 1.4e9 ? 432n : 192n}
 * largest step: 5 ps at 2 GHz, where halving it to 2.5 ps moved each locked duty by 0.004 points and the lock
 * time by 0.5 ns (tt, 40 % in), at 1.7 times the speed; 6.25 ps at 0.8 GHz, where a longer step was no faster
 .param per={1/fin} tstop={ten + tjudge + 205/fin} tmax={fin < 1.4e9 ? per/200 : per/100}
@@ -55,8 +55,10 @@ CLN ckn_out 0 {cload}
 * extracted netlist. Setting the midpoints as well moved no figure (lock_ns 97.65 either way, tt, 2 GHz, 40 %).
 .ic v(xdut.snm)={vdd/6} v(xdut.snp)={vdd/6}
 .save v(ckp_out) v(ckn_out) v(en) v(xdut.vc) v(xdut.vref) i(vdd_src)
-* KLU gave the same figures to the last printed digit, 5 % faster (tt, 2 GHz, 40 % in)
-.options method=gear reltol=1e-4 klu
+* KLU gave the same figures to the last printed digit, 5 % faster (tt, 2 GHz, 40 % in). reltol 1e-3 against 1e-4
+* moved each locked duty by at most 0.014 points and the common error by 0.001 points, and no lock time, at 1.25
+* times the speed at 2 GHz (tt, 40 % in); with the shorter wait above, a 0.8 GHz run takes 0.63 of its time (tt, 60 % in)
+.options method=gear reltol=1e-3 klu
 .tran 1p {tstop} 0 {tmax}
 
 * control

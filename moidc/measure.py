@@ -192,7 +192,7 @@ def _vector(raw, name):
     return values
 
 
-def _mean_over(t, y, a, b):
+def mean_over(t, y, a, b):
     """Time-weighted mean of y over [a, b]."""
     inside = (t > a) & (t < b)
     times = np.concatenate(([a], t[inside], [b]))
@@ -283,18 +283,18 @@ def analyse_loop(
     except MeasureError as error:
         result.overshoot_reason = str(error)
     if supply is not None:
-        current = _mean_over(t, _vector(raw, supply), window_start, window_end)
+        current = mean_over(t, _vector(raw, supply), window_start, window_end)
         result.power_mw = supply_sign * vdd * current * 1e3
     if vc is not None:
         control = _vector(raw, vc)
         start = t_en + VC_START_DELAY
         if t[0] <= start <= t[-1]:
             result.vc_start = float(np.interp(start, t, control))
-        result.vc_lock = _mean_over(t, control, window_start, window_end)
+        result.vc_lock = mean_over(t, control, window_start, window_end)
         cycles = zip(ckp["starts"][ckp["window"]], ckp["ends"][ckp["window"]])
         result.vc_ripple_mv = 1e3 * max(_span(t, control, a, b) for a, b in cycles)
     if vbn is not None:
-        result.vbn = _mean_over(t, _vector(raw, vbn), window_start, window_end)
+        result.vbn = mean_over(t, _vector(raw, vbn), window_start, window_end)
     return result
 
 
@@ -376,7 +376,7 @@ def start_figures(raw, t_en, vc="v(vc)", vbn="v(vbn)"):
     control = _vector(raw, vc)
     reference = _vector(raw, vbn)
     half = t_en + (t[-1] - t_en) / 2.0
-    return float(np.interp(start, t, control)), _mean_over(t, reference, half, t[-1])
+    return float(np.interp(start, t, control)), mean_over(t, reference, half, t[-1])
 
 
 def _band_reason(outputs, t_en, band_pct, lock):
