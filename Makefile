@@ -115,6 +115,26 @@ lock-plot: setup netlists
 noise: setup netlists
 	$(PYTHON) benches/noise.py --corner $(CORNER)
 
+# Driver pair against independent SH-like clocks of 20 to 80 %, from both states of the first nodes (row drivers_follow)
+.PHONY: drvpair
+drvpair: setup netlists
+	$(PYTHON) benches/drvpair.py --corner $(CORNER)
+
+# Power per block over the loop bench's judged window, one run (README's power table)
+.PHONY: power
+power: setup netlists
+	$(PYTHON) benches/power.py --corner $(CORNER)
+
+# Common-error loop on its own: actuator curve (into docs/plots), phase margin and offset, closed loop on the chains
+.PHONY: cmact cmpm cmchain
+cmact: setup netlists
+	@mkdir -p docs/plots
+	$(PYTHON) benches/cmact.py --corner $(CORNER) --curve docs/plots/cmact_$(CORNER).png
+cmpm: setup netlists
+	$(PYTHON) -m moidc.spice benches/cmpm.sp --corner $(CORNER) --post "python3 -m moidc.stability && python3 -m moidc.cmloop tau"
+cmchain: setup netlists
+	$(PYTHON) -m moidc.spice benches/cmchain.sp --corner $(CORNER) --post "python3 -m moidc.cmloop chain"
+
 # Draw the core with Magic's device generators; the GDS stays in build/layout
 MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 .PHONY: layout layout-check layout-plot

@@ -26,6 +26,41 @@ A 5-bit sign-magnitude current DAC, set once at production test, cancels the int
    IBIAS -> BIAS -> amplifier bias, DAC reference, converter bias
 ```
 
+### Common-error loop (built and measured on its own, not yet in the macro)
+
+The common error D_p + D_n - 1 is to get a loop of its own in place of the drivers' coupler, which stops short
+pulses at every corner (driver-pair bench, docs/failures.md). Its cells are built and measured on their own benches;
+put into the macro with the coupler removed, it missed the common row and did not lock at 0.8 GHz within the loop
+bench's record (docs/failures.md), so the macro keeps the coupler for now (signoff/pending, cmloop-in-macro).
+
+```
+ CKP_OUT --120k rppd--+--+-- SNP --+                 +--> VCM --> moidc_cmact on DXP and DXN (both drivers' first
+ CKN_OUT --120k rppd--+  |  90k    |  moidc_cmamp    |          nodes: pull-up and pull-down with gate VCM, switched
+ VDD     --120k rppd--+--|--+------|-- SNM  Gm-C:    |          by each driver's input; higher VCM, shorter high
+ VSS     --120k rppd--+  |  |      |  CINT 1.09 pF   |          time on both outputs)
+        75 fF pre-filter at each string's middle;  RZ 130 kohm; EN low: VCM held at 0.475 VDD, SNP tied to SNM
+```
+
+| cell | kind | function |
+|---|---|---|
+| moidc_cmnet | xschem leaf | rppd sense strings from both outputs against a matched VDD/VSS divider, level shift to 0.3 VDD, pre-filter, CINT and RZ, EN-low hold |
+| moidc_cmamp | xschem leaf | PMOS pair 140/2.8 um, 12 uA tail, biased from the IBIAS gate line by a 2 uA leg of its own |
+| moidc_cmact | xschem leaf | the actuator on both drivers' first nodes |
+| moidc_cmloop | SPICE level | moidc_cmamp and moidc_cmnet joined; ports SENSEP SENSEN VCM IBIAS EN VDD VSS |
+
+Figures of its own benches (schematic; cmact bench: the chain bench's DUT with the actuator, VC at VREF, 2 GHz,
+50 % in; cmpm bench: loop broken at the amplifier output, outer loop closed by K VDD and one period of delay; both
+runs outside CI before this tree's CI run, which repeats them):
+
+| figure | tt | slow | fast | limit | row |
+|---|---|---|---|---|---|
+| d(Dp+Dn)/dVCM, points/V | -22.9 | -23.4 | -13.3 | - | - |
+| abs d(Dp-Dn) / abs d(Dp+Dn) | 0.0001 | 0.004 | 0.0004 | 0.05 (project) | cm_actuator_ratio |
+| phase margin 2 / 0.8 GHz, deg | 63.8 / 81.3 | 68.9 / 87.4 | 70.5 / 82.8 | 60 (project) | cm_pm |
+| tau_cm 2 / 0.8 GHz, ns (analysis) | 92 / 231 | 89 / 264 | 167 / 415 | 3 x the main loop's | - |
+| amplifier offset, 3 sigma, 30 seeds | 0.93 mV | - | - | 0.6 mV (project) | cm_offset |
+| power, loop and actuator | 91 uW | - | - | 0.1 mW | - |
+
 ## Results
 
 All figures are from the schematic (xschem leaves with estimated wire loads, ngspice 45, the kit's PSP models), from
@@ -61,6 +96,13 @@ pulse a little away from the lock point and the loop is in a limit cycle (see si
 | chain: gain at the 2 GHz, 40 % lock point (points/V) | 300 | 925 | 237 | - | - |
 
 chainmc: 30 samples, mean 0.324, 3 sigma 0.821, from -0.247 to 0.837
+
+Power per block at tt, 2 GHz, 40 % in, over the loop bench's judged window (power bench, `make power`, one run,
+schematic): chains 0.854 mW, drivers with their loads 1.092, converter and bias 0.287, integrator 0.111, DAC 0.005;
+2.349 mW in all, as the loop bench prints. The common-error loop is not in the macro (91 uW on its own bench).
+
+Driver pair (driver-pair bench, drivers as drawn with their coupler, 54 pairs of SH-like clocks from 20 to 80 % at
+2 GHz, both start states): 34, 18 and 42 pairs follow at tt, slow and fast; drivers_follow stands in signoff/pending.
 
 Over mismatch at tt (30 or 10 fixed seeds, from the same CI run):
 
@@ -193,6 +235,11 @@ make tran          # installs the Python packages, netlists the leaves, runs the
 | `make layout` | the core's layout with Magic (layout/moidc_core.tcl) into build/layout/moidc_core.gds |
 | `make layout-plot` | docs/plots/moidc_core_layout.png from that GDS (KLayout, the kit's layer colours, scale bar) |
 | `make layout-check` | the project's own rule scripts (rules/) on that GDS; fails on any marker |
+| `make drvpair CORNER=tt` | the two drivers against SH-like clocks of 20 to 80 % each (54 pairs, both start states of the first nodes), 2 GHz: drivers_follow and each pair's output duties |
+| `make power CORNER=tt` | the loop bench with one supply per block: power of the chains, drivers, converter and bias, integrator and DAC over the judged window |
+| `make cmact CORNER=tt` | the common-error actuator on the chain bench: gains of Dp + Dn and Dp - Dn against VCM, and docs/plots/cmact_CORNER.png |
+| `make cmpm CORNER=tt` | the common-error loop's margin, time constant and offsets (AC and DC, loop broken at its amplifier) |
+| `make cmchain CORNER=tt` | the common-error loop closed on the open chains, VC at VREF, 2 GHz, 50 % in |
 | `make netlists` | xschem leaves into build/netlists |
 | `make test` | pytest |
 | `make signoff` | `signoff run` on every configuration in signoff/ |
@@ -215,9 +262,9 @@ frequency or duty outside the specification's ranges run with a warning.
 
 | folder | contents |
 |---|---|
-| xschem/ | leaf schematics and symbols (moidc_csinv, moidc_inv, moidc_drv, moidc_vtoi, moidc_opamp, moidc_rcnet, moidc_dac, moidc_bias) |
-| spice/ | hand-written levels: moidc_pwchain, moidc_integ, moidc_core, moidc |
-| benches/ | ngspice decks (loop, pm, chain, integ, noise) and command benches (chain, trim, loopmc, dacstep, model, crossings, trim sweep, noise) with their post scripts |
+| xschem/ | leaf schematics and symbols (moidc_csinv, moidc_inv, moidc_drv, moidc_vtoi, moidc_opamp, moidc_rcnet, moidc_dac, moidc_bias; the common-error loop's moidc_cmnet, moidc_cmamp, moidc_cmact) |
+| spice/ | hand-written levels: moidc_pwchain, moidc_integ, moidc_core, moidc, and moidc_cmloop (not yet in moidc) |
+| benches/ | ngspice decks (loop, pm, chain, integ, noise, power, drvpair, cmact, cmpm, cmchain) and command benches (chain, trim, loopmc, dacstep, model, crossings, trim sweep, noise, power, drvpair, cmact) with their post scripts |
 | moidc/ | Python package: raw reader, duty and lock measurement, trim search, DC bench, deck runner, stability, the behavioural model (model.py) and its parameter extraction (extract.py), the noise estimate, the lock picture |
 | signoff/ | sign-off configuration, the locked limits copy, pending list |
 | layout/ | the core's Magic Tcl layout script (GDS is written to build/layout, never committed) |

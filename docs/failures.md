@@ -263,3 +263,54 @@ the edges), a looser truncation-error tolerance (trtol 14) moved the locked duty
 12 instead of 16 cycles in the chain deck saved 12 % while moving a lock point's gain by 1.6 %, so none of these
 was kept. The model bench and its fault add about 21 core-minutes. CI stays over its 200 core-minute aim; the
 figures are in the README.
+
+## Drivers' coupler stops short pulses at every corner (driver-pair bench, tt, slow, fast)
+The drivers' cross-coupled first nodes (coupler MKP 3.2 um / MKN 2 um, against x1's 2.4 / 1 um) were meant to divide
+the common error, and they did, by about 200 (output duty 50.43 and 50.38 % for both inputs at 45 and 55 %, tt). The
+driver-pair bench (two drivers cross-coupled as in the macro, SH-like clocks of 20 to 80 % each at 2 GHz with 42 ps
+edges 20 to 80 %, 54 grid points from both start states) shows the price: as drawn, 20 of 54 pairs stop toggling at
+tt, 12 at fast and 36 at slow (32 of those also without the coupler). Cause: while both SH nodes are high, or both low,
+the coupler opposes x1 on its node and a short pulse shrinks to a runt that never crosses VDD/2. The scan of its
+strength (its widths times s, bisection to 0.0125) gives the largest s at which every point that the drivers pass
+alone still follows: 0.075 at tt, 0.20 at fast, 0.39 at slow (scan mode of the bench outside CI, 23 runs a corner).
+0.7 of the least, 0.0525, puts MKN at 0.105 um, under the kit's least width, and divides a common error by 1.3 only.
+So the coupler is to be removed and the common error left to its own loop; until that loop holds the common row in
+the macro (see the next entries) the drivers keep it, and drivers_follow stands in signoff/pending. The scan mode
+that made these figures was dropped from the bench when the removal was decided.
+
+## Drivers lose 100 ps pulses at slow, 2 GHz (driver-pair bench, slow)
+Without the coupler the drivers pass every grid point at tt and fast but lose every 20 % and 80 % point at slow (ss,
+1.08 V, -40 C): on a 100 ps SH pulse x1's node swings to 0.13 V but the x2 node (B) reaches only 0.75 V before the
+pulse ends, so x4 never switches. Attempts, each with the driver pair bench at slow: x1 and x2 1.5 times wider; x2
+alone 1.5 times; x1 alone 1.5 times; x1 and x2 twice; x2 and x4 1.5 times; every stage twice. Each still lost the
+same 32 of 54 points: the stages are self-loaded, so a wider taper moves no delay, and the output stage's
+80 fF load at the slow PMOS sets the narrowest pulse. Twice the drivers would cost est. 0.5 mW (the drivers draw 1.03 mW at tt, chain bench, about 0.46 mW of it into the output loads), which the power row
+does not leave. Not mended: drivers_follow stands in signoff/pending, at slow even without the coupler.
+
+## Common-error loop: sense strings, integrator form and offset (cmact, cmpm and cmchain benches, schematic)
+- rsil sense strings: within the loop's 0.1 mW the strings must be about 120 kohm; in rsil such a string carries about
+  1.5 pF, costs about 75 uW a string at 2 GHz in the drivers and puts a 4 MHz pole in the loop. Fixed with rppd units
+  (three narrow ones at the driven end, nine 2 um ones for matching).
+- moidc_rcnet's integrator form (Cf from the - input to the output): the input pair that the offset needs puts about
+  2 pF on each input, and with 16 uA the amplifier's own loop gave 45 to 55 deg and a slow tail. Fixed with a Gm-C
+  integrator (CINT on the first stage's output) and a zero resistor RZ: 64 to 71 deg at 2 GHz.
+- Enable switches in the output stage kicked the bias node at EN and moved VCM 0.1 V the wrong way; the stage now
+  stays on and EN parks the integrator node instead. A short output NMOS against the 16 um mirror gave 0.5 to
+  1.1 mV of systematic offset (2.3 mV at the sense ends at fast); it is now a copy of the mirror device.
+- Narrow rppd units throughout gave a loop offset of 0.34 % of duty (3 sigma); the 2 um units bring it to 0.18 %.
+- Open: the amplifier's input offset is 0.93 mV 3 sigma (30 seeds, cmpm bench at tt) against 0.6 mV; a pair of
+  2 x 800 um2 reached 0.65 mV but its margin fell to 42 deg.
+- Open: after EN, current through the hold gate into the divider tap shifts the - input and VCM rests for about
+  50 ns (cmchain bench, tt); a separate bias for the hold level (about 2 uW) would remove it.
+
+## Common-error loop in the macro: the common row missed and no lock at 0.8 GHz (loop bench, schematic)
+With the coupler removed and the loop and actuator in the macro, the loop bench at tt, 2 GHz, 40 % in locked in
+99.9 ns but at a common error of +0.38 % (row +-0.25 %; power 2.22 mW); at 0.8 GHz, tt 60 % in and fast 40 % in, it
+gave locked = 0: VCM still moved at the end of the 688 ns record (tt: 0.41 V and falling, common error still rising
+through +0.29 %). Causes: the loop holds the outputs' average voltage at VDD/2, not their duty at VDD/2, and the two
+differ by +0.1 to +0.4 points with corner and input duty (cmchain bench +0.10 %, +0.27 %, -0.10 % at tt, slow, fast,
+50 % in; loop bench +0.38 % at tt, 40 % in); and its time constant, at least three times the main loop's, is 231 to
+415 ns at 0.8 GHz (cmpm bench), so from the hold level it settles in microseconds, past the loop bench's record. The
+macro therefore keeps the coupler and leaves the common-error loop out for now; the loop's cells and benches stand
+on their own, and cmloop-in-macro stays in signoff/pending. At slow, 2 GHz, 40 % in the loop bench still gives
+locked = 0, with the new loop (`make tran CORNER=slow`) as without it (CI run of 133bd85).

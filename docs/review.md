@@ -53,7 +53,7 @@ that are not built in this tree; "later" marks those, and the rows that they bin
 
 | id | finding, in short | test or run that covers it | state |
 |---|---|---|---|
-| S1 | slow, 2 GHz: the loop is a relaxation oscillator; the outputs toggle over a VC window narrower than slew times delay, and the drivers' coupler is a latch | chain bench VC staircase per corner with window_mv (row chain_window); driver-pair run from both coupler states (row drivers_follow) | later: neither bench is built; main_corners, duty_2g, lock_2g and overshoot stand in signoff/pending for slow at 2 GHz |
+| S1 | slow, 2 GHz: the loop is a relaxation oscillator; the outputs toggle over a VC window narrower than slew times delay, and the drivers' coupler is a latch | chain bench VC staircase per corner with window_mv (row chain_window); driver-pair run from both coupler states (row drivers_follow) | open: the driver-pair bench is built and in CI (row drivers_follow): as drawn 34, 18 and 42 of 54 pairs follow at tt, slow, fast, and the coupler's largest following strength is 0.075 of its widths at tt (scan, docs/failures.md); the staircase (chain_window) is later; main_corners, duty_2g, lock_2g and overshoot stand in signoff/pending for slow at 2 GHz (`make tran CORNER=slow`: locked = 0) |
 | S2 | the converter's total current collapses on one side at slow | converter DC bench with replica feet (row vtoi_sum) | later: not built |
 | S3 | the path amplifies the input's duty error at slow | chain bench error_gain at SH and at the outputs (row chain_error_gain) | later: not built |
 | S4 | no margin required between a lock point and the nearest stuck output | chain bench window_mv (row chain_window >= 100 mV) | later: not built |
@@ -61,7 +61,7 @@ that are not built in this tree; "later" marks those, and the rows that they bin
 | S6 | no replica of the switch under the foot diodes | converter DC bench reads each foot current through a replica foot and switch | later: not built |
 | S7 | loosely packed core, 413 fF between SN- and SN+ | moidc_core.area_um2 and the SN- to SN+ coupling from the core's extraction | later: the core is not redrawn yet (140,485 um2, 413 fF, CI run of signoff/moidc_core.toml) |
 | S8 | CI over 30 minutes and 200 core-minutes | run count and minutes per bench in the README; records and time steps no longer than their figures need | open: the loop deck's largest step is 5 ps at 2 GHz (with KLU) and the chain deck's 1/200 of a period, each checked by halving (see the decks' comments); CI took 2415 s and 210 core-minutes with the model bench added (CI run of commit 133bd85), over the aim; runs and minutes per bench are in the README, and signoff/pending holds ci-core-minutes |
-| Q1 | a coupler weak enough never to latch cannot hold the common error | common-error loop; chain_mc and duty_mc with it closed; driver-pair run | later: not built; chain_mc stands in signoff/pending |
+| Q1 | a coupler weak enough never to latch cannot hold the common error | common-error loop; chain_mc and duty_mc with it closed; driver-pair run | open: the loop's cells are built with their own benches in CI (cmact: rows cm_actuator_ratio; cmpm: cm_pm, cm_offset, the last missed at 0.93 mV); in the macro it missed the common row and did not lock at 0.8 GHz within the record (loop bench, docs/failures.md), so the macro keeps the coupler; chain_mc with the loop closed waits (signoff/pending, cmloop-in-macro) |
 | Q2 | a fixed floor of 0.4 I0 removes the 0.8 GHz reach | converter bench least foot current and x at the range ends; range rows | later: not built; the range rows are met on the present converter (chain bench, CI run) |
 | Q3 | a fixed window does not test the relaxation; tau against the loop's delay | loop bench tau_ns at every corner and the hot crossing; written analysis of t_d | later: tau_ns is not printed yet |
 | Q4 | error gain judged at SH and at VREF only | chain bench error_gain at the outputs, at VREF and at the 2 GHz, 40 % lock point | later: not built |
