@@ -33,16 +33,10 @@ class Runner:
         if key in self.points:
             return self.points[key]
         name = f"chain_{chain.case_name(fin, din)}_vc{vc:.6f}"
-        folder = self.setup.folder
         began = time.monotonic()
-        (folder / "chain.raw").unlink(missing_ok=True)
         overrides = {"fin": f"{fin:g}", "din": f"{din:g}", "vc": f"{vc:.6f}", "ncyc": NCYC[fin]}
-        self.setup.simulate(name, self.deck, overrides)
+        path = self.setup.simulate_kept(name, self.deck, "chain.raw", overrides)
         self.runs += 1
-        if not (folder / "chain.raw").is_file():
-            raise spice.SpiceError(f"{name}: the deck wrote no chain.raw in {folder}")
-        path = folder / f"{name}.raw"
-        os.replace(folder / "chain.raw", path)
         found = chain.read_point(path, self.setup.corner.vdd, fin, din, vc)
         self.points[key] = found
         print(f"chain: {found.label()}: {_shown(found)} ({time.monotonic() - began:.1f} s)", file=sys.stderr)

@@ -35,16 +35,10 @@ class Runner:
         self.began = time.monotonic()
 
     def _run(self, name, deck, vcm):
-        folder = self.setup.folder
         began = time.monotonic()
-        (folder / "cmact.raw").unlink(missing_ok=True)
         overrides = {"fin": f"{self.fin:g}", "din": f"{self.din:g}", "vcm": f"{vcm:.6f}", "ncyc": NCYC[self.fin]}
-        self.setup.simulate(name, deck, overrides)
+        path = self.setup.simulate_kept(name, deck, "cmact.raw", overrides)
         self.runs += 1
-        if not (folder / "cmact.raw").is_file():
-            raise spice.SpiceError(f"{name}: the deck wrote no cmact.raw in {folder}")
-        path = folder / f"{name}.raw"
-        os.replace(folder / "cmact.raw", path)
         record = raw.read(path)
         found = chain.analyse(record, self.setup.corner.vdd, self.fin, self.din, vcm)
         found.check()

@@ -77,19 +77,14 @@ class Runner:
         began = time.monotonic()
         setup = self.setup
         name = "drvpair"
-        folder = setup.folder
-        (folder / "drvpair.raw").unlink(missing_ok=True)
         overrides = {"fin": f"{FIN:g}", "ncyc": self.ncyc}
         if self.tmax_div:
             overrides["tmax"] = f"{{per/{self.tmax_div:g}}}"
         if self.tsh:
             overrides["tsh"] = f"{self.tsh:g}"
-        setup.simulate(name, deck_text(self.template, self.points, setup.corner.vdd), overrides)
+        path = setup.simulate_kept(name, deck_text(self.template, self.points, setup.corner.vdd), "drvpair.raw",
+                                   overrides)
         self.runs += 1
-        if not (folder / "drvpair.raw").is_file():
-            raise spice.SpiceError(f"{name}: the deck wrote no drvpair.raw in {folder}")
-        path = folder / f"{name}.raw"
-        os.replace(folder / "drvpair.raw", path)
         results = drvpair.read(path, setup.corner.vdd, FIN, self.points, self.window)
         seconds = time.monotonic() - began
         self.seconds += seconds

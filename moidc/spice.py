@@ -360,6 +360,18 @@ class Setup:
         path.write_text(self.compose(deck_text, overrides))
         return ngspice(path, self.folder, tolerate)
 
+    def simulate_kept(self, name, deck_text, written, overrides=None):
+        """Run NAME as simulate does; the raw file that the deck writes (written) is kept as NAME.raw, whose path is
+        returned. A deck that wrote none fails."""
+        made = self.folder / written
+        made.unlink(missing_ok=True)
+        self.simulate(name, deck_text, overrides)
+        if not made.is_file():
+            raise SpiceError(f"{name}: the deck wrote no {written} in {self.folder}")
+        path = self.folder / f"{name}.raw"
+        os.replace(made, path)
+        return path
+
 
 def _assignment(text):
     if "=" not in text:

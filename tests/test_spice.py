@@ -146,3 +146,30 @@ def test_tran_warns_outside_spec_but_runs():
     assert len(notes) == 3
     _, notes = tran.checked(point(din=0.6, fin=0.8e9, corner="fast"))
     assert notes == []
+
+
+RC_DECK = """rc deck
+V1 a 0 1
+R1 a b 1k
+C1 b 0 1p
+.tran 10p 2n
+.control
+run
+{write}
+.endc
+.end
+"""
+
+
+def test_simulate_kept_moves_the_raw_file(tmp_path):
+    setup = spice.Setup("", "", spice.corner("tt"), tmp_path)
+    path = setup.simulate_kept("rc_one", RC_DECK.format(write="write rc.raw v(b)"), "rc.raw")
+    assert path == tmp_path / "rc_one.raw" and path.is_file()
+    assert not (tmp_path / "rc.raw").exists()
+
+
+def test_simulate_kept_fails_without_a_raw_file(tmp_path):
+    setup = spice.Setup("", "", spice.corner("tt"), tmp_path)
+    (tmp_path / "rc.raw").write_text("a stale file from an earlier run")
+    with pytest.raises(spice.SpiceError, match="wrote no rc.raw"):
+        setup.simulate_kept("rc_two", RC_DECK.format(write="* no write"), "rc.raw")
