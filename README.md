@@ -48,9 +48,9 @@ bench's record (docs/failures.md), so the macro keeps the coupler for now (signo
 | moidc_cmact | xschem leaf | the actuator on both drivers' first nodes |
 | moidc_cmloop | SPICE level | moidc_cmamp and moidc_cmnet joined; ports SENSEP SENSEN VCM IBIAS EN VDD VSS |
 
-Figures of its own benches (schematic; cmact bench: the chain bench's DUT with the actuator, VC at VREF, 2 GHz,
-50 % in; cmpm bench: loop broken at the amplifier output, outer loop closed by K VDD and one period of delay; both
-runs outside CI before this tree's CI run, which repeats them):
+Figures of its own benches (schematic, CI run of commit 95aa9aa; cmact bench: the chain bench's DUT with the
+actuator, VC at VREF, 2 GHz, 50 % in; cmpm bench: loop broken at the amplifier output, outer loop closed by K VDD and
+one period of delay; the analysis time constants and the power are from the cmpm and cmchain benches outside CI):
 
 | figure | tt | slow | fast | limit | row |
 |---|---|---|---|---|---|
@@ -58,13 +58,14 @@ runs outside CI before this tree's CI run, which repeats them):
 | abs d(Dp-Dn) / abs d(Dp+Dn) | 0.0001 | 0.004 | 0.0004 | 0.05 (project) | cm_actuator_ratio |
 | phase margin 2 / 0.8 GHz, deg | 63.8 / 81.3 | 68.9 / 87.4 | 70.5 / 82.8 | 60 (project) | cm_pm |
 | tau_cm 2 / 0.8 GHz, ns (analysis) | 92 / 231 | 89 / 264 | 167 / 415 | 3 x the main loop's | - |
+| tau from the error rejection (cmpm), 2 / 0.8 GHz, ns | 132 / 285 | 118 / 318 | 231 / 492 | - | - |
 | amplifier offset, 3 sigma, 30 seeds | 0.93 mV | - | - | 0.6 mV (project) | cm_offset |
 | power, loop and actuator | 91 uW | - | - | 0.1 mW | - |
 
 ## Results
 
 All figures are from the schematic (xschem leaves with estimated wire loads, ngspice 45, the kit's PSP models), from
-the CI run of `signoff run signoff/moidc.toml` on this tree (the extracted core has its own table below), except the
+the CI run of `signoff run signoff/moidc.toml` on commit 95aa9aa (the extracted core has its own table below), except the
 model rows, which come from the behavioural model on the same corner's block benches. The datasheet
 (docs/datasheet.md) gives every row with its min, typ and max, the plots and the noise estimate. The loop rows come from the loop bench (code 0), the chain rows from the chain bench (the chains and drivers
 open loop, VC forced), pm from the pm bench and step_pct from the dacstep bench. "no lock" means the loop bench
@@ -73,19 +74,19 @@ pulse a little away from the lock point and the loop is in a limit cycle (see si
 
 | figure | tt | slow | fast | limit | row |
 |---|---|---|---|---|---|
-| duty CKP_OUT / CKN_OUT, 2 GHz, 40 % in | 49.82 / 49.80 | no lock | 50.10 / 50.09 | 49 to 51 % | duty_2g |
-| duty CKP_OUT / CKN_OUT, 2 GHz, 60 % in | 49.84 / 49.79 | no lock | 50.12 / 50.07 | 49 to 51 % | duty_2g |
-| duty CKP_OUT / CKN_OUT, 0.8 GHz, 40 % in | 49.95 / 49.92 | 49.86 / 49.83 | 50.04 / 50.04 | 49 to 51 % | duty_0g8 |
-| duty CKP_OUT / CKN_OUT, 0.8 GHz, 60 % in | 49.98 / 49.89 | 49.89 / 49.80 | 50.08 / 50.00 | 49 to 51 % | duty_0g8 |
-| common_pct, 2 GHz, 40 % in | -0.19 | - | 0.09 | -0.25 to 0.25 % (project) | common |
-| common_pct, 2 GHz, 60 % in | -0.18 | - | 0.09 | -0.25 to 0.25 % (project) | common |
-| common_pct, 0.8 GHz, 40 % in | -0.06 | -0.16 | 0.04 | -0.25 to 0.25 % (project) | common |
-| common_pct, 0.8 GHz, 60 % in | -0.07 | -0.15 | 0.04 | -0.25 to 0.25 % (project) | common |
-| lock_ns, 2 GHz, 40 % in | 97.2 | - | 106.3 | 200 ns | lock_2g |
-| overshoot_pct, 2 GHz, 40 % in | 0.21 | - | 0.11 | 2.5 points (project) | overshoot |
-| overshoot_pct, 2 GHz, 60 % in | 0.25 | - | 0.28 | 2.5 points (project) | overshoot |
-| vc_start - VREF, 2 GHz, 40 / 60 % in | 12.9 / 12.5 | 3.6 / 0.3 | 14.7 / 14.3 | 20 mV (project) | vc_start |
-| vc_ripple_mv, 0.8 GHz, 40 % in | 1.40 | 1.42 | 1.45 | (budget 2 mV) | - |
+| duty CKP_OUT / CKN_OUT, 2 GHz, 40 % in | 49.83 / 49.79 | no lock | 50.12 / 50.08 | 49 to 51 % | duty_2g |
+| duty CKP_OUT / CKN_OUT, 2 GHz, 60 % in | 49.82 / 49.80 | no lock | 50.11 / 50.08 | 49 to 51 % | duty_2g |
+| duty CKP_OUT / CKN_OUT, 0.8 GHz, 40 % in | 49.96 / 49.91 | 49.86 / 49.83 | 50.05 / 50.05 | 49 to 51 % | duty_0g8 |
+| duty CKP_OUT / CKN_OUT, 0.8 GHz, 60 % in | 49.97 / 49.90 | 49.89 / 49.79 | 50.09 / 50.00 | 49 to 51 % | duty_0g8 |
+| common_pct, 2 GHz, 40 % in | -0.19 | - | 0.10 | -0.25 to 0.25 % (project) | common |
+| common_pct, 2 GHz, 60 % in | -0.19 | - | 0.10 | -0.25 to 0.25 % (project) | common |
+| common_pct, 0.8 GHz, 40 % in | -0.06 | -0.16 | 0.05 | -0.25 to 0.25 % (project) | common |
+| common_pct, 0.8 GHz, 60 % in | -0.06 | -0.16 | 0.05 | -0.25 to 0.25 % (project) | common |
+| lock_ns, 2 GHz, 40 % in | 97.2 | - | 105.8 | 200 ns | lock_2g |
+| overshoot_pct, 2 GHz, 40 % in | 0.22 | - | 0.13 | 2.5 points (project) | overshoot |
+| overshoot_pct, 2 GHz, 60 % in | 0.24 | - | 0.29 | 2.5 points (project) | overshoot |
+| vc_start - VREF, 2 GHz, 40 / 60 % in | 12.9 / 12.4 | 3.5 / 0.3 | 14.7 / 14.3 | 20 mV (project) | vc_start |
+| vc_ripple_mv, 0.8 GHz, 40 % in | 1.40 | 1.42 | 1.46 | (budget 2 mV) | - |
 | power_mw, 2 GHz, 40 % in | 2.35 | - | 3.03 | 2.4 mW at tt | power |
 | pm_deg (least of three VC points) | 66.6 | 68.5 | 64.4 | 55 deg | pm |
 | step_pct, one trim code | 0.103 | 0.092 | 0.111 | 0.06 to 0.14 % (project) | dacstep |
@@ -117,25 +118,31 @@ Over mismatch at tt (30 or 10 fixed seeds, from the same CI run):
 The chains' common error over mismatch is still over its own budget, but the drivers' coupler keeps it small enough
 that every trimmed sample locks.
 
-CI on this tree (`.ci/run` on a clean clone of commit 133bd85, 8 cores, one thread per ngspice run) passed in
-2415 s, with 210 core-minutes of user and system time in all. The benches' runs, each timed from its folder's first
-file to its last (so under the load of the runs beside it), add up as follows:
+CI on commit 95aa9aa (`.ci/run` on a clean clone, 8 cores, one thread per ngspice run) passed in 2104 s, with
+187 core-minutes of user and system time in all (11106 s user, 114 s system). The benches' runs, each timed from its
+folder's first file to its last (so under the load of the runs beside it), add up as follows:
 
 | configuration | bench | runs | core-minutes | per run |
 |---|---|---|---|---|
-| moidc | loop (12 cases: 3 corners, 0.8 and 2 GHz, 40 and 60 % in) | 12 | 65.7 | 2 GHz about 3.7, 0.8 GHz about 7.3 |
-| moidc | loopmc (10 samples, 40 and 60 % in, trim then loop) | 20 | 74.1 | 3.7 |
-| moidc | chain (3 corners, 55 chain runs each) | 3 | 14.3 | 4.8 |
-| moidc | model (3 corners, 39 chain runs, integ, DAC; the transistor loop at tt) | 3 | 13.9 | 2.9 to 7.3 |
-| moidc | chainmc (30 samples) | 30 | 7.9 | 0.26 |
-| moidc | trim (30 samples) | 30 | 4.1 | 0.14 |
-| moidc | dacstep, pm | 6 | 0.5 | 0.1 |
-| moidc | faults: dacstep at 3 corners, model at tt | 4 | about 7.5 | - |
-| moidc_core | loop on the extracted core (3 corners) | 3 | 16.8 | 5.6 |
+| moidc | loop (12 cases: 3 corners, 0.8 and 2 GHz, 40 and 60 % in) | 12 | 50.1 | 2 GHz 2.8 to 3.1, 0.8 GHz 4.9 to 5.5 |
+| moidc | loopmc (10 samples, 40 and 60 % in, trim then loop) | 20 | 61.8 | 2.8 to 3.6 |
+| moidc | chain (3 corners, 55 chain runs each) | 3 | 13.7 | 4.2 to 5.1 |
+| moidc | model (3 corners, 39 chain runs, integ, DAC; the transistor loop at tt) | 3 | 12.6 | 3.0 to 6.3 |
+| moidc | chainmc (30 samples) | 30 | 7.9 | 0.21 to 0.34 |
+| moidc | trim (30 samples) | 30 | 4.6 | 0.12 to 0.22 |
+| moidc | drvpair (3 corners, 54 driver pairs in one run) | 3 | 3.7 | 1.1 to 1.4 |
+| moidc | cmact (3 corners, 8 chain runs each) | 3 | 2.7 | 0.8 to 1.0 |
+| moidc | cmpm (3 corners at 0.8 and 2 GHz, 30 samples at tt) | 36 | 0.9 | 0.03 |
+| moidc | dacstep, pm | 6 | 0.6 | 0.1 |
+| moidc | faults: dacstep at 3 corners, model at tt, cmpm at tt (410 s wall) | 5 | about 8 | - |
+| moidc_core | loop on the extracted core (3 corners) | 3 | 15.5 | 4.9 to 5.4 |
 | both | pytest, layout, rule scripts, DRC, LVS, extraction, layout fault | - | about 5 | - |
 
-That is over the 200 core-minute aim, and a 2-core machine would take at least 105 minutes, near the 120-minute limit. The loop runs are most of
-it. Each deck's time step was checked by halving: halving the loop bench's largest step (5 ps to 2.5 ps at 2 GHz, tt,
+That is within the 200 core-minute aim; a 2-core machine would take at least 94 minutes, inside the 120-minute limit,
+and 8 cores take 35 minutes against the 30-minute aim. The loop runs are most of it. The loop deck runs at reltol 1e-3
+(against 1e-4, a locked duty moved by at most 0.014 points, tt, 2 GHz, 40 % in) and waits 432 ns instead of 600 ns
+before its 0.8 GHz window (no duty moved by more than 0.01 points, tt, 60 % in, which locks last); the chain deck
+at reltol 1e-3 was only 8 % faster, so it keeps 1e-4. Each deck's time step was checked by halving: halving the loop bench's largest step (5 ps to 2.5 ps at 2 GHz, tt,
 40 % in) moved each locked duty by 0.004 points (49.82 and 49.80 % either way) and the lock time by 0.5 ns, and the
 chain deck's step of 1/200 of a period against 1 ps moved no common error by more than 0.008 points.
 
@@ -173,14 +180,14 @@ trim yield on the model (docs/trim.md gives the yield: 100 % of 1000 samples wit
 
 signoff/moidc_core.toml runs the same loop bench with the drawn core extracted (Magic, capacitance only) in place of
 the schematic core, for its row core_lock (locked at 2 GHz, 40 % in). Figures from the CI run of `signoff run
-signoff/moidc_core.toml` on this tree (extracted) and of signoff/moidc.toml (schematic):
+signoff/moidc_core.toml` on commit 95aa9aa (extracted) and of signoff/moidc.toml (schematic):
 
 | figure, 2 GHz, 40 % in | schematic tt | extracted tt | extracted slow | extracted fast |
 |---|---|---|---|---|
 | locked (core_lock, min 1) | 1 | 1 | 0 | 1 |
-| duty CKP_OUT / CKN_OUT | 49.82 / 49.80 | 50.007 / 49.958 | no lock | 50.316 / 50.336 |
-| common_pct | -0.19 | -0.018 | - | +0.326 |
-| lock_ns | 97.2 | 66.7 | - | 128.8 |
+| duty CKP_OUT / CKN_OUT | 49.83 / 49.79 | 50.004 / 49.950 | no lock | 50.335 / 50.333 |
+| common_pct | -0.19 | -0.023 | - | +0.334 |
+| lock_ns | 97.2 | 67.7 | - | 128.3 |
 | power_mw | 2.35 | 2.462 | - | 3.165 |
 
 On the extracted core the power at tt and the common error at fast exceed their rows' limits (2.4 mW, 0.25 %), so

@@ -48,7 +48,7 @@ and fast (ff devices, 1.32 V, 105 C, best-case resistors and capacitors).
 
 ## Performance
 
-All figures below come from one CI run of `signoff run signoff/moidc.toml` on this tree (commit 133bd85), at the tt, slow and
+All figures below come from one CI run of `signoff run signoff/moidc.toml` of commit 95aa9aa, at the tt, slow and
 fast corners, unless the source column names another run. "schematic" means the xschem leaves with estimated wire
 loads, "model" the behavioural model on the same corner's block benches, and "extracted" the drawn core from its
 layout with the rest of the macro as schematic. The min and max columns are over the three corners; a corner that
@@ -58,21 +58,21 @@ gives no figure is named.
 |---|---|---|---|---|---|---|
 | main_tt | loop locks, 2 GHz, 40 % in | 1 at tt | - | 1 | - | schematic, loop bench |
 | main_corners | loop locks at every corner, 2 GHz, 40 % in | 1 | 0 (slow) | 1 | 1 | schematic, loop bench |
-| duty_2g | each output's locked duty, 2 GHz, 40 and 60 % in | 49 to 51 % | 49.79 (tt) | 49.79 to 49.84 | 50.12 (fast) | schematic, loop bench; slow does not lock |
-| duty_0g8 | each output's locked duty, 0.8 GHz, 40 and 60 % in | 49 to 51 % | 49.80 (slow) | 49.89 to 49.98 | 50.08 (fast) | schematic, loop bench |
+| duty_2g | each output's locked duty, 2 GHz, 40 and 60 % in | 49 to 51 % | 49.79 (tt) | 49.79 to 49.83 | 50.12 (fast) | schematic, loop bench; slow does not lock |
+| duty_0g8 | each output's locked duty, 0.8 GHz, 40 and 60 % in | 49 to 51 % | 49.79 (slow) | 49.90 to 49.97 | 50.09 (fast) | schematic, loop bench |
 | duty_mc | each output, 10 mismatch samples trimmed at tt, 2 GHz, 40 and 60 % in | 49 to 51 % | 49.36 | - | 49.99 | schematic, loopmc bench, tt only; 20 of 20 runs lock, codes -2 to 0 |
 | residual | duty offset after trim, 30 samples | +-0.75 % | -0.092 | - | +0.107 | schematic, trim bench, tt only |
 | untrimmed, untrimmed_budget | untrimmed offset, 3 sigma about a mean of +0.005 %, 30 samples | 1.5 % (stretch), 0.6 % (project) | - | 0.293 | - | schematic, trim bench, tt only |
-| lock_2g | lock time from EN, 2 GHz, 40 % in | 200 ns | 97.2 (tt) | 97.2 | 106.3 (fast) | schematic, loop bench; slow does not lock |
-| lock_100 | the same, stretch | 100 ns | 97.2 (tt) | 97.2 | 106.3 (fast) | schematic, loop bench (stretch, missed at fast) |
+| lock_2g | lock time from EN, 2 GHz, 40 % in | 200 ns | 97.2 (tt) | 97.2 | 105.8 (fast) | schematic, loop bench; slow does not lock |
+| lock_100 | the same, stretch | 100 ns | 97.2 (tt) | 97.2 | 105.8 (fast) | schematic, loop bench (stretch, missed at fast) |
 | pm | amplifier phase margin with its network and load | 55 deg | 64.4 (fast) | 66.6 | 68.5 (slow) | schematic, pm bench |
 | power | supply power, 2 GHz, 1.2 V, 27 C, locked | 2.4 mW | - | 2.349 | - | schematic, loop bench, tt only |
 | model_lock | model against transistor lock time, 2 GHz, 40 % in | 25 % | - | 16.3 (113.0 against 97.2 ns) | - | model and schematic, model bench, tt only |
 | range_lo, range_hi | input duty corrected to 50 +-1 % at 0.8 GHz | 35 and 65 % (stretch) | 36 to 65 (slow) | 35 to 65 | 35 to 65 (fast) | model, model bench; at tt and fast the span of one simulated curve ends there, so the range is at least that wide |
 | pm_outer | outer loop's phase margin, least of the four lock points | 60 deg (project) | -26.1 (slow, 2 GHz, 40 %) | 76.2 | 77.0 (fast) | model, model bench |
 | vc_start | VC 2 ns after EN against VREF | 20 mV (project) | 3.5 (slow) | 12.9 | 14.7 (fast) | schematic, loop bench |
-| common | common error of the locked loop, 0.8 and 2 GHz, 40 and 60 % in | +-0.25 % (project) | -0.19 (tt) | -0.19 to -0.06 | +0.09 (fast) | schematic, loop bench; slow at 2 GHz does not lock |
-| overshoot | largest duty excursion past 50 % after EN, 2 GHz | 2.5 points (project) | 0.11 (fast) | 0.21, 0.25 | 0.28 (fast) | schematic, loop bench; slow at 2 GHz does not lock |
+| common | common error of the locked loop, 0.8 and 2 GHz, 40 and 60 % in | +-0.25 % (project) | -0.19 (tt) | -0.19 to -0.06 | +0.10 (fast) | schematic, loop bench; slow at 2 GHz does not lock |
+| overshoot | largest duty excursion past 50 % after EN, 2 GHz | 2.5 points (project) | 0.13 (fast) | 0.22, 0.24 | 0.29 (fast) | schematic, loop bench; slow at 2 GHz does not lock |
 | dacstep | duty per trim code | 0.06 to 0.14 % (project) | 0.092 (slow) | 0.103 | 0.111 (fast) | schematic, dacstep bench |
 | chain_sign | sign of the correction kept from VSS to VDD | 1 (project) | 1 | 1 | 1 | schematic, chain bench |
 | chain_range_dn, chain_range_up | CKP_OUT duty at VC = 0.3 V and VDD - 0.25 V, 0.8 GHz | <= 38 and >= 62 % (project) | 17.2 / 91.0 (fast) | 23.9 / 100 | 25.6 / 100 (slow) | schematic, chain bench |
@@ -80,9 +80,15 @@ gives no figure is named.
 | chain_balance | balance point against VREF | 20 mV (project) | 0.59 | 0.60 | 0.60 | schematic, chain bench |
 | chain_mc | chains' common error, 3 sigma over 30 samples, 2 GHz | 0.35 % (project) | - | 0.82 (mean 0.32) | - | schematic, chainmc bench, tt only |
 | core_lock | loop locks with the drawn core extracted, 2 GHz, 40 % in | 1 | 0 (slow) | 1 | 1 | extracted, loop bench under signoff/moidc_core.toml |
+| drivers_follow | both outputs follow SH-like clocks of 20 to 80 % each, 2 GHz, 54 pairs | 1 (project) | 0 | 0 (34 of 54) | 0 (42 of 54, fast) | schematic, driver-pair bench; slow 18 of 54 |
+| cm_actuator_ratio | common-error actuator: d(Dp - Dn) against d(Dp + Dn) | 0.05 (project) | 0.0001 (tt) | 0.0001 | 0.0037 (slow) | schematic, cmact bench; the loop is not in the macro yet |
+| cm_pm | common-error loop's phase margin, 0.8 and 2 GHz | 60 deg (project) | 63.8 (tt, 2 GHz) | 63.8, 81.3 | 87.4 (slow, 0.8 GHz) | schematic, cmpm bench |
+| cm_offset | common-error amplifier's input offset, 3 sigma, 30 samples | 0.6 mV (project) | - | 0.93 | - | schematic, cmpm bench, tt only |
 
 Other figures of the same runs: VC ripple after lock 0.13 mV p-p at 2 GHz and 1.40 to 1.46 mV at 0.8 GHz (budget
-2 mV), power at fast 3.03 mW, lock at 0.8 GHz 85 to 240 ns (loop bench, schematic).
+2 mV), power at fast 3.03 mW, lock at 0.8 GHz 85 to 240 ns (loop bench, schematic). Power per block at tt, 2 GHz,
+40 % in (power bench, `make power`, outside CI, schematic): chains 0.854, drivers 1.092, converter and bias 0.287,
+integrator 0.111, DAC 0.005 mW.
 
 ## Using the macro
 

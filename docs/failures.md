@@ -261,8 +261,12 @@ each, their 876 ns records set by the slowest 0.8 GHz time constant, 64 ns at tt
 checked by halving, as the decks' comments say). Longer steps at 0.8 GHz ran no faster (their steps are set by
 the edges), a looser truncation-error tolerance (trtol 14) moved the locked duty by 0.026 points, and records of
 12 instead of 16 cycles in the chain deck saved 12 % while moving a lock point's gain by 1.6 %, so none of these
-was kept. The model bench and its fault add about 21 core-minutes. CI stays over its 200 core-minute aim; the
-figures are in the README.
+was kept. The model bench and its fault add about 21 core-minutes. CI stayed over its 200 core-minute aim (210 in
+the CI run of 133bd85). Fix: the loop deck at reltol 1e-3 (1.25 times faster at 2 GHz, duties within 0.014 points of
+1e-4, tt, 40 % in) and a 432 ns wait before the 0.8 GHz window, six of the slowest time constant (64 ns) as the
+deck's own rule asks, where it had 600 (the two together 1.6 times faster at 0.8 GHz, duties within 0.01 points,
+tt, 60 % in). The CI run of 95aa9aa, with the driver-pair, cmact and cmpm benches added, took 187 core-minutes and
+2104 s; the chain deck at reltol 1e-3 was only 8 % faster and keeps 1e-4.
 
 ## Drivers' coupler stops short pulses at every corner (driver-pair bench, tt, slow, fast)
 The drivers' cross-coupled first nodes (coupler MKP 3.2 um / MKN 2 um, against x1's 2.4 / 1 um) were meant to divide
@@ -310,7 +314,10 @@ gave locked = 0: VCM still moved at the end of the 688 ns record (tt: 0.41 V and
 through +0.29 %). Causes: the loop holds the outputs' average voltage at VDD/2, not their duty at VDD/2, and the two
 differ by +0.1 to +0.4 points with corner and input duty (cmchain bench +0.10 %, +0.27 %, -0.10 % at tt, slow, fast,
 50 % in; loop bench +0.38 % at tt, 40 % in); and its time constant, at least three times the main loop's, is 231 to
-415 ns at 0.8 GHz (cmpm bench), so from the hold level it settles in microseconds, past the loop bench's record. The
+415 ns at 0.8 GHz (cmpm bench), so from the hold level it settles in microseconds, past the loop bench's record.
+Read from the same records at tt: each output's average sits 0.39 to 0.41 % of VDD below its duty at VDD/2 at both
+2 and 0.8 GHz (49.96 against 50.37 %, and 49.95 against 50.33 %), so the difference does not scale with frequency as
+an edge term would, and a fixed skew of the divider may centre it; its spread over corners is not measured yet. The
 macro therefore keeps the coupler and leaves the common-error loop out for now; the loop's cells and benches stand
 on their own, and cmloop-in-macro stays in signoff/pending. At slow, 2 GHz, 40 % in the loop bench still gives
 locked = 0, with the new loop (`make tran CORNER=slow`) as without it (CI run of 133bd85).
