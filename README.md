@@ -100,9 +100,9 @@ chainmc: 30 samples, mean 0.324, 3 sigma 0.821, from -0.247 to 0.837
 
 Power per block at tt, 2 GHz, 40 % in, over the loop bench's judged window (power bench, `make power`, one run,
 schematic): chains 0.854 mW, drivers with their loads 1.092, converter and bias 0.287, integrator 0.111, DAC 0.005;
-2.349 mW in all, as the loop bench prints. The common-error loop is not in the macro (91 uW on its own bench).
+2.349 mW in all, as the loop bench prints. The common-error loop is not in the macro (91 uW on its own cmchain bench, schematic, outside CI).
 
-Driver pair (driver-pair bench, drivers as drawn with their coupler, 54 pairs of SH-like clocks from 20 to 80 % at
+Driver pair (driver-pair bench, schematic, CI run of 95aa9aa; drivers as drawn with their coupler, 54 pairs of SH-like clocks from 20 to 80 % at
 2 GHz, both start states): 34, 18 and 42 pairs follow at tt, slow and fast; drivers_follow stands in signoff/pending.
 
 Over mismatch at tt (30 or 10 fixed seeds, from the same CI run):

@@ -268,7 +268,7 @@ deck's own rule asks, where it had 600 (the two together 1.6 times faster at 0.8
 tt, 60 % in). The CI run of 95aa9aa, with the driver-pair, cmact and cmpm benches added, took 187 core-minutes and
 2104 s; the chain deck at reltol 1e-3 was only 8 % faster and keeps 1e-4.
 
-## Drivers' coupler stops short pulses at every corner (driver-pair bench, tt, slow, fast)
+## Drivers' coupler stops short pulses at every corner (driver-pair bench, schematic, tt, slow, fast)
 The drivers' cross-coupled first nodes (coupler MKP 3.2 um / MKN 2 um, against x1's 2.4 / 1 um) were meant to divide
 the common error, and they did, by about 200 (output duty 50.43 and 50.38 % for both inputs at 45 and 55 %, tt). The
 driver-pair bench (two drivers cross-coupled as in the macro, SH-like clocks of 20 to 80 % each at 2 GHz with 42 ps
@@ -282,7 +282,7 @@ So the coupler is to be removed and the common error left to its own loop; until
 the macro (see the next entries) the drivers keep it, and drivers_follow stands in signoff/pending. The scan mode
 that made these figures was dropped from the bench when the removal was decided.
 
-## Drivers lose 100 ps pulses at slow, 2 GHz (driver-pair bench, slow)
+## Drivers lose 100 ps pulses at slow, 2 GHz (driver-pair bench, schematic, slow)
 Without the coupler the drivers pass every grid point at tt and fast but lose every 20 % and 80 % point at slow (ss,
 1.08 V, -40 C): on a 100 ps SH pulse x1's node swings to 0.13 V but the x2 node (B) reaches only 0.75 V before the
 pulse ends, so x4 never switches. Attempts, each with the driver pair bench at slow: x1 and x2 1.5 times wider; x2
