@@ -167,11 +167,23 @@ trim-sweep: setup netlists
 test: setup netlists
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration at once: the core's loop runs and the macro's fault runs, which keep only a few cores busy,
+# fill the cores that the other configuration leaves idle. Each configuration's output is kept in build/signoff-logs
+# and printed whole when all have ended; any that failed fails the target.
 signoff: setup netlists layout build/core/moidc_core.spice
-	@for config in $(SIGNOFF_CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+	@rm -rf build/signoff-logs && mkdir -p build/signoff-logs
+	@for config in $(SIGNOFF_CONFIGS); do name=$$(basename $$config .toml); \
+	  ( signoff run $$config > build/signoff-logs/$$name.log 2>&1; echo $$? > build/signoff-logs/$$name.rc ) & \
+	done; wait; status=0; \
+	for config in $(SIGNOFF_CONFIGS); do name=$$(basename $$config .toml); echo "signoff run $$config"; \
+	  cat build/signoff-logs/$$name.log; rc=$$(cat build/signoff-logs/$$name.rc 2>/dev/null || echo missing); \
+	  if [ "$$rc" != 0 ]; then echo "signoff run $$config: exit status $$rc"; status=1; fi; \
+	done; exit $$status
 
-# Everything CI runs: build, tests, the own rules on the layout, sign-off
-check: test layout-check signoff
+# Everything CI runs: build, tests, the own rules on the layout, sign-off; the tests and the rule scripts run beside
+# sign-off, as separate jobs of one make
+check:
+	$(MAKE) --no-print-directory -j3 test layout-check signoff
 
 clean:
-	rm -rf build/netlists build/core build/runs build/signoff build/layout
+	rm -rf build/netlists build/core build/runs build/signoff build/signoff-logs build/layout
