@@ -56,6 +56,8 @@ def main():
     print(f"loop post: {result.summary()}", file=sys.stderr)
     if result.overshoot_reason:
         print(f"loop post: no overshoot figure: {result.overshoot_reason}", file=sys.stderr)
+    if result.tau_reason:
+        print(f"loop post: no tau figure: {result.tau_reason}", file=sys.stderr)
     return 0
 
 

@@ -106,6 +106,68 @@ def overshoot(starts, duty, t_en, band_pct=1.0, name="signal"):
     return max(0.0, float(np.max(beyond)))
 
 
+# The loop's time constant from D_p - D_n, fitted where the loop is small-signal: from the first cycle after EN that
+# is within the lock band of the final difference or past its crossing, down to the floor, under which the per-cycle
+# difference is the window's own scatter
+TAU_ENTRY_PCT = 1.0
+TAU_FLOOR_PCT = 0.02
+TAU_MIN_SAMPLES = 8
+TAU_MIN_EXCURSION = 3.0
+
+
+def settling_tau(starts, diff, t_en, final=0.0, floor=TAU_FLOOR_PCT, min_samples=TAU_MIN_SAMPLES, name="D_p - D_n"):
+    """Time constant (s) of diff (points per cycle) as it settles to final after t_en.
+
+    e = diff - final. The fit starts at the first cycle after EN at which e has crossed zero or is within
+    TAU_ENTRY_PCT of it. If e crosses zero after that (a response that overshoots), it starts again from the largest
+    excursion after that crossing. ln|e| is fitted by a straight line in time until |e| falls to the floor or e
+    crosses zero again; the slope gives -1/tau. An excursion under TAU_MIN_EXCURSION floors, fewer than min_samples
+    cycles, no entry or no decay is an error."""
+    starts = np.asarray(starts, dtype=float)
+    diff = np.asarray(diff, dtype=float)
+    if starts.shape != diff.shape:
+        raise MeasureError(f"{name}: {starts.size} cycle starts against {diff.size} values")
+    keep = (starts >= t_en) & np.isfinite(diff) & np.isfinite(starts)
+    t, e = starts[keep], diff[keep] - final
+    if t.size < 2:
+        raise MeasureError(f"{name}: {t.size} complete cycle(s) after EN, a fit needs {min_samples}")
+    crossed = np.concatenate(([False], np.sign(e[1:]) != np.sign(e[:-1])))
+    entered = np.flatnonzero(crossed | (np.abs(e) <= TAU_ENTRY_PCT))
+    if entered.size == 0:
+        raise MeasureError(
+            f"{name}: never within {TAU_ENTRY_PCT:g} points of its final {final:+.4f} points after EN "
+            f"(from {e[0] + final:+.4f} to {e[-1] + final:+.4f})"
+        )
+    first = int(entered[0])
+    # a crossing before the floor is reached, with an excursion after it worth fitting: the response overshoots,
+    # and the fit starts from that excursion's peak
+    sign0 = math.copysign(1.0, e[first])
+    leaves = np.flatnonzero(~(e[first:] * sign0 > floor))
+    if leaves.size and e[first + int(leaves[0])] * sign0 < -floor:
+        cross = first + int(leaves[0])
+        peak = cross + int(np.argmax(np.abs(e[cross:])))
+        if abs(e[peak]) >= TAU_MIN_EXCURSION * floor:
+            first = peak
+    size = float(abs(e[first]))
+    if not size >= TAU_MIN_EXCURSION * floor:
+        raise MeasureError(
+            f"{name}: {size:.4f} points from its final value where the fit would start, under "
+            f"{TAU_MIN_EXCURSION * floor:g}: no decay to fit"
+        )
+    tail = e[first:] * math.copysign(1.0, e[first])
+    under = np.flatnonzero(~(tail > floor))
+    end = int(under[0]) if under.size else tail.size
+    if end < min_samples:
+        raise MeasureError(
+            f"{name}: {end} cycle(s) from {size:.4f} points down to {floor:g}, a fit needs {min_samples}"
+        )
+    x = t[first:first + end]
+    slope = float(np.polyfit(x - x[0], np.log(tail[:end]), 1)[0])
+    if not slope < 0.0:
+        raise MeasureError(f"{name}: it does not decay (slope {slope:+.4g} per s)")
+    return -1.0 / slope
+
+
 def enable_time(record, vdd, name="v(en)"):
     """First rising crossing of VDD/2 on the enable."""
     rising, _ = edges(record.time, record[name], vdd / 2.0)
@@ -146,6 +208,8 @@ class LoopResult(CycleJudgement):
     vc_ripple_mv: float | None = None
     overshoot_pct: float | None = None
     overshoot_reason: str = ""
+    tau_s: float | None = None
+    tau_reason: str = ""
 
     def lines(self):
         lines = []
@@ -166,6 +230,7 @@ class LoopResult(CycleJudgement):
             ("vc_lock", self.vc_lock, "{:.4f}"),
             ("vc_ripple_mv", self.vc_ripple_mv, "{:.3f}"),
             ("overshoot_pct", self.overshoot_pct, "{:.4f}"),
+            ("tau_ns", None if self.tau_s is None else self.tau_s * 1e9, "{:.2f}"),
         ]
         lines += [f"{name} = {form.format(value)}" for name, value, form in figures if value is not None]
         return lines
@@ -282,6 +347,15 @@ def analyse_loop(
         )
     except MeasureError as error:
         result.overshoot_reason = str(error)
+    p, n = outputs["p"], outputs["n"]
+    with np.errstate(invalid="ignore"):
+        diff = p["duty"] - np.interp(p["starts"], n["starts"], n["duty"])
+    final = diff[p["window"]]
+    final = float(np.mean(final[np.isfinite(final)])) if np.any(np.isfinite(final)) else 0.0
+    try:
+        result.tau_s = settling_tau(p["starts"], diff, t_en, final)
+    except MeasureError as error:
+        result.tau_reason = str(error)
     if supply is not None:
         current = mean_over(t, _vector(raw, supply), window_start, window_end)
         result.power_mw = supply_sign * vdd * current * 1e3

@@ -20,6 +20,7 @@ from moidc.measure import (
     later,
     lock_time,
     overshoot,
+    settling_tau,
     start_figures,
 )
 
@@ -42,6 +43,7 @@ LINE_ORDER = [
     "vc_lock",
     "vc_ripple_mv",
     "overshoot_pct",
+    "tau_ns",
 ]
 
 
@@ -415,6 +417,88 @@ def test_never_reaching_fifty_is_an_error(synth, tmp_path):
         overshoot(starts, np.full(10, 45.0), 0.0)
     # inside the band without reaching 50 %: approached, no overshoot
     assert overshoot(starts, np.linspace(40.0, 49.2, 10), 0.0) == 0.0
+
+
+# Loop time constant after the first crossing of zero (Q3)
+
+
+def crossing(tau, sign=1.0, peak=2.0, ramp=5e-9):
+    """D_p - D_n: -10 sign before EN, a ramp through zero to sign peak, then sign peak exp(-t/tau); as (Dp, Dn)."""
+    def diff(start):
+        after = np.maximum(start - T_EN, 0.0)
+        ramp_part = -10.0 + (peak + 10.0) * after / ramp
+        decay = peak * np.exp(-np.maximum(after - ramp, 0.0) / tau)
+        return sign * np.where(after < ramp, ramp_part, decay)
+    return (lambda start: 50.0 + diff(start) / 2.0), (lambda start: 50.0 - diff(start) / 2.0)
+
+
+@pytest.mark.parametrize("tau", [10e-9, 20e-9])
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_tau_of_the_decay_after_the_crossing(synth, tmp_path, tau, sign):
+    duty_p, duty_n = crossing(tau, sign)
+    path = synth.loop_record(tmp_path / "tau.raw", duty_p, duty_n, cycles=600)
+    result = analyse_loop(raw.read(path), 1.2, T_EN)
+    assert result.locked, result.reason
+    assert result.tau_s == pytest.approx(tau, rel=0.02), result.tau_reason
+    shown = result.lines()
+    assert names(shown)[-2:] == ["overshoot_pct", "tau_ns"]
+    assert float(values(shown)["tau_ns"]) == pytest.approx(tau * 1e9, rel=0.02)
+
+
+def test_swapped_outputs_give_the_same_tau(synth, tmp_path):
+    duty_p, duty_n = crossing(10e-9)
+    path = synth.loop_record(tmp_path / "swap.raw", duty_n, duty_p, cycles=600)
+    assert analyse_loop(raw.read(path), 1.2, T_EN).tau_s == pytest.approx(10e-9, rel=0.02)
+
+
+def test_approach_without_crossing_gives_its_tau(synth, tmp_path):
+    # D_p - D_n = 20 exp(-t/tau): fitted from 1 point down to the floor
+    path = synth.loop_record(tmp_path / "approach.raw", settling(+1), settling(-1))
+    result = analyse_loop(raw.read(path), 1.2, T_EN)
+    assert result.tau_s == pytest.approx(TAU, rel=0.02), result.tau_reason
+
+
+def test_steady_pair_gives_no_tau(synth, tmp_path):
+    path = synth.loop_record(tmp_path / "steady.raw", steady(50.0), steady(50.0), cycles=300)
+    result = analyse_loop(raw.read(path), 1.2, T_EN, window_cycles=100)
+    assert result.tau_s is None and "no decay to fit" in result.tau_reason
+    assert "tau_ns" not in names(result.lines())
+
+
+def test_small_excursion_gives_no_tau(synth, tmp_path):
+    duty_p, duty_n = crossing(10e-9, peak=0.05)
+    path = synth.loop_record(tmp_path / "small.raw", duty_p, duty_n, cycles=600)
+    result = analyse_loop(raw.read(path), 1.2, T_EN)
+    # the ramp through zero leaves 2 cycles above the floor and the excursion after it is too small to fit
+    assert result.tau_s is None and "a fit needs 8" in result.tau_reason
+
+
+def test_tau_direct_cases():
+    starts = np.arange(100) * PERIOD
+    decay = np.concatenate(([-1.0], 2.0 * np.exp(-starts[1:] / 10e-9)))
+    assert settling_tau(starts, decay, 0.0) == pytest.approx(10e-9, rel=1e-6)
+    # a glitch cycle (NaN) in the decay is skipped
+    glitched = decay.copy()
+    glitched[20] = np.nan
+    assert settling_tau(starts, glitched, 0.0) == pytest.approx(10e-9, rel=1e-6)
+    # the final value is taken off before the fit
+    assert settling_tau(starts, decay + 0.5, 0.0, final=0.5) == pytest.approx(10e-9, rel=1e-6)
+    # an excursion that holds instead of decaying, and one that only grows (its peak is the last cycle)
+    with pytest.raises(MeasureError, match="does not decay"):
+        settling_tau(starts[:30], np.concatenate(([-1.0], np.full(29, 1.0))), 0.0)
+    growing = np.concatenate(([-1.0], 0.1 * np.exp(starts[1:] / 10e-9)))
+    with pytest.raises(MeasureError, match="a fit needs"):
+        settling_tau(starts[:30], growing[:30], 0.0)
+    with pytest.raises(MeasureError, match="cycle starts against"):
+        settling_tau(starts, decay[:-1], 0.0)
+    with pytest.raises(MeasureError, match="1 complete cycle"):
+        settling_tau(starts[:1], decay[:1], 0.0)
+    # too few cycles above the floor
+    with pytest.raises(MeasureError, match="a fit needs"):
+        settling_tau(starts[:6], decay[:6], 0.0)
+    # held 5 points off its final value: it never comes within the band
+    with pytest.raises(MeasureError, match="never within 1 points"):
+        settling_tau(starts, 5.0 + 0.0 * starts, 0.0)
 
 
 # Record length (P2)
