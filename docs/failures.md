@@ -321,3 +321,40 @@ an edge term would, and a fixed skew of the divider may centre it; its spread ov
 macro therefore keeps the coupler and leaves the common-error loop out for now; the loop's cells and benches stand
 on their own, and cmloop-in-macro stays in signoff/pending. At slow, 2 GHz, 40 % in the loop bench still gives
 locked = 0, with the new loop (`make tran CORNER=slow`) as without it (CI run of 133bd85).
+
+## Common-error loop in the macro, second and third attempts: the level droop matched, the loop too slow at fast (loop bench, schematic)
+Both attempts with the coupler removed and moidc_cmloop and moidc_cmact in the macro, every figure from the loop bench
+on the schematic, run outside CI on a branch of the tree that is not landed.
+- Cause of the +0.38 % of the first attempt, read from its records: each output's high level sits 16.2 mV under VDD
+  and its low level 7.5 mV over VSS (tt, 0.8 GHz, 60 % in, 100 ps before each edge). The main sense strings (20 kohm
+  of rsil into SN- and SN+ at about 0.2 V) draw about 100 uA from a high output and 50 uA into a low one, through the
+  x4 stage's on resistance, so the outputs' average sits 0.36 % of VDD under their duty whatever the frequency.
+- Second attempt: a replica of the x4 PMOS (0.83 um) under the divider's VDD string and of its NMOS (0.3 um) under its
+  VSS string, at the x4 devices' current density (one device's DC point at 7 and 3 uA against the x4 stage's at 80
+  and 40 uA: 13.5 against 13.4 mV at tt, 17.1 against 16.8 at slow, 10.4 against 10.4 at fast). At tt, 2 GHz, 40 %
+  in the common error then settled to +0.03 % (from +0.38 %). But at fast the loop could not reach its balance: with
+  the coupler gone the open chains' common error at VCM = MID is -2.6 % (2 GHz) and the actuator's reach towards a
+  longer high time was 2.3 points short (actuator bench with the macro's drivers, VC at the lock point: c = -0.32 %
+  at VCM = 0.1 V). 0.8 GHz at tt, 60 % in, gave locked = 0 with c still moving.
+- Third attempt: the actuator's pull-up stacks twice as wide (switch 3 um, head 9 um), which puts every case's
+  balance at 0.47 to 0.61 V (tt, slow, fast; 2 and 0.8 GHz; 40 and 60 % in); CINT twice (38.2 um, 2.18 pF) and RZ
+  half (65 kohm) to hold the loop's shape; the loop free-running, EN holding only VC, so that it stands at its own
+  balance while EN is low; and the loop bench starting it there (a pre-run with EN low steps VCM through nine levels
+  and finds where the outputs' average meets the divider's). Power at tt, 2 GHz, 40 % in: 2.244 mW. Of the ten
+  cases that are not slow at 2 GHz five lock, each with its common error within 0.07 %: tt 2 GHz 40 % (-0.007 %,
+  lock 102 ns), tt 0.8 GHz 40 % (-0.025 %), fast 2 GHz 60 % (-0.048 %), slow 0.8 GHz 40 and 60 % (+0.066, +0.068 %).
+  The other five give locked = 0 because the common error still drifts in the judged window (more than 0.05 points
+  between its first and last quarters): tt 2 GHz 60 %, tt 0.8 GHz 60 %, fast 2 GHz 40 %, fast 0.8 GHz 40 and 60 %.
+- Why it cannot settle in the loop bench's record: the main loop moves the chains' common error as it takes VC from
+  VREF to the lock point, by +0.4 points at tt, 2 GHz (VC 0.1 V either side) and -0.36 at fast, 0.8 GHz (VC +0.24 V),
+  and the common-error loop must then remove it. Its time constant CINT / (gm1 a VDD |K|), with K the slope at each
+  balance (pre-run staircase), is 77 ns at tt, 2 GHz, 250 at fast, 2 GHz, 203 at tt, 0.8 GHz, 163 at slow, 0.8 GHz
+  and 542 at fast, 0.8 GHz: seven to one, from the actuator's own slope (27, 9, 10, 13 and 4 points/V) and gm1.
+  The main loop's is about 24 ns at tt, 2 GHz (loop bench, D_p - D_n after lock), so the rule of three times puts
+  the fastest case at 72 ns or more; the slowest is then past 500 ns, and a drift of 0.36 points takes about 1.5 us
+  to fall under the window's 0.05, where the 0.8 GHz window starts 432 ns after EN. Records long enough would about
+  double the loop runs, about 60 more core-minutes over CI's 200. A largest step of 10 ps at 2 GHz instead of 5 ps,
+  tried to pay for longer records, ran only 4 % faster and moved each locked duty by 0.09 points, so it was not kept.
+- Not landed: the macro keeps its coupler; cmloop-in-macro stays in signoff/pending. What the next attempt needs: a
+  loop gain that does not fall with frequency and corner (for example the amplifier biased from a current that
+  scales with the clock's rate and the devices' speed), or a common error of the chains that moves less with VC.
