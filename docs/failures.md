@@ -358,3 +358,21 @@ on the schematic, run outside CI on a branch of the tree that is not landed.
 - Not landed: the macro keeps its coupler; cmloop-in-macro stays in signoff/pending. What the next attempt needs: a
   loop gain that does not fall with frequency and corner (for example the amplifier biased from a current that
   scales with the clock's rate and the devices' speed), or a common error of the chains that moves less with VC.
+
+## Converter: the foot currents' sum at slow, and what mending it alone does (converter, chain and loop benches, schematic)
+The converter bench (one foot of each mirror gate on its switch, drain at VDD/2) gives the foot currents' sum 37.3 %
+under 2 I0 at VREF + 0.2 V at slow (tt 9.8 %, fast 4.0 %; row vtoi_sum 10 %): as VC rises the pair's source rises
+with it and the tails (MTA, MTB) run out of headroom at 1.08 V, -40 C, so VGC stops near 0.745 V while VGF falls.
+Trials on copies of the converter's netlist, outside the tree (converter bench; chain figures from the chain bench's
+range and lock-point runs at each corner):
+- Level shift 150 mV instead of 50 (RLB and RLS 37.5 kohm) and degeneration 18 kohm instead of 24 (to keep x's reach):
+  sum 3.8, 8.9 and 3.1 % at tt, slow and fast; gain at the 2 GHz, 40 % lock point 293, 464 and 255 points/V (from
+  300, 925 and 237); spread 1.84, 2.58 and 1.75 (from 2.00, 5.61 and 1.69); range rows kept (D at 0.3 V 21 to 22 %,
+  at VDD - 0.25 V 85 to 100 %). The loop at slow, 2 GHz, 40 and 60 % in still gave locked = 0: VC swings 0.50 to
+  0.86 V and both outputs stick just past each crossing of the lock point (the path's narrow window, S1 and S4).
+- The same with a replica of the switch under each foot diode (0.44 um / 0.13 um, the feet's current density): I0
+  rises to 318, 270 and 353 uA (the feet now carry six diodes' current) and the slow gain falls to 407 points/V
+  (spread 2.44), but the sum at slow is 12.9 %, the feet near their triode edge at VDD/2; with the degeneration kept
+  at 24 kohm, 11.0 %; with the fold's PMOS mirrors twice as wide, 12.1 %.
+Not landed: the converter alone does not bring slow to lock, and the core would be redrawn twice; it is to change with
+the path, in one redraw. vtoi_sum stands in signoff/pending at slow.
