@@ -135,6 +135,15 @@ cmpm: setup netlists
 cmchain: setup netlists
 	$(PYTHON) -m moidc.spice benches/cmchain.sp --corner $(CORNER) --post "python3 -m moidc.cmloop chain"
 
+# Control converter alone at one corner (VC swept, a foot on each mirror gate); vtoi-plot runs all three corners and
+# draws docs/plots/vtoi.png (generated, committed with this rule)
+.PHONY: vtoi vtoi-plot
+vtoi: setup netlists
+	$(PYTHON) -m moidc.spice benches/vtoi.sp --corner $(CORNER) --post "python3 -m moidc.vtoi"
+vtoi-plot: setup netlists
+	for corner in tt slow fast; do $(PYTHON) -m moidc.spice benches/vtoi.sp --corner $$corner --dir build/runs/vtoi-$$corner || exit 1; done
+	$(PYTHON) -m moidc.vtoi --plot docs/plots/vtoi.png tt:build/runs/vtoi-tt slow:build/runs/vtoi-slow fast:build/runs/vtoi-fast
+
 # Draw the core with Magic's device generators; the GDS stays in build/layout
 MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 .PHONY: layout layout-check layout-plot

@@ -105,7 +105,57 @@ def from_record(record, vdd):
     return figures(vc, record["i(vmf)"], record["i(vmc)"], vref, vdd)
 
 
+def plot(runs, out):
+    """Both foot currents and their sum against VC, one panel a corner; runs: (label, vdd, folder) each."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(1, len(runs), figsize=(4.2 * len(runs), 3.6), squeeze=False)
+    for panel, (label, vdd, folder) in zip(axes[0], runs):
+        record = rawfile.read(Path(folder) / "vtoi.raw")
+        found = from_record(record, vdd)
+        vc = np.asarray(record["v(vc)"])
+        i_f, i_c = 1e6 * np.asarray(record["i(vmf)"]), 1e6 * np.asarray(record["i(vmc)"])
+        panel.plot(vc, i_f, label="foot on VGF")
+        panel.plot(vc, i_c, label="foot on VGC")
+        panel.plot(vc, i_f + i_c, color="black", label="sum")
+        panel.axhline(2 * found["i0_ua"], color="gray", linewidth=0.6)
+        for edge in (found["vref"] - SUM_SPAN_V, found["vref"] + SUM_SPAN_V):
+            panel.axvline(edge, color="gray", linewidth=0.6, linestyle="--")
+        panel.set_xlim(0, vdd)
+        panel.set_xlabel("VC (V)")
+        panel.set_ylabel("foot current (uA)")
+        panel.set_title(f"{label}: sum error {found['vtoi_sum_pct']:.1f} % over VREF +-0.2 V", fontsize=9)
+        panel.grid(True, linewidth=0.4)
+        panel.legend(fontsize=7)
+    figure.tight_layout()
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(out, dpi=90)
+    plt.close(figure)
+
+
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] == ["--plot"]:
+        # --plot OUT.png CORNER:FOLDER ..., each corner's supply from the locked corners
+        from moidc import spice
+
+        try:
+            if len(argv) < 3:
+                raise VtoiError("--plot needs OUT.png and at least one CORNER:FOLDER")
+            runs = []
+            for item in argv[2:]:
+                name, sep, folder = item.partition(":")
+                if not sep:
+                    raise VtoiError(f"'{item}' is not CORNER:FOLDER")
+                runs.append((name, spice.corner(name).vdd, folder))
+            plot(runs, argv[1])
+        except (rawfile.RawError, VtoiError, spice.SpiceError, OSError, ValueError) as error:
+            print(f"vtoi: {error}", file=sys.stderr)
+            return 2
+        return 0
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         vdd = float(os.environ["SIGNOFF_VDD"])

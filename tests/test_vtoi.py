@@ -117,3 +117,19 @@ def test_missing_vector_and_file_fail(tmp_path):
     (tmp_path / "vtoi.raw").unlink()
     run = run_main(tmp_path)
     assert run.returncode == 2 and run.stdout == ""
+
+
+def test_plot_command(tmp_path):
+    write_record(tmp_path / "vtoi.raw", ["v(v-sweep)", "v(vc)", "v(vref)", "i(vmf)", "i(vmc)"])
+    environment = dict(os.environ, PYTHONPATH=os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+    out = tmp_path / "vtoi.png"
+
+    def plot(*items):
+        return subprocess.run([sys.executable, "-m", "moidc.vtoi", "--plot", str(out), *items], capture_output=True,
+                              text=True, env=environment, timeout=120)
+
+    run = plot(f"tt:{tmp_path}")
+    assert run.returncode == 0, run.stderr
+    assert out.stat().st_size > 0
+    for bad in (f"nokit:{tmp_path}", str(tmp_path), f"tt:{tmp_path / 'none'}"):
+        assert plot(bad).returncode == 2
