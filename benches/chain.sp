@@ -53,6 +53,6 @@ CSN ckn_out 0 30f
 .control
 set num_threads=1
 run
-write chain.raw v(ckp_out) v(ckn_out) v(vref) v(vdd) i(vdd) i(vddc) i(vddd)
+write chain.raw v(ckp_out) v(ckn_out) v(ckp_sh) v(ckn_sh) v(vref) v(vdd) i(vdd) i(vddc) i(vddd)
 .endc
 .end

@@ -1,6 +1,7 @@
 """Open-loop chain figures: each output's duty, the sign of the correction, the lock points and their gain."""
 
 import math
+import sys
 from dataclasses import dataclass
 
 import numpy as np
@@ -55,6 +56,9 @@ class Point:
     vref: float = math.nan
     power_chain_mw: float = math.nan
     power_drv_mw: float = math.nan
+    duty_sh_p: float | None = None
+    duty_sh_n: float | None = None
+    sh_error: str = ""
     error: str = ""
 
     def label(self):
@@ -69,6 +73,15 @@ class Point:
         """Dp - Dn in points."""
         self.check()
         return self.duty_p - self.duty_n
+
+    @property
+    def diff_sh(self):
+        """D_p - D_n at the sharpening inverters' outputs, referred to the outputs' polarity (the drivers invert):
+        (100 - D(CKP_SH)) - (100 - D(CKN_SH)), in points; None where the record has no SH nodes."""
+        self.check()
+        if self.duty_sh_p is None or self.duty_sh_n is None:
+            return None
+        return self.duty_sh_n - self.duty_sh_p
 
     @property
     def common(self):
@@ -168,6 +181,14 @@ def analyse(record, vdd, fin, din, vc):
         except MeasureError as error:
             found[f"duty_{side}"] = None
             errors.append(str(error))
+    # the sharpening inverters' outputs, where the record has them; a stuck node counts at its rail
+    for side, node in (("p", "v(ckp_sh)"), ("n", "v(ckn_sh)")):
+        if node in record:
+            try:
+                found[f"duty_sh_{side}"], _ = output_duty(t, _vector(record, node), threshold, start, 1.0 / fin, node)
+            except MeasureError as error:
+                # the outputs' figures stand; only the SH figures are left out
+                found["sh_error"] = "; ".join(x for x in (found.get("sh_error", ""), str(error)) if x)
     # average over whole input cycles at the end of the record
     end = t[-1]
     cycles = math.floor((end - start) * fin + 1e-6)
@@ -310,6 +331,33 @@ def spread(gains):
 # Bench flows on point(fin, din, vc) -> Point
 
 
+ERROR_GAIN_STEP = 0.02
+
+
+def error_gains(point, vref, vc_lock):
+    """Gain of the input's duty error through the chains and drivers, d(Dp - Dn)out / d(Dp - Dn)in at 2 GHz (S3, Q4).
+
+    Large-signal at VC = VREF, 40 against 60 % in; small-signal at the 2 GHz, 40 % lock point, 40 against 42 % in at
+    that VC; each at the outputs and at SH (referred to the outputs' polarity). A stuck output counts at its rail.
+    Returns the figure lines; the row's figure error_gain is the larger of the two at the outputs."""
+    def din_diff(din):
+        return 100.0 * (2.0 * din - 1.0)
+
+    cases = (("vref", vref, 0.40, 0.60), ("lock", vc_lock, 0.40, 0.40 + ERROR_GAIN_STEP))
+    lines, worst = [], None
+    for name, vc, a, b in cases:
+        pa, pb = point(FIN_HIGH, a, vc), point(FIN_HIGH, b, vc)
+        step_in = din_diff(a) - din_diff(b)
+        gain_out = (pa.diff - pb.diff) / step_in
+        lines.append(f"error_gain_out_{name} = {gain_out:.4f}")
+        sh_a, sh_b = pa.diff_sh, pb.diff_sh
+        if sh_a is not None and sh_b is not None:
+            lines.append(f"error_gain_sh_{name} = {(sh_a - sh_b) / step_in:.4f}")
+        worst = gain_out if worst is None else max(worst, gain_out)
+    lines.append(f"error_gain = {worst:.4f}")
+    return lines
+
+
 def figures(point, vdd):
     """Every chain figure line at one corner, and the errors that void the run."""
     lines, errors = [], []
@@ -366,6 +414,16 @@ def figures(point, vdd):
             errors.append(f"lock point {case}: {error}")
     if len(gains) == len(LOCK_CASES):
         line("spread", spread(gains.values()))
+
+    # error gain of the path; a point without a duty leaves the figure out (its row then fails) but voids no other
+    try:
+        vc_lock = float(next(value for text in lines if text.startswith("vc_lock_2g_40 = ")
+                             for value in [text.split(" = ")[1]]))
+        lines += error_gains(point, vref, vc_lock)
+    except StopIteration:
+        print("chain: no error gain: the 2 GHz, 40 % lock point was not found", file=sys.stderr)
+    except ChainError as error:
+        print(f"chain: no error gain: {error}", file=sys.stderr)
 
     # balance point, 2 GHz, 50 % in, and the power there
     try:

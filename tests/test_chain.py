@@ -276,19 +276,26 @@ def test_spread_needs_positive_gains():
 # Bench flows on a fake chain
 
 
-def fake(gain_scale=1.0, offset=0.0, fail=None, vref=0.612):
-    """point(fin, din, vc): each output's duty from an analytic chain, stuck beyond its rails; runs counted."""
+def fake(gain_scale=1.0, offset=0.0, fail=None, vref=0.612, error_scale=1.0, sh_scale=None):
+    """point(fin, din, vc): each output's duty from an analytic chain, stuck beyond its rails; runs counted.
+    error_scale multiplies the input's duty error on its way to the outputs; sh_scale, where given, gives the SH
+    nodes (inverted) that error times sh_scale."""
     def point(fin, din, vc):
         key = (fin, din, round(vc, 6))
         point.runs.add(key)
         width = 30.0 if fin > 1e9 else 40.0
         shift = gain_scale * width * math.tanh((vc - 0.6) / 0.3) + offset
-        duty_p = min(max(100 * din + shift + 0.3, 0.0), 100.0)
-        duty_n = min(max(100 * (1 - din) - shift + 0.1, 0.0), 100.0)
+        error = error_scale * (100 * din - 50)
+        duty_p = min(max(50 + error + shift + 0.3, 0.0), 100.0)
+        duty_n = min(max(50 - error - shift + 0.1, 0.0), 100.0)
+        sh = {}
+        if sh_scale is not None:
+            sh_error = sh_scale * (100 * din - 50)
+            sh = {"duty_sh_p": 100.0 - (50 + sh_error + shift), "duty_sh_n": 100.0 - (50 - sh_error - shift)}
         if fail and fail(fin, din, vc):
             return Point(fin, din, vc, None, duty_n, vref=vref, error="v(ckp_out): glitch")
         return Point(fin, din, vc, duty_p, duty_n, duty_p in (0.0, 100.0), duty_n in (0.0, 100.0), vref=vref,
-                     power_chain_mw=0.55, power_drv_mw=0.85)
+                     power_chain_mw=0.55, power_drv_mw=0.85, **sh)
 
     point.runs = set()
     return point
@@ -299,7 +306,7 @@ NAMES = (
     + ["range_dn_pct", "range_up_pct"]
     + [f"{name}_{case}{unit}" for case in ("0g8_40", "0g8_60", "2g_40", "2g_60")
        for name, unit in (("vc_lock", ""), ("gain", "_pct_per_v"), ("common", "_pct"))]
-    + ["spread", "vc0", "vref", "balance_err_mv", "common_vc0_pct", "duty_p_vc0_pct", "duty_n_vc0_pct",
+    + ["spread", "error_gain_out_vref", "error_gain_out_lock", "error_gain", "vc0", "vref", "balance_err_mv", "common_vc0_pct", "duty_p_vc0_pct", "duty_n_vc0_pct",
        "power_chain_mw", "power_drv_mw"]
 )
 
@@ -324,7 +331,48 @@ def test_flow_prints_every_figure():
     gains = [found[f"gain_{case}_pct_per_v"] for case in ("0g8_40", "0g8_60", "2g_40", "2g_60")]
     assert found["spread"] == pytest.approx(max(gains) / min(gains), rel=1e-4)
     assert found["power_drv_mw"] == 0.85
-    assert len(point.runs) <= 52
+    # 52 runs for the sign, range, lock and balance figures, 4 more for the error gain
+    assert len(point.runs) <= 56
+
+
+@pytest.mark.parametrize("scale", [1.0, 2.0])
+def test_error_gain_of_a_path_with_a_known_gain(scale):
+    found = dict(values(chain.figures(fake(error_scale=scale), VDD)[0]))
+    assert found["error_gain_out_vref"] == pytest.approx(scale, rel=1e-9)
+    assert found["error_gain_out_lock"] == pytest.approx(scale, rel=1e-9)
+    assert found["error_gain"] == pytest.approx(scale, rel=1e-9)
+
+
+def test_error_gain_at_sh_and_the_worse_of_the_two_cases():
+    # SH at 1.5 times the input's error, outputs at 1.2; at the lock point one output sits at its rail
+    lines, errors = chain.figures(fake(error_scale=1.2, sh_scale=1.5), VDD)
+    found = dict(values(lines))
+    assert errors == []
+    assert found["error_gain_sh_vref"] == pytest.approx(1.5, rel=1e-9)
+    assert found["error_gain_sh_lock"] == pytest.approx(1.5, rel=1e-9)
+    assert found["error_gain"] == pytest.approx(1.2, rel=1e-9)
+
+
+def test_error_gain_counts_a_stuck_output_at_its_rail():
+    from moidc.chain import error_gains
+
+    # ten times the input's error: both outputs sit at their rails, -100 points against +100
+    found = dict(values(error_gains(fake(error_scale=10.0), 0.612, 0.7)))
+    assert found["error_gain_out_vref"] == pytest.approx(200.0 / 40.0, rel=1e-9)
+
+
+def test_error_gain_picks_the_worse_case_in_both_orders():
+    from moidc.chain import error_gains
+
+    def point_with(lock_scale, vref_scale):
+        def point(fin, din, vc):
+            scale = lock_scale if abs(vc - 0.7) < 1e-9 else vref_scale
+            return Point(fin, din, vc, 50 + scale * (100 * din - 50), 50 - scale * (100 * din - 50))
+        return point
+
+    for lock_scale, vref_scale in ((1.1, 1.4), (1.4, 1.1)):
+        lines = error_gains(point_with(lock_scale, vref_scale), 0.6, 0.7)
+        assert dict(values(lines))["error_gain"] == pytest.approx(1.4, rel=1e-9)
 
 
 def test_flow_with_a_reversal_prints_sign_lost():
