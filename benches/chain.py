@@ -42,6 +42,27 @@ class Runner:
         print(f"chain: {found.label()}: {_shown(found)} ({time.monotonic() - began:.1f} s)", file=sys.stderr)
         return found
 
+    def stair(self, din, levels, fin=chain.FIN_HIGH):
+        """One VC staircase at fin and din: each level's duties (chain.stair_steps)."""
+        line = "VVC vc 0 {vc}"
+        if self.deck.count(line) != 1:
+            raise spice.SpiceError(f"{DECK} must hold one '{line}' line for the staircase")
+        pwl = " ".join(f"{t:.6e} {v:.6f}" for t, v in chain.stair_pwl(levels, fin))
+        deck = self.deck.replace(line, f"VVC vc 0 pwl({pwl})")
+        direction = "down" if levels[0] > levels[-1] else "up"
+        name = f"chain_stair_{chain.case_name(fin, din)}_{direction}"
+        began = time.monotonic()
+        overrides = {"fin": f"{fin:g}", "din": f"{din:g}", "vc": f"{levels[0]:.6f}", "ncyc": chain.stair_cycles(levels)}
+        path = self.setup.simulate_kept(name, deck, "chain.raw", overrides)
+        self.runs += 1
+        record = raw.read(path)
+        steps = chain.stair_steps(record["time"], record["v(ckp_out)"], record["v(ckn_out)"],
+                                  self.setup.corner.vdd, fin, levels)
+        stuck = sum(1 for step in steps if step[3] or step[4])
+        print(f"chain: staircase {chain.case_name(fin, din)} {direction}: {len(steps)} levels, {stuck} with an "
+              f"output stuck ({time.monotonic() - began:.1f} s)", file=sys.stderr)
+        return steps
+
     def summary(self):
         return f"chain: {self.runs} ngspice runs in {time.monotonic() - self.began:.0f} s"
 
@@ -151,6 +172,22 @@ def main(argv=None):
             lines = chain.mc_figures(runner, vdd)
         else:
             lines, errors = chain.figures(runner, vdd)
+            # the staircases about the 2 GHz lock points; without both lock points the window figures are left
+            # out (their row then fails) and no other figure is voided
+            found = dict(line.split(" = ") for line in lines)
+            locks = {din: float(found[f"vc_lock_2g_{din * 100:.0f}"]) for din in chain.SIGN_CASES
+                     if f"vc_lock_2g_{din * 100:.0f}" in found}
+            if len(locks) == len(chain.SIGN_CASES):
+                try:
+                    stair_lines, bounded = chain.stair_figures(runner.stair, vdd, locks)
+                    lines += stair_lines
+                    if bounded:
+                        print(f"chain: no stuck level past the lock point in {', '.join(bounded)}: the window is "
+                              f"at least the distance to the staircase's end", file=sys.stderr)
+                except chain.ChainError as error:
+                    print(f"chain: no window figure: {error}", file=sys.stderr)
+            else:
+                print("chain: no window figure: a 2 GHz lock point was not found", file=sys.stderr)
     except (spice.SpiceError, chain.ChainError, measure.MeasureError, raw.RawError, OSError) as error:
         print(f"chain: {error}", file=sys.stderr)
         if runner is not None:

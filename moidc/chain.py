@@ -473,3 +473,124 @@ def mc_figures(point, vdd, runs=MC_RUNS, tol=LOCK_TOL_PCT):
 def curve_points(point, vdd, step=CURVE_STEP_V, cases=((FIN_LOW, 0.5), (FIN_HIGH, 0.5))):
     """Points from VSS to VDD for each (fin, din)."""
     return [point(fin, din, vc) for fin, din in cases for vc in sign_grid(vdd, step)]
+
+
+# VC staircase: the window between each lock point and the nearest stuck output (S1, S4)
+
+STAIR_STEP_V = 0.03
+# levels 30 mV apart within STAIR_NEAR_V of the staircase's lock point, STAIR_FAR_STEP_V apart beyond it
+STAIR_NEAR_V = 0.2
+STAIR_FAR_STEP_V = 0.09
+STAIR_LO_V = 0.3
+STAIR_HI_MARGIN_V = 0.25
+# cycles before the first level, and on each level: the first settle (the mirror gates follow VC within about 2 ns),
+# the rest are measured
+STAIR_LEAD_CYCLES = 16
+STAIR_SETTLE_CYCLES = 6
+STAIR_MEASURE_CYCLES = 4
+STAIR_EDGE_S = 20e-12
+# cycles after the last level, so that its window ends inside the record
+STAIR_TAIL_CYCLES = 2
+
+
+def stair_levels(vdd, vc_lock=None, down=True, step=STAIR_STEP_V, far_step=STAIR_FAR_STEP_V, near=STAIR_NEAR_V):
+    """VC levels from VDD - 0.25 V to 0.3 V (down) or back (up), both ends included: step apart within near of
+    vc_lock (everywhere when vc_lock is None), far_step apart beyond."""
+    hi, lo = vdd - STAIR_HI_MARGIN_V, STAIR_LO_V
+    if not hi > lo:
+        raise ChainError(f"VDD {vdd:g} V leaves no staircase between {lo:g} and VDD - {STAIR_HI_MARGIN_V:g} V")
+    levels, vc = [], hi
+    while vc > lo + 1e-9:
+        levels.append(round(vc, 6))
+        close = vc_lock is None or abs(vc - vc_lock) <= near + 1e-9
+        following = vc - (step if close else far_step)
+        # land on the fine grid where the step would jump into the near zone
+        if vc_lock is not None and not close and vc > vc_lock and following < vc_lock + near:
+            following = max(following, vc_lock + near)
+        vc = following
+    levels.append(lo)
+    return levels if down else levels[::-1]
+
+
+def stair_cycles(levels):
+    return STAIR_LEAD_CYCLES + len(levels) * (STAIR_SETTLE_CYCLES + STAIR_MEASURE_CYCLES) + STAIR_TAIL_CYCLES
+
+
+def stair_pwl(levels, fin):
+    """PWL points (time, VC) holding each level for its settle and measure cycles after the lead."""
+    per = 1.0 / fin
+    hold = (STAIR_SETTLE_CYCLES + STAIR_MEASURE_CYCLES) * per
+    points = [(0.0, levels[0])]
+    t = STAIR_LEAD_CYCLES * per
+    for k, level in enumerate(levels):
+        if k:
+            points.append((t + STAIR_EDGE_S, level))
+        t += hold
+        points.append((t, level))
+    return points
+
+
+def stair_steps(t, vp, vn, vdd, fin, levels):
+    """Each level's (VC, Dp, Dn, stuck_p, stuck_n) over its measured cycles; a stuck output at its rail."""
+    t = np.asarray(t, dtype=float)
+    per = 1.0 / fin
+    threshold = vdd / 2.0
+    steps = []
+    for k, level in enumerate(levels):
+        begin = (STAIR_LEAD_CYCLES + k * (STAIR_SETTLE_CYCLES + STAIR_MEASURE_CYCLES) + STAIR_SETTLE_CYCLES) * per
+        end = begin + STAIR_MEASURE_CYCLES * per
+        if t[-1] < end - 1e-15:
+            raise ChainError(f"the staircase record ends at {t[-1] * 1e9:.3f} ns, before level {level:.3f} V ends")
+        keep = t <= end
+        found = []
+        for name, v in (("v(ckp_out)", vp), ("v(ckn_out)", vn)):
+            v = np.asarray(v, dtype=float)[keep]
+            try:
+                found.append(output_duty(t[keep], v, threshold, begin, per, name))
+            except MeasureError:
+                # pulses lost on this level (too few cycles, or one of the wrong length): it has stopped toggling,
+                # and counts at the rail it spends most of the level on
+                found.append((100.0 if high_fraction(t[keep], v, threshold, begin) > 50.0 else 0.0, True))
+        (dp, sp), (dn, sn) = found
+        steps.append((level, dp, dn, sp, sn))
+    return steps
+
+
+def stair_sign(steps):
+    """Whether Dp - Dn never falls by more than the sign resolution as VC rises, over one staircase."""
+    ordered = sorted(steps, key=lambda step: step[0])
+    grid = [step[0] for step in ordered]
+    return sign_check(grid, {step[0]: step[1] - step[2] for step in ordered})
+
+
+def stair_window(steps, vc_lock, down):
+    """Distance (V) from the lock point to the first level past it, in the staircase's direction, where either
+    output is stuck; past the staircase's end with none stuck, the distance to that end and bounded = True."""
+    past = [step for step in steps if (step[0] < vc_lock if down else step[0] > vc_lock)]
+    if not past:
+        raise ChainError(f"no level of the staircase lies {'below' if down else 'above'} the lock point "
+                         f"{vc_lock:.4f} V")
+    for vc, _, _, stuck_p, stuck_n in past:
+        if stuck_p or stuck_n:
+            return abs(vc - vc_lock), False
+    return abs(past[-1][0] - vc_lock), True
+
+
+def stair_figures(run_stair, vdd, locks):
+    """Figure lines of the staircases: run_stair(din, levels) gives the steps of one staircase; locks maps din to
+    the 2 GHz lock point. window_mv is the least distance over both lock points and both directions."""
+    lines, worst, bounded = [], None, []
+    for din, vc_lock in sorted(locks.items()):
+        for down in (True, False):
+            levels = stair_levels(vdd, vc_lock, down=down)
+            steps = run_stair(din, levels)
+            kept, fall = stair_sign(steps)
+            name = f"{din * 100:.0f}_{'down' if down else 'up'}"
+            lines.append(f"stair_sign_kept_{name} = {int(kept)}")
+            distance, edge = stair_window(steps, vc_lock, down)
+            lines.append(f"window_mv_{name} = {distance * 1e3:.1f}")
+            if edge:
+                bounded.append(name)
+            worst = distance if worst is None else min(worst, distance)
+    lines.append(f"window_mv = {worst * 1e3:.1f}")
+    return lines, bounded

@@ -29,9 +29,14 @@ A 5-bit sign-magnitude current DAC, set once at production test, cancels the int
 ### Common-error loop (built and measured on its own, not yet in the macro)
 
 The common error D_p + D_n - 1 is to get a loop of its own in place of the drivers' coupler, which stops short
-pulses at every corner (driver-pair bench, docs/failures.md). Its cells are built and measured on their own benches;
-put into the macro with the coupler removed, it missed the common row and did not lock at 0.8 GHz within the loop
-bench's record (docs/failures.md), so the macro keeps the coupler for now (signoff/pending, cmloop-in-macro).
+pulses at every corner (driver-pair bench, docs/failures.md). Its cells are built and measured on their own benches.
+Three attempts to put it into the macro with the coupler removed are recorded in docs/failures.md (loop bench,
+schematic, runs outside CI). The third (a replica divider for the outputs' level droop, wider pull-up stacks in the
+actuator, CINT 2.18 pF, the loop free-running while EN is low) locked five of the ten cases that are not slow at
+2 GHz with the common error within 0.07 % (-0.007 % at tt, 2 GHz, 40 % in, 2.244 mW). The other five still drift
+in the judged window: the loop's time constant runs from 77 ns (tt, 2 GHz) to 542 ns (fast, 0.8 GHz), while the
+rule of three times the main loop's (about 23 ns at tt, 2 GHz, loop bench tau_ns) and the loop bench's record leave
+a window narrower than that spread. The macro keeps the coupler for now (signoff/pending, cmloop-in-macro).
 
 ```
  CKP_OUT --120k rppd--+--+-- SNP --+                 +--> VCM --> moidc_cmact on DXP and DXN (both drivers' first
@@ -247,6 +252,8 @@ make tran          # installs the Python packages, netlists the leaves, runs the
 | `make cmact CORNER=tt` | the common-error actuator on the chain bench: gains of Dp + Dn and Dp - Dn against VCM, and docs/plots/cmact_CORNER.png |
 | `make cmpm CORNER=tt` | the common-error loop's margin, time constant and offsets (AC and DC, loop broken at its amplifier) |
 | `make cmchain CORNER=tt` | the common-error loop closed on the open chains, VC at VREF, 2 GHz, 50 % in |
+| `make vtoi CORNER=tt` | the control converter alone, VC swept, a foot on each mirror gate: the foot currents' sum error over VREF +-0.2 V, the least foot current, x at 0.3 V and VDD - 0.25 V |
+| `make vtoi-plot` | the same at tt, slow and fast, and docs/plots/vtoi.png (both foot currents and their sum against VC) |
 | `make netlists` | xschem leaves into build/netlists |
 | `make test` | pytest |
 | `make signoff` | `signoff run` on every configuration in signoff/ |
@@ -271,7 +278,7 @@ frequency or duty outside the specification's ranges run with a warning.
 |---|---|
 | xschem/ | leaf schematics and symbols (moidc_csinv, moidc_inv, moidc_drv, moidc_vtoi, moidc_opamp, moidc_rcnet, moidc_dac, moidc_bias; the common-error loop's moidc_cmnet, moidc_cmamp, moidc_cmact) |
 | spice/ | hand-written levels: moidc_pwchain, moidc_integ, moidc_core, moidc, and moidc_cmloop (not yet in moidc) |
-| benches/ | ngspice decks (loop, pm, chain, integ, noise, power, drvpair, cmact, cmpm, cmchain) and command benches (chain, trim, loopmc, dacstep, model, crossings, trim sweep, noise, power, drvpair, cmact) with their post scripts |
+| benches/ | ngspice decks (loop, pm, chain, integ, noise, power, drvpair, cmact, cmpm, cmchain, vtoi) and command benches (chain, trim, loopmc, dacstep, model, crossings, trim sweep, noise, power, drvpair, cmact) with their post scripts |
 | moidc/ | Python package: raw reader, duty and lock measurement, trim search, DC bench, deck runner, stability, the behavioural model (model.py) and its parameter extraction (extract.py), the noise estimate, the lock picture |
 | signoff/ | sign-off configuration, the locked limits copy, pending list |
 | layout/ | the core's Magic Tcl layout script (GDS is written to build/layout, never committed) |
