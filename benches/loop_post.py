@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from moidc import measure, raw  # noqa: E402
+from moidc import measure, raw, spice  # noqa: E402
 
 WINDOW_CYCLES = 200
 
@@ -35,10 +35,9 @@ def unlocked(record, t_en, error):
 
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        print(f"loop post: SIGNOFF_DIR and SIGNOFF_VDD must be set ({error})", file=sys.stderr)
+        folder, vdd = spice.post_run()
+    except spice.SpiceError as error:
+        print(f"loop post: {error}", file=sys.stderr)
         return 2
     try:
         record = raw.read(folder / "loop.raw")

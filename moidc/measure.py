@@ -139,12 +139,12 @@ def settling_tau(starts, diff, t_en, final=0.0, floor=TAU_FLOOR_PCT, min_samples
             f"(from {e[0] + final:+.4f} to {e[-1] + final:+.4f})"
         )
     first = int(entered[0])
-    # a crossing before the floor is reached, with an excursion after it worth fitting: the response overshoots,
-    # and the fit starts from that excursion's peak
+    # a crossing after the entry with an excursion beyond it worth fitting: the response overshoots, and the fit
+    # starts from that excursion's peak
     sign0 = math.copysign(1.0, e[first])
-    leaves = np.flatnonzero(~(e[first:] * sign0 > floor))
-    if leaves.size and e[first + int(leaves[0])] * sign0 < -floor:
-        cross = first + int(leaves[0])
+    crossings = np.flatnonzero(e[first:] * sign0 < 0.0)
+    if crossings.size:
+        cross = first + int(crossings[0])
         peak = cross + int(np.argmax(np.abs(e[cross:])))
         if abs(e[peak]) >= TAU_MIN_EXCURSION * floor:
             first = peak

@@ -302,6 +302,14 @@ def run(deck, chosen, directory, overrides=None, seed=None, post=None):
     return figures(output), output
 
 
+def post_run():
+    """The run folder and supply that signoff gives a deck's post script (SIGNOFF_DIR, SIGNOFF_VDD)."""
+    try:
+        return Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        raise SpiceError(f"SIGNOFF_DIR and SIGNOFF_VDD must be set ({error})") from None
+
+
 @dataclass
 class Setup:
     """Models, cells and conditions of one run: from signoff's environment or from a corner."""

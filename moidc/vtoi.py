@@ -9,13 +9,13 @@ VGC), each standing on its switch with its drain at VDD/2. From the two foot cur
   x             (I_C - I_F) / (I_C + I_F) at both ends of that range.
 """
 
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from moidc import raw as rawfile
+from moidc import spice
 
 SUM_SPAN_V = 0.2
 RANGE_LO_V = 0.3
@@ -140,8 +140,6 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if argv[:1] == ["--plot"]:
         # --plot OUT.png CORNER:FOLDER ..., each corner's supply from the locked corners
-        from moidc import spice
-
         try:
             if len(argv) < 3:
                 raise VtoiError("--plot needs OUT.png and at least one CORNER:FOLDER")
@@ -157,10 +155,9 @@ def main(argv=None):
             return 2
         return 0
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        print(f"vtoi: SIGNOFF_DIR and SIGNOFF_VDD must be set ({error})", file=sys.stderr)
+        folder, vdd = spice.post_run()
+    except spice.SpiceError as error:
+        print(f"vtoi: {error}", file=sys.stderr)
         return 2
     try:
         found = from_record(rawfile.read(folder / "vtoi.raw"), vdd)
