@@ -100,6 +100,25 @@ pulse a little away from the lock point and the loop is in a limit cycle (see si
 | chain: gain spread over the four lock points | 2.00 | 5.59 | 1.68 | 5 (project) | chain_spread |
 | chain: VC0 - VREF | 0.6 mV | 0.6 mV | 0.6 mV | 20 mV (project) | chain_balance |
 | chain: gain at the 2 GHz, 40 % lock point (points/V) | 300 | 925 | 237 | - | - |
+| chain: error gain at the outputs, 2 GHz, at VREF / at the 40 % lock point * | 1.306 / 1.281 | 5.000 / 1.883 | 1.273 / 1.277 | 1.3 (project) | chain_error_gain |
+| chain: error gain at SH, the same two cases * | 1.291 / 1.275 | 1.983 / 1.922 | 1.280 / 1.287 | - | - |
+| chain: window from the 2 GHz lock points to a stuck output (VC staircase) * | 140 mV | 10 mV | 200 mV | 100 mV (project) | chain_window |
+| converter: foot currents' sum error over VREF +-0.2 V * | 9.8 % | 37.3 % | 4.0 % | 10 % (project) | vtoi_sum |
+| converter: least foot current; x at 0.3 V / VDD - 0.25 V * | 27 uA; -0.63 / +0.84 | 3.1 uA; -0.55 / +0.97 | 57 uA; -0.71 / +0.74 | - | - |
+| loop tau_ns, 2 GHz, 40 / 60 % in * | 20.9 / 47.9 | no lock | 23.7 / 5.4 | - | - |
+| loop tau_ns, 0.8 GHz, 40 / 60 % in * | 29.9 / 52.0 | 10.2 / 54.3 | 46.1 / 49.3 | - | - |
+
+Rows marked * are from the CI run of commit 70675cc (schematic; the circuit is the one of 95aa9aa). The error gain
+is d(Dp - Dn)out / d(Dp - Dn)in, at VC = VREF between 40 and 60 % in and at the 2 GHz, 40 % lock point between 40
+and 42 % in; at slow both outputs stick at VREF, and count at their rails. The window is read from a VC staircase run
+down from VDD - 0.25 V to 0.3 V and back, 30 mV steps within 0.2 V of each 2 GHz lock point: the least distance from a
+lock point to the first level past it where either output stops toggling. The converter figures come from the
+converter bench (one foot on each mirror gate, on its switch, drain at VDD/2; docs/plots/vtoi.png, `make vtoi-plot`).
+tau_ns is an exponential fitted to D_p - D_n, from 1 point down to 0.02 points where it approaches without crossing
+zero, and from the peak of its excursion where it crosses (tt and fast at 2 GHz, 60 % in, overshooting by 0.10
+and 0.43 points, and slow at 0.8 GHz, 40 % in, by 0.80 points). The responses are not first order: at 2 GHz, 40 % in a
+fast step is followed by a slower tail, and where the difference overshoots it returns slowly, so the two inputs give
+different figures.
 
 chainmc: 30 samples, mean 0.324, 3 sigma 0.821, from -0.247 to 0.837
 
@@ -123,28 +142,31 @@ Over mismatch at tt (30 or 10 fixed seeds, from the same CI run):
 The chains' common error over mismatch is still over its own budget, but the drivers' coupler keeps it small enough
 that every trimmed sample locks.
 
-CI on commit 95aa9aa (`.ci/run` on a clean clone, 8 cores, one thread per ngspice run) passed in 2104 s, with
-187 core-minutes of user and system time in all (11106 s user, 114 s system). The benches' runs, each timed from its
-folder's first file to its last (so under the load of the runs beside it), add up as follows:
+CI on commit 70675cc (`.ci/run` on a clean clone, 8 cores, one thread per ngspice run) passed in 1742 s, with
+172 core-minutes of user and system time in all (10205 s user, 105 s system); the run of 685a7b2 before it, with the
+same benches, took 1839 s and 186 core-minutes. `make check` runs the tests, the rule scripts and both sign-off
+configurations side by side, so the core's loop runs and the macro's fault runs fill cores that the other
+configuration leaves idle. The benches' runs, each timed from its folder's first file to its last (so under the load
+of the runs beside it, which side-by-side configurations raise), add up as follows:
 
 | configuration | bench | runs | core-minutes | per run |
 |---|---|---|---|---|
-| moidc | loop (12 cases: 3 corners, 0.8 and 2 GHz, 40 and 60 % in) | 12 | 50.1 | 2 GHz 2.8 to 3.1, 0.8 GHz 4.9 to 5.5 |
-| moidc | loopmc (10 samples, 40 and 60 % in, trim then loop) | 20 | 61.8 | 2.8 to 3.6 |
-| moidc | chain (3 corners, 55 chain runs each) | 3 | 13.7 | 4.2 to 5.1 |
-| moidc | model (3 corners, 39 chain runs, integ, DAC; the transistor loop at tt) | 3 | 12.6 | 3.0 to 6.3 |
-| moidc | chainmc (30 samples) | 30 | 7.9 | 0.21 to 0.34 |
-| moidc | trim (30 samples) | 30 | 4.6 | 0.12 to 0.22 |
-| moidc | drvpair (3 corners, 54 driver pairs in one run) | 3 | 3.7 | 1.1 to 1.4 |
+| moidc | loop (12 cases: 3 corners, 0.8 and 2 GHz, 40 and 60 % in) | 12 | 54.5 | 2 GHz 3.7 to 3.9, 0.8 GHz 4.6 to 6.4 |
+| moidc | loopmc (10 samples, 40 and 60 % in, trim then loop) | 20 | 54.2 | 2.5 to 3.3 |
+| moidc | chain (3 corners, 63 chain runs each, 4 of them VC staircases) | 3 | 26.2 | 7.7 to 9.4 |
+| moidc | model (3 corners, 39 chain runs, integ, DAC; the transistor loop at tt) | 3 | 12.4 | 3.0 to 6.1 |
+| moidc | chainmc (30 samples) | 30 | 7.2 | 0.20 to 0.31 |
+| moidc | trim (30 samples) | 30 | 3.9 | 0.12 to 0.17 |
+| moidc | drvpair (3 corners, 54 driver pairs in one run) | 3 | 3.4 | 1.0 to 1.2 |
 | moidc | cmact (3 corners, 8 chain runs each) | 3 | 2.7 | 0.8 to 1.0 |
-| moidc | cmpm (3 corners at 0.8 and 2 GHz, 30 samples at tt) | 36 | 0.9 | 0.03 |
-| moidc | dacstep, pm | 6 | 0.6 | 0.1 |
-| moidc | faults: dacstep at 3 corners, model at tt, cmpm at tt (410 s wall) | 5 | about 8 | - |
-| moidc_core | loop on the extracted core (3 corners) | 3 | 15.5 | 4.9 to 5.4 |
+| moidc | cmpm (3 corners at 0.8 and 2 GHz, 30 samples at tt) | 36 | 0.8 | 0.03 |
+| moidc | dacstep, pm, vtoi | 9 | 0.6 | 0.01 to 0.2 |
+| moidc | faults: dacstep at 3 corners, model at tt, cmpm at tt (314 s wall) | 5 | about 8 | - |
+| moidc_core | loop on the extracted core (3 corners) | 3 | 16.8 | 5.3 to 5.8 |
 | both | pytest, layout, rule scripts, DRC, LVS, extraction, layout fault | - | about 5 | - |
 
-That is within the 200 core-minute aim; a 2-core machine would take at least 94 minutes, inside the 120-minute limit,
-and 8 cores take 35 minutes against the 30-minute aim. The loop runs are most of it. The loop deck runs at reltol 1e-3
+That is within the 200 core-minute aim; a 2-core machine would take at least 86 minutes, inside the 120-minute limit,
+and 8 cores took 29 and 31 minutes in the two runs, at the 30-minute aim without margin. The loop runs are most of it. The loop deck runs at reltol 1e-3
 (against 1e-4, a locked duty moved by at most 0.014 points, tt, 2 GHz, 40 % in) and waits 432 ns instead of 600 ns
 before its 0.8 GHz window (no duty moved by more than 0.01 points, tt, 60 % in, which locks last); the chain deck
 at reltol 1e-3 was only 8 % faster, so it keeps 1e-4. Each deck's time step was checked by halving: halving the loop bench's largest step (5 ps to 2.5 ps at 2 GHz, tt,

@@ -376,3 +376,11 @@ range and lock-point runs at each corner):
   at 24 kohm, 11.0 %; with the fold's PMOS mirrors twice as wide, 12.1 %.
 Not landed: the converter alone does not bring slow to lock, and the core would be redrawn twice; it is to change with
 the path, in one redraw. vtoi_sum stands in signoff/pending at slow.
+
+## CI past its 30-minute aim (CI runs)
+The CI run of 95aa9aa took 2104 s on 8 cores: the two sign-off configurations ran one after the other, and the
+macro's fault runs (one model bench at tt for most of their 349 to 410 s) and the core's three loop runs left most cores
+idle for their last ten minutes. Fix: `make check` runs the tests, the rule scripts and both configurations side by
+side. With the converter bench, the chain bench's error-gain points and its VC staircases added (about 12 more
+core-minutes), CI took 1839 s (685a7b2) and 1742 s (70675cc), 186 and 172 core-minutes: at the 30-minute aim without
+margin, so ci-wall-time stays in signoff/pending.
