@@ -485,7 +485,7 @@ STAIR_LO_V = 0.3
 STAIR_HI_MARGIN_V = 0.25
 # cycles before the first level, and on each level: the first settle (the mirror gates follow VC within about 2 ns),
 # the rest are measured
-STAIR_LEAD_CYCLES = 16
+STAIR_START_CYCLES = 16
 STAIR_SETTLE_CYCLES = 6
 STAIR_MEASURE_CYCLES = 4
 STAIR_EDGE_S = 20e-12
@@ -513,15 +513,16 @@ def stair_levels(vdd, vc_lock=None, down=True, step=STAIR_STEP_V, far_step=STAIR
 
 
 def stair_cycles(levels):
-    return STAIR_LEAD_CYCLES + len(levels) * (STAIR_SETTLE_CYCLES + STAIR_MEASURE_CYCLES) + STAIR_TAIL_CYCLES
+    return STAIR_START_CYCLES + len(levels) * (STAIR_SETTLE_CYCLES + STAIR_MEASURE_CYCLES) + STAIR_TAIL_CYCLES
 
 
 def stair_pwl(levels, fin):
-    """PWL points (time, VC) holding each level for its settle and measure cycles after the lead."""
+    """The staircase source as (time, VC) points: VC holds the first level from t = 0 through the start cycles, then
+    each level for its settle and measure cycles."""
     per = 1.0 / fin
     hold = (STAIR_SETTLE_CYCLES + STAIR_MEASURE_CYCLES) * per
     points = [(0.0, levels[0])]
-    t = STAIR_LEAD_CYCLES * per
+    t = STAIR_START_CYCLES * per
     for k, level in enumerate(levels):
         if k:
             points.append((t + STAIR_EDGE_S, level))
@@ -537,7 +538,7 @@ def stair_steps(t, vp, vn, vdd, fin, levels):
     threshold = vdd / 2.0
     steps = []
     for k, level in enumerate(levels):
-        begin = (STAIR_LEAD_CYCLES + k * (STAIR_SETTLE_CYCLES + STAIR_MEASURE_CYCLES) + STAIR_SETTLE_CYCLES) * per
+        begin = (STAIR_START_CYCLES + k * (STAIR_SETTLE_CYCLES + STAIR_MEASURE_CYCLES) + STAIR_SETTLE_CYCLES) * per
         end = begin + STAIR_MEASURE_CYCLES * per
         if t[-1] < end - 1e-15:
             raise ChainError(f"the staircase record ends at {t[-1] * 1e9:.3f} ns, before level {level:.3f} V ends")

@@ -39,7 +39,7 @@ def record(synth, levels, duty_p, duty_n):
 
 def lock_curve(vc_lock, stuck_below=None, stuck_above=None):
     """Dp = 50 + 100 (VC - lock), Dn its complement; beyond the given levels each output is stuck at the rail its
-    trend leads to (CKP high above, low below; CKN the other way), as the chains do."""
+    trend runs to (CKP high above, low below; CKN the other way), as the chains do."""
     def duty(sign):
         def d(vc):
             if stuck_below is not None and vc < stuck_below:
