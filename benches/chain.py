@@ -171,23 +171,7 @@ def main(argv=None):
                 raise spice.SpiceError("--mc needs a mismatch sample: SIGNOFF_SEED or --seed")
             lines = chain.mc_figures(runner, vdd)
         else:
-            lines, errors = chain.figures(runner, vdd)
-            # the staircases about the 2 GHz lock points; without both lock points the window figures are left
-            # out (their row then fails) and no other figure is voided
-            found = dict(line.split(" = ") for line in lines)
-            locks = {din: float(found[f"vc_lock_2g_{din * 100:.0f}"]) for din in chain.SIGN_CASES
-                     if f"vc_lock_2g_{din * 100:.0f}" in found}
-            if len(locks) == len(chain.SIGN_CASES):
-                try:
-                    stair_lines, bounded = chain.stair_figures(runner.stair, vdd, locks)
-                    lines += stair_lines
-                    if bounded:
-                        print(f"chain: no stuck level past the lock point in {', '.join(bounded)}: the window is "
-                              f"at least the distance to the staircase's end", file=sys.stderr)
-                except chain.ChainError as error:
-                    print(f"chain: no window figure: {error}", file=sys.stderr)
-            else:
-                print("chain: no window figure: a 2 GHz lock point was not found", file=sys.stderr)
+            lines, errors = chain.figures(runner, vdd, runner.stair)
     except (spice.SpiceError, chain.ChainError, measure.MeasureError, raw.RawError, OSError) as error:
         print(f"chain: {error}", file=sys.stderr)
         if runner is not None:

@@ -353,13 +353,21 @@ def error_gains(point, vref, vc_lock):
         sh_a, sh_b = pa.diff_sh, pb.diff_sh
         if sh_a is not None and sh_b is not None:
             lines.append(f"error_gain_sh_{name} = {(sh_a - sh_b) / step_in:.4f}")
+        elif pa.sh_error or pb.sh_error:
+            _note(f"no error gain at SH, {name}: {'; '.join(x for x in (pa.sh_error, pb.sh_error) if x)}")
         worst = gain_out if worst is None else max(worst, gain_out)
     lines.append(f"error_gain = {worst:.4f}")
     return lines
 
 
-def figures(point, vdd):
-    """Every chain figure line at one corner, and the errors that void the run."""
+def _note(text):
+    """A figure left out without voiding the run: said on stderr, and its row then fails as missing."""
+    print(f"chain: {text}", file=sys.stderr)
+
+
+def figures(point, vdd, stair=None):
+    """Every chain figure line at one corner, and the errors that void the run. stair(din, levels), where given,
+    runs one VC staircase at 2 GHz (stair_figures)."""
     lines, errors = [], []
 
     def line(name, value, form="{:.4f}"):
@@ -398,7 +406,7 @@ def figures(point, vdd):
             line(name, found.duty_p)
 
     # lock points and their gain
-    gains = {}
+    gains, locks = {}, {}
     for case, fin, din in LOCK_CASES:
         try:
             known = sweeps[din] if fin == FIN_HIGH else None
@@ -410,20 +418,20 @@ def figures(point, vdd):
             if not gain > 0:
                 raise ChainError(f"slope {gain:.3f} points/V is not positive")
             gains[case] = gain
+            locks[case] = vc
         except ChainError as error:
             errors.append(f"lock point {case}: {error}")
     if len(gains) == len(LOCK_CASES):
         line("spread", spread(gains.values()))
 
     # error gain of the path; a point without a duty leaves the figure out (its row then fails) but voids no other
-    try:
-        vc_lock = float(next(value for text in lines if text.startswith("vc_lock_2g_40 = ")
-                             for value in [text.split(" = ")[1]]))
-        lines += error_gains(point, vref, vc_lock)
-    except StopIteration:
-        print("chain: no error gain: the 2 GHz, 40 % lock point was not found", file=sys.stderr)
-    except ChainError as error:
-        print(f"chain: no error gain: {error}", file=sys.stderr)
+    if "2g_40" not in locks:
+        _note("no error gain: the 2 GHz, 40 % lock point was not found")
+    else:
+        try:
+            lines += error_gains(point, vref, locks["2g_40"])
+        except ChainError as error:
+            _note(f"no error gain: {error}")
 
     # balance point, 2 GHz, 50 % in, and the power there
     try:
@@ -439,6 +447,20 @@ def figures(point, vdd):
         line("power_drv_mw", found.power_drv_mw)
     except ChainError as error:
         errors.append(f"balance point: {error}")
+
+    # the staircases about the 2 GHz lock points, left out as the error gain is
+    if stair is not None:
+        if not all(f"2g_{din * 100:.0f}" in locks for din in SIGN_CASES):
+            _note("no window figure: a 2 GHz lock point was not found")
+        else:
+            try:
+                stair_lines, bounded = stair_figures(stair, vdd, {din: locks[f"2g_{din * 100:.0f}"] for din in SIGN_CASES})
+                lines += stair_lines
+                if bounded:
+                    _note(f"no stuck level past the lock point in {', '.join(bounded)}: the window is at least the "
+                          f"distance to the staircase's end")
+            except ChainError as error:
+                _note(f"no window figure: {error}")
     return lines, errors
 
 

@@ -431,3 +431,39 @@ def test_mc_that_does_not_converge_raises():
 
     with pytest.raises(ChainError, match="after 4 runs"):
         chain.mc_figures(point, VDD)
+
+
+def stuck_beyond(width):
+    """A staircase stub: each output follows VC within width of the case's own centre and sticks beyond it."""
+    def stair(din, levels):
+        centre = 0.7 if din < 0.5 else 0.5
+        return [(vc, 50.0, 50.0, abs(vc - centre) > width, abs(vc - centre) > width) for vc in levels]
+    return stair
+
+
+def test_flow_with_a_staircase_prints_the_window():
+    point = fake()
+    lines, errors = chain.figures(point, VDD, stuck_beyond(0.1))
+    assert errors == []
+    found = dict(values(lines))
+    locks = {0.4: found["vc_lock_2g_40"], 0.6: found["vc_lock_2g_60"]}
+    expect = min(chain.stair_window(stuck_beyond(0.1)(din, chain.stair_levels(VDD, vc, down)), vc, down)[0]
+                 for din, vc in locks.items() for down in (True, False))
+    assert found["window_mv"] == pytest.approx(1e3 * expect, abs=0.05)
+    assert [name for name, _ in values(lines)][-9:] == [
+        f"{kind}_{din}_{way}" for din in ("40", "60") for way in ("down", "up")
+        for kind in ("stair_sign_kept", "window_mv")] + ["window_mv"]
+
+
+def test_flow_without_a_lock_point_prints_no_window(capsys):
+    base = fake()
+
+    def point(fin, din, vc):
+        found = base(fin, din, vc)
+        if fin > 1e9 and din == 0.6:
+            found.duty_p, found.duty_n = 80.0, 20.0
+        return found
+
+    lines, _ = chain.figures(point, VDD, stuck_beyond(0.1))
+    assert not any(line.startswith("window_mv") for line in lines)
+    assert "no window figure" in capsys.readouterr().err
