@@ -35,7 +35,8 @@ schematic, runs outside CI). The third (a replica divider for the outputs' level
 actuator, CINT 2.18 pF, the loop free-running while EN is low) locked five of the ten cases that are not slow at
 2 GHz with the common error within 0.07 % (-0.007 % at tt, 2 GHz, 40 % in, 2.244 mW). The other five still drift
 in the judged window: the loop's time constant runs from 77 ns (tt, 2 GHz) to 542 ns (fast, 0.8 GHz), while the
-rule of three times the main loop's (about 23 ns at tt, 2 GHz, loop bench tau_ns) and the loop bench's record leave
+rule of three times the main loop's (tau_ns 20.9 ns at tt, 2 GHz, 40 % in, loop bench, schematic, CI run of 70675cc)
+and the loop bench's record leave
 a window narrower than that spread. The macro keeps the coupler for now (signoff/pending, cmloop-in-macro).
 
 ```

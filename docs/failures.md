@@ -350,7 +350,8 @@ on the schematic, run outside CI on a branch of the tree that is not landed.
   and the common-error loop must then remove it. Its time constant CINT / (gm1 a VDD |K|), with K the slope at each
   balance (pre-run staircase), is 77 ns at tt, 2 GHz, 250 at fast, 2 GHz, 203 at tt, 0.8 GHz, 163 at slow, 0.8 GHz
   and 542 at fast, 0.8 GHz: seven to one, from the actuator's own slope (27, 9, 10, 13 and 4 points/V) and gm1.
-  The main loop's is about 24 ns at tt, 2 GHz (loop bench, D_p - D_n after lock), so the rule of three times puts
+  The main loop's is 24.3 ns at tt, 2 GHz, 40 % in (tau_ns of the third attempt's own run; 20.9 ns with the coupler, CI run of
+  70675cc), so the rule of three times puts
   the fastest case at 72 ns or more; the slowest is then past 500 ns, and a drift of 0.36 points takes about 1.5 us
   to fall under the window's 0.05, where the 0.8 GHz window starts 432 ns after EN. Records long enough would about
   double the loop runs, about 60 more core-minutes over CI's 200. A largest step of 10 ps at 2 GHz instead of 5 ps,
