@@ -143,31 +143,33 @@ Over mismatch at tt (30 or 10 fixed seeds, from the same CI run):
 The chains' common error over mismatch is still over its own budget, but the drivers' coupler keeps it small enough
 that every trimmed sample locks.
 
-CI on commit 70675cc (`.ci/run` on a clean clone, 8 cores, one thread per ngspice run) passed in 1742 s, with
-172 core-minutes of user and system time in all (10205 s user, 105 s system); the run of 685a7b2 before it, with the
-same benches, took 1839 s and 186 core-minutes. `make check` runs the tests, the rule scripts and both sign-off
-configurations side by side, so the core's loop runs and the macro's fault runs fill cores that the other
-configuration leaves idle. The benches' runs, each timed from its folder's first file to its last (so under the load
-of the runs beside it, which side-by-side configurations raise), add up as follows:
+CI on commit 1b9c40c (`time bash .ci/run` on a clean clone, 8 cores, one thread per ngspice run) passed in 1537 s
+(real 25 min 37 s), with 153 core-minutes of user and system time in all (9073 s user, 92 s system); the runs of
+70675cc and 685a7b2 before it, with the same benches, took 1742 s and 172 core-minutes, and 1839 s and 186. `make check`
+runs the tests, the rule scripts and both sign-off configurations side by side, so the core's loop runs and the
+macro's fault runs fill cores that the other configuration leaves idle. The benches' runs of 1b9c40c, each timed from
+its folder's first file to its last (so under the load of the runs beside it, which side-by-side configurations
+raise), add up as follows:
 
 | configuration | bench | runs | core-minutes | per run |
 |---|---|---|---|---|
-| moidc | loop (12 cases: 3 corners, 0.8 and 2 GHz, 40 and 60 % in) | 12 | 54.5 | 2 GHz 3.7 to 3.9, 0.8 GHz 4.6 to 6.4 |
-| moidc | loopmc (10 samples, 40 and 60 % in, trim then loop) | 20 | 54.2 | 2.5 to 3.3 |
-| moidc | chain (3 corners, 63 chain runs each, 4 of them VC staircases) | 3 | 26.2 | 7.7 to 9.4 |
-| moidc | model (3 corners, 39 chain runs, integ, DAC; the transistor loop at tt) | 3 | 12.4 | 3.0 to 6.1 |
-| moidc | chainmc (30 samples) | 30 | 7.2 | 0.20 to 0.31 |
-| moidc | trim (30 samples) | 30 | 3.9 | 0.12 to 0.17 |
-| moidc | drvpair (3 corners, 54 driver pairs in one run) | 3 | 3.4 | 1.0 to 1.2 |
-| moidc | cmact (3 corners, 8 chain runs each) | 3 | 2.7 | 0.8 to 1.0 |
-| moidc | cmpm (3 corners at 0.8 and 2 GHz, 30 samples at tt) | 36 | 0.8 | 0.03 |
-| moidc | dacstep, pm, vtoi | 9 | 0.6 | 0.01 to 0.2 |
-| moidc | faults: dacstep at 3 corners, model at tt, cmpm at tt (314 s wall) | 5 | about 8 | - |
-| moidc_core | loop on the extracted core (3 corners) | 3 | 16.8 | 5.3 to 5.8 |
+| moidc | loop (12 cases: 3 corners, 0.8 and 2 GHz, 40 and 60 % in) | 12 | 50.4 | 2 GHz 3.3 to 4.0, 0.8 GHz 4.4 to 5.5 |
+| moidc | loopmc (10 samples, 40 and 60 % in, trim then loop) | 20 | 50.5 | 2.3 to 2.8 |
+| moidc | chain (3 corners, 63 chain runs each, 4 of them VC staircases) | 3 | 21.3 | 6.6 to 7.5 |
+| moidc | model (3 corners, 39 chain runs, integ, DAC; the transistor loop at tt) | 3 | 10.2 | 2.5 to 5.0 |
+| moidc | chainmc (30 samples) | 30 | 6.2 | 0.19 to 0.23 |
+| moidc | trim (30 samples) | 30 | 3.5 | 0.11 to 0.13 |
+| moidc | drvpair (3 corners, 54 driver pairs in one run) | 3 | 2.2 | 0.7 to 0.8 |
+| moidc | cmact (3 corners, 8 chain runs each) | 3 | 2.0 | 0.6 to 0.7 |
+| moidc | cmpm (3 corners at 0.8 and 2 GHz, 30 samples at tt) | 36 | 0.7 | 0.02 |
+| moidc | dacstep, pm, vtoi | 9 | 0.5 | 0.01 to 0.13 |
+| moidc | faults: dacstep at 3 corners, model at tt, cmpm at tt (290 s wall) | 5 | about 7 | - |
+| moidc_core | loop on the extracted core (3 corners) | 3 | 15.0 | 4.7 to 5.2 |
 | both | pytest, layout, rule scripts, DRC, LVS, extraction, layout fault | - | about 5 | - |
 
-That is within the 200 core-minute aim; a 2-core machine would take at least 86 minutes, inside the 120-minute limit,
-and 8 cores took 29 and 31 minutes in the two runs, at the 30-minute aim without margin. The loop runs are most of it. The loop deck runs at reltol 1e-3
+That is within the 200 core-minute aim; a 2-core machine would take at least 77 minutes (93 for the slowest of the
+three runs), inside the 120-minute limit, and 8 cores took 26, 29 and 31 minutes in the three runs: at the 30-minute
+aim in two of them. The loop runs are most of it. The loop deck runs at reltol 1e-3
 (against 1e-4, a locked duty moved by at most 0.014 points, tt, 2 GHz, 40 % in) and waits 432 ns instead of 600 ns
 before its 0.8 GHz window (no duty moved by more than 0.01 points, tt, 60 % in, which locks last); the chain deck
 at reltol 1e-3 was only 8 % faster, so it keeps 1e-4. Each deck's time step was checked by halving: halving the loop bench's largest step (5 ps to 2.5 ps at 2 GHz, tt,

@@ -383,5 +383,5 @@ The CI run of 95aa9aa took 2104 s on 8 cores: the two sign-off configurations ra
 macro's fault runs (one model bench at tt for most of their 349 to 410 s) and the core's three loop runs left most cores
 idle for their last ten minutes. Fix: `make check` runs the tests, the rule scripts and both configurations side by
 side. With the converter bench, the chain bench's error-gain points and its VC staircases added (about 12 more
-core-minutes), CI took 1839 s (685a7b2) and 1742 s (70675cc), 186 and 172 core-minutes: at the 30-minute aim without
-margin, so ci-wall-time stays in signoff/pending.
+core-minutes), CI took 1839 s (685a7b2), 1742 s (70675cc) and 1537 s (1b9c40c), 186, 172 and 153 core-minutes: one
+of the three past the 30-minute aim, so ci-wall-time stays in signoff/pending.

@@ -60,7 +60,7 @@ that are not built in this tree; "later" marks those, and the rows that they bin
 | S5 | power spent where the output does not need it; 2.463 mW on the extracted core | power row on the extracted core, per-block budget in the README | later: the macro's runs still simulate the schematic core (signoff/pending, moidc-extracted-core) |
 | S6 | no replica of the switch under the foot diodes | converter DC bench reads each foot current through a replica foot and switch | open: the converter bench reads each foot through a replica foot on its switch (see S2); a replica switch under each foot diode was tried (converter bench, schematic, run outside CI: I0 318, 270 and 353 uA; slow's sum 12.9 %) and is to land with the path (docs/failures.md) |
 | S7 | loosely packed core, 413 fF between SN- and SN+ | moidc_core.area_um2 and the SN- to SN+ coupling from the core's extraction | later: the core is not redrawn yet (140,485 um2, 413 fF, CI run of signoff/moidc_core.toml) |
-| S8 | CI over 30 minutes and 200 core-minutes | run count and minutes per bench in the README; records and time steps no longer than their figures need | open: the loop deck's largest step is 5 ps at 2 GHz (with KLU) and the chain deck's 1/200 of a period, each checked by halving (see the decks' comments); with the sign-off configurations run side by side, CI took 1742 s and 172 core-minutes (CI run of 70675cc; 1839 s and 186 for 685a7b2), at the 30-minute aim without margin and under 200 core-minutes; runs and minutes per bench are in the README, and signoff/pending holds ci-wall-time |
+| S8 | CI over 30 minutes and 200 core-minutes | run count and minutes per bench in the README; records and time steps no longer than their figures need | open: the loop deck's largest step is 5 ps at 2 GHz (with KLU) and the chain deck's 1/200 of a period, each checked by halving (see the decks' comments); with the sign-off configurations run side by side, CI took 1537 s and 153 core-minutes (CI run of 1b9c40c; 1742 s and 172 for 70675cc, 1839 s and 186 for 685a7b2), at the 30-minute aim in two of three runs and under 200 core-minutes; runs and minutes per bench are in the README, and signoff/pending holds ci-wall-time |
 | Q1 | a coupler weak enough never to latch cannot hold the common error | common-error loop; chain_mc and duty_mc with it closed; driver-pair run | open: the loop's cells are built with their own benches in CI (cmact: rows cm_actuator_ratio; cmpm: cm_pm, cm_offset, the last missed at 0.93 mV); three attempts to put it in the macro are recorded (docs/failures.md, loop bench outside CI): with a replica divider for the outputs' level droop, wider pull-up stacks and a free-running loop, five of the ten cases that are not slow at 2 GHz lock with the common error within 0.07 %, and five still drift in the judged window, the loop's time constant running from 77 to 542 ns against three times the main loop's 20.9 ns (tau_ns at tt, 2 GHz, 40 % in, loop bench, schematic, CI run of 70675cc); the macro keeps the coupler; chain_mc with the loop closed waits (signoff/pending, cmloop-in-macro) |
 | Q2 | a fixed floor of 0.4 I0 removes the 0.8 GHz reach | converter bench least foot current and x at the range ends; range rows | open: the converter bench prints the least foot current (27, 3.1 and 57 uA at tt, slow and fast) and x at 0.3 V and VDD - 0.25 V (-0.63 / +0.84, -0.55 / +0.97, -0.71 / +0.74), converter bench, schematic, CI run of 70675cc; the range rows are met on the present converter |
 | Q3 | a fixed window does not test the relaxation; tau against the loop's delay | loop bench tau_ns at every corner and the hot crossing; written analysis of t_d | open: the loop bench prints tau_ns (an exponential fitted to D_p - D_n from the lock band down to 0.02 points): see the README's results for each case (loop bench, schematic, CI run of 70675cc); the t_d analysis and the rows on tau are later |
