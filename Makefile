@@ -135,6 +135,13 @@ cmpm: setup netlists
 cmchain: setup netlists
 	$(PYTHON) -m moidc.spice benches/cmchain.sp --corner $(CORNER) --post "python3 -m moidc.cmloop chain"
 
+# Start-up from supply, bias and clock at zero, EN low for TEN (default the datasheet's 300 ns)
+TEN ?= 300n
+.PHONY: startup
+startup: setup netlists
+	$(PYTHON) -m moidc.spice benches/startup.sp --corner $(CORNER) --set ten=$(TEN) --set fin=$(FIN) --set din=$(DIN) \
+		--post "SIGNOFF_FIN=$(FIN) python3 benches/loop_post.py"
+
 # Control converter alone at one corner (VC swept, a foot on each mirror gate); vtoi-plot runs all three corners and
 # draws docs/plots/vtoi.png (generated, committed with this rule)
 .PHONY: vtoi vtoi-plot

@@ -15,6 +15,8 @@ DECK = spice.ROOT / "benches" / "chain.sp"
 # Cycles per record: the mirror gates settle within about 2 ns of the clock's start, and duty is measured over
 # the second half
 NCYC = {chain.FIN_LOW: 10, chain.FIN_HIGH: 16}
+# largest time step of a staircase, per period
+STAIR_STEPS = 100
 
 
 class Runner:
@@ -52,7 +54,8 @@ class Runner:
         direction = "down" if levels[0] > levels[-1] else "up"
         name = f"chain_stair_{chain.case_name(fin, din)}_{direction}"
         began = time.monotonic()
-        overrides = {"fin": f"{fin:g}", "din": f"{din:g}", "vc": f"{levels[0]:.6f}", "ncyc": chain.stair_cycles(levels)}
+        overrides = {"fin": f"{fin:g}", "din": f"{din:g}", "vc": f"{levels[0]:.6f}", "ncyc": chain.stair_cycles(levels),
+                     "steps": STAIR_STEPS}
         path = self.setup.simulate_kept(name, deck, "chain.raw", overrides)
         self.runs += 1
         record = raw.read(path)

@@ -6,7 +6,7 @@ MOIDC chain bench: both pulse-width chains and drivers open loop, VC forced
 .lib cornerCAP.lib cap_typ
 
 * parameters
-.param vdd=1.2 fin=2e9 din=0.5 vc=0.6 tr=30p ncyc=12
+.param vdd=1.2 fin=2e9 din=0.5 vc=0.6 tr=30p ncyc=12 steps=200
 .param per={1/fin} tstop={ncyc/fin}
 
 * sources
@@ -48,8 +48,9 @@ CSN ckn_out 0 30f
 * control
 .options method=gear reltol=1e-4
 * largest step 1/200 of a period: against 1 ps it moved no common error by more than 0.008 points and no lock
-* point's gain by more than 0.3 %, at 2.5 times the speed (chain bench at tt)
-.tran 1p {tstop} 0 {per/200}
+* point's gain by more than 0.3 %, at 2.5 times the speed (chain bench at tt); the staircases take 1/100, which gave
+* the same windows at 1.5 times the speed
+.tran 1p {tstop} 0 {per/steps}
 .control
 set num_threads=1
 run

@@ -505,10 +505,11 @@ STAIR_NEAR_V = 0.2
 STAIR_FAR_STEP_V = 0.09
 STAIR_LO_V = 0.3
 STAIR_HI_MARGIN_V = 0.25
-# cycles before the first level, and on each level: the first settle (the mirror gates follow VC within about 2 ns),
-# the rest are measured
+# cycles before the first level, and on each level: the first settle, the rest are measured. A 30 mV step of VC
+# reaches 90 % of its foot current in 8.3 ns at tt and 11 ns at slow (converter bench in transient): 22 cycles at
+# 2 GHz gave the same windows as 36, where 6 read each one a level wider (chain bench staircases, tt)
 STAIR_START_CYCLES = 16
-STAIR_SETTLE_CYCLES = 6
+STAIR_SETTLE_CYCLES = 22
 STAIR_MEASURE_CYCLES = 4
 STAIR_EDGE_S = 20e-12
 # cycles after the last level, so that its window ends inside the record

@@ -113,6 +113,24 @@ TAU_ENTRY_PCT = 1.0
 TAU_FLOOR_PCT = 0.02
 TAU_MIN_SAMPLES = 8
 TAU_MIN_EXCURSION = 3.0
+TAU_MIN_PEAKS = 2
+
+
+def _ring_peaks(e, least):
+    """Index of each excursion's peak in e, in order: an excursion starts where e reaches least with the sign
+    opposite to the one before, so that scatter about zero starts none; one still running at the record's end
+    counts once it has turned."""
+    peaks, sign, top = [], 0.0, None
+    for i, value in enumerate(e):
+        if abs(value) >= least and math.copysign(1.0, value) != sign:
+            if top is not None:
+                peaks.append(top)
+            sign, top = math.copysign(1.0, value), i
+        elif sign and value * sign > abs(e[top]):
+            top = i
+    if top is not None and top != len(e) - 1:
+        peaks.append(top)
+    return peaks
 
 
 def settling_tau(starts, diff, t_en, final=0.0, floor=TAU_FLOOR_PCT, min_samples=TAU_MIN_SAMPLES, name="D_p - D_n"):
@@ -121,8 +139,11 @@ def settling_tau(starts, diff, t_en, final=0.0, floor=TAU_FLOOR_PCT, min_samples
     e = diff - final. The fit starts at the first cycle after EN at which e has crossed zero or is within
     TAU_ENTRY_PCT of it. If e crosses zero after that (a response that overshoots), it starts again from the largest
     excursion after that crossing. ln|e| is fitted by a straight line in time until |e| falls to the floor or e
-    crosses zero again; the slope gives -1/tau. An excursion under TAU_MIN_EXCURSION floors, fewer than min_samples
-    cycles, no entry or no decay is an error."""
+    crosses zero again; the slope gives -1/tau. A response that rings, with TAU_MIN_PEAKS or more excursions of
+    alternate sign beyond TAU_MIN_EXCURSION floors after that crossing, is fitted by its envelope instead: ln of each
+    excursion's peak against the peak's time. Excursions that do not fall one after another, or not to half the
+    first (a limit cycle), an
+    excursion under TAU_MIN_EXCURSION floors, fewer than min_samples cycles, no entry or no decay is an error."""
     starts = np.asarray(starts, dtype=float)
     diff = np.asarray(diff, dtype=float)
     if starts.shape != diff.shape:
@@ -145,6 +166,20 @@ def settling_tau(starts, diff, t_en, final=0.0, floor=TAU_FLOOR_PCT, min_samples
     crossings = np.flatnonzero(e[first:] * sign0 < 0.0)
     if crossings.size:
         cross = first + int(crossings[0])
+        envelope = _ring_peaks(e[cross:], TAU_MIN_EXCURSION * floor)
+        sizes = [abs(e[cross + i]) for i in envelope]
+        if any(not later < earlier for earlier, later in zip(sizes, sizes[1:])) or (
+            len(sizes) >= TAU_MIN_PEAKS and not sizes[-1] < 0.5 * sizes[0]
+        ):
+            raise MeasureError(
+                f"{name}: its excursions after the crossing do not decay ({', '.join(f'{v:.3f}' for v in sizes[:6])} "
+                f"points)"
+            )
+        if len(envelope) >= TAU_MIN_PEAKS:
+            at = np.array([t[cross + i] for i in envelope])
+            # the peaks fall one after another, so the slope is negative
+            slope = float(np.polyfit(at - at[0], np.log(sizes), 1)[0])
+            return -1.0 / slope
         peak = cross + int(np.argmax(np.abs(e[cross:])))
         if abs(e[peak]) >= TAU_MIN_EXCURSION * floor:
             first = peak
@@ -165,7 +200,27 @@ def settling_tau(starts, diff, t_en, final=0.0, floor=TAU_FLOOR_PCT, min_samples
     slope = float(np.polyfit(x - x[0], np.log(tail[:end]), 1)[0])
     if not slope < 0.0:
         raise MeasureError(f"{name}: it does not decay (slope {slope:+.4g} per s)")
-    return -1.0 / slope
+    return _offset_fit(t[first:] - t[first], e[first:] * math.copysign(1.0, e[first]), -1.0 / slope, name)
+
+
+def _offset_fit(t, e, guess, name):
+    """tau of e = a exp(-t / tau) + c by least squares over the whole tail: c takes up the error of the final value,
+    which is the judged window's mean while the difference may still be settling in the window's first cycles. For
+    each tau on a grid round the straight-line guess, a and c are linear; the best tau is refined by a parabola."""
+    grid = guess * np.geomspace(0.25, 4.0, 241)
+    cost = np.empty(grid.size)
+    for i, tau in enumerate(grid):
+        basis = np.column_stack((np.exp(-t / tau), np.ones_like(t)))
+        coeffs, _, _, _ = np.linalg.lstsq(basis, e, rcond=None)
+        cost[i] = float(np.sum((basis @ coeffs - e) ** 2))
+    best = int(np.argmin(cost))
+    if best in (0, grid.size - 1):
+        raise MeasureError(f"{name}: no time constant within 0.25 to 4 times {guess * 1e9:.3g} ns fits its tail")
+    low, mid, high = cost[best - 1], cost[best], cost[best + 1]
+    step = math.log(grid[1] / grid[0])
+    bend = low - 2.0 * mid + high
+    shift = 0.5 * (low - high) / bend if bend > 0.0 else 0.0
+    return float(grid[best] * math.exp(shift * step))
 
 
 def enable_time(record, vdd, name="v(en)"):

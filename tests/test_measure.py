@@ -501,6 +501,39 @@ def test_tau_direct_cases():
         settling_tau(starts, 5.0 + 0.0 * starts, 0.0)
 
 
+def ring(tau, sign=1.0, cycles=800, period_ring=40e-9, peak=1.0):
+    """D_p - D_n per cycle: -10 points, a ramp through zero within 5 ns, then sign peak exp(-t/tau) sin(2 pi t / P)."""
+    starts = np.arange(cycles) * PERIOD
+    after = np.maximum(starts - 5e-9, 0.0)
+    ringing = sign * peak * np.exp(-after / tau) * np.sin(2.0 * np.pi * after / period_ring)
+    return starts, np.where(starts < 5e-9, sign * (-10.0 + 10.0 * starts / 5e-9), ringing)
+
+
+@pytest.mark.parametrize("tau", [15e-9, 30e-9])
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_tau_of_a_ringing_response_is_its_envelope(tau, sign):
+    # peaks every 20 ns fall by exp(-20 ns / tau); a fit from one peak to the next zero would read a few ns
+    starts, diff = ring(tau, sign)
+    assert settling_tau(starts, diff, 0.0) == pytest.approx(tau, rel=0.03)
+
+
+def test_ringing_that_holds_or_grows_gives_no_tau():
+    # a limit cycle: excursions of one size after the crossing
+    starts, diff = ring(1.0)
+    with pytest.raises(MeasureError, match="do not decay"):
+        settling_tau(starts, diff, 0.0)
+    # excursions that grow
+    starts, diff = ring(-200e-9)
+    with pytest.raises(MeasureError, match="do not decay"):
+        settling_tau(starts, diff, 0.0)
+    # one that falls and then comes back larger, as the slow corner's relaxation at 2 GHz does
+    starts, diff = ring(30e-9)
+    diff = diff.copy()
+    diff[600:640] = 0.9
+    with pytest.raises(MeasureError, match="do not decay"):
+        settling_tau(starts, diff, 0.0)
+
+
 # Record length (P2)
 
 

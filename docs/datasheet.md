@@ -97,10 +97,13 @@ loop bench, schematic, CI run of 70675cc; the README gives how it is fitted) is 
 
 ## Using the macro
 
-Hold EN low while the clock starts. The loop benches hold it low for 20 ns after a clock that is already running,
-with the sense network set to the state it reaches while EN is low; a start from supply and clock at zero is not
-shown yet, so the time EN must stay low after the clock starts is not specified here. When EN rises, VC starts
-from VREF, the chains' balance point, and the outputs reach 50 +-1 % in the lock time given above.
+Hold EN low for at least 300 ns after the supply, the bias current and the clock start. While EN is low, VC is
+tied to VREF and VREF charges its own capacitor and Cf from the 10 kohm divider, about 100 ns of time constant. The
+start-up bench (benches/startup.sp, row startup, schematic, tt, 2 GHz, 40 % in) ramps supply and bias from zero in
+10 ns with the clock running from the start and no initial condition: with EN low for 300 ns the loop locks 114 ns
+after EN at 49.82 / 49.80 %, as the loop bench does, while 100 ns of EN low leaves VREF 150 mV short and the outputs
+still drift when the loop bench's window begins (runs of the start-up bench outside CI, docs/failures.md). When EN
+rises, VC starts from VREF, the chains' balance point, and the outputs reach 50 +-1 % in the lock time given above.
 
 The trim code is set once at production test, at typical conditions with a 50 % input, by a sign search on the DC
 bench. The procedure, the step per code at each corner and the yield are in the production trim page (docs/trim.md).

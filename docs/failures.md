@@ -385,3 +385,27 @@ idle for their last ten minutes. Fix: `make check` runs the tests, the rule scri
 side. With the converter bench, the chain bench's error-gain points and its VC staircases added (about 12 more
 core-minutes), CI took 1839 s (685a7b2), 1742 s (70675cc) and 1537 s (1b9c40c), 186, 172 and 153 core-minutes: one
 of the three past the 30-minute aim, so ci-wall-time stays in signoff/pending.
+
+## Loop time constant read from the tail's own bias (loop bench records of the CI run of 1b9c40c, schematic)
+tau_ns was a straight line through ln|Dp - Dn - final| from 1 point down to 0.02 points, with the final value the
+judged window's mean. At tt, 2 GHz, 40 % in the difference still creeps by 0.04 points through that window, so the
+fit bent down at its end (20.9 ns). At fast, 2 GHz, 60 % in the response rings (0.43, 0.20 and 0.09 points every
+25 to 38 ns) and the fit ran from one peak to the next zero, 5.4 ns. Fix: a ringing response is fitted by its peaks'
+envelope (42.2 ns there), excursions that do not fall are a limit cycle and give no figure, and a decay is fitted
+as a exp(-t/tau) + c over the whole tail, so that c takes up the window's creep (23.2 ns at tt, 2 GHz, 40 % in).
+
+## VC staircase steps shorter than the converter's settling (chain bench, tt)
+Each staircase level held VC for 6 settle and 4 measured cycles (5 ns at 2 GHz) on the belief that the mirror gates
+follow VC within 2 ns. In transient, a 30 mV step of VC reaches 90 % of its foot current in 8.3 ns at tt and 11 ns
+at slow, 99 % in 15 and 19 ns (converter bench with a step). The staircase lagged VC by about a level, and every
+window read one level wide in the direction of travel: tt 220 / 140 / 190 / 200 mV against 190 / 110 / 160 / 200 mV
+with 22 or 36 settle cycles (40 % down and up, 60 % down and up). Fix: 22 settle cycles, and the staircases at a
+largest step of 1/100 period, which gave the same windows at 1.5 times the speed.
+
+## EN released before VREF has settled (start-up bench, tt, 2 GHz, 40 % in)
+With supply, bias and clock ramped from zero and EN low for 30 or 100 ns, the loop gave locked = 0: VREF charges
+CREF and, through the EN-low tie of VC, Cf, about 10 pF from the 10 kohm divider, so at 100 ns it is 150 mV under its
+final 0.631 V and still rises for 150 ns after EN, and the outputs drift through the judged window. With EN low for
+300 ns (VREF 26 mV under) the loop locks in 114 ns at 49.82 / 49.80 %, and with 400 ns in 104 ns at 49.83 / 49.79 %,
+the loop bench's own figures. The datasheet asks for EN low for at least 300 ns after the clock starts; a faster
+VREF start is not built.
