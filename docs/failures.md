@@ -409,3 +409,29 @@ final 0.631 V and still rises for 150 ns after EN, and the outputs drift through
 300 ns (VREF 26 mV under) the loop locks in 114 ns at 49.82 / 49.80 %, and with 400 ns in 104 ns at 49.83 / 49.79 %,
 the loop bench's own figures. The datasheet asks for EN low for at least 300 ns after the clock starts; a faster
 VREF start is not built.
+
+## Converter that keeps its sum doubles its lag (converter bench with its lag, schematic, trials outside the tree)
+The converter bench now also prints the lag from VC to each foot current at VREF (the group delay at 1 to 2 MHz with
+the core's four feet on each mirror gate): 4.92 / 3.92 ns at tt, 5.89 / 3.78 slow, 5.07 / 4.16 fast and
+6.44 / 4.91 at the hot crossing (VGC / VGF), the larger part of the loop's delay t_d. A converter built on the
+earlier trials keeps its sum within 3.5, 4.6 and 3.5 % at tt, slow and fast (9.1 % hot): replica switches under the
+foot diodes, the level shift in rhigh (0.28 / 0.235 / 0.17 V at slow / tt / fast from 5 uA, so that the tails keep
+their headroom at slow and the sinks stay on at fast), the pair's bodies on their sources, the level-shift sinks and
+sources in 5 um fingers (a 1.6 um sink against a 4 um diode carried 2.3 to 3.9 uA, not 4, in weak inversion), and the
+fold's PMOS copies 1 um long at 1.5 times the width (a copy at 0.5 um keeps 71 % of its current with 0.1 V across it,
+at 1 um 86 %). Its 2 GHz, 40 % lock-point gain at slow falls from 925 to 423 points/V, but its lag rises to
+8.30 / 7.44 ns at tt and 10.8 / 9.9 ns hot: the 47 kohm level shift into MA's gate and 80 um2 of PMOS gate on each
+fold node. With the level shift at 12 kohm and 20 uA the lag is 7.5 / 6.0 ns at tt; with the copies back at 0.5 um
+it returns to 5.5 / 4.0 ns but the sum reads 9.6 % at slow and 14.2 % hot. Since tau falls with kc and t_d grows
+with the lag, slow's tau / t_d would move only from about 0.8 to about 1.1: not landed. The converter needs its sum
+without more capacitance on its internal nodes (a smaller pair, a level shift by a follower rather than a resistor).
+
+## Model's small-signal tail slower than the transistors' (model on the block benches of the CI run of 1b9c40c, tt)
+The model's lock time agrees with the transistor loop's within 16.3 % (113.0 against 97.2 ns, row model_lock), but
+its tail does not. Fitted as the loop bench fits tau_ns, the model gives 84 ns at tt, 2 GHz, 40 % in against the
+transistors' 23.2 ns, and at 60 % in and at fast it creeps and gives no figure; its difference stands nearly still
+for 20 ns at a time (-4.17 at 60 ns, -4.12 at 80 ns) where the transistors' falls steadily. The simple form
+Rs Cf / (VDD kc) gives 41.5 ns at tt. The model reads the chain's curve from points 25 mV apart near the lock point,
+and the integrator's Cf from its slope; which of them, or which missing term, gives the difference is not found yet.
+pm_outer, which the model computes, may therefore read the outer loop's crossover low; the loop rows are judged on
+the transistors.
