@@ -137,12 +137,12 @@ def settling_tau(starts, diff, t_en, final=0.0, floor=TAU_FLOOR_PCT, min_samples
     """Time constant (s) of diff (points per cycle) as it settles to final after t_en.
 
     e = diff - final. The fit starts at the first cycle after EN at which e has crossed zero or is within
-    TAU_ENTRY_PCT of it. If e crosses zero after that (a response that overshoots), it starts again from the largest
+    TAU_ENTRY_PCT of it and after which it stays within TAU_ENTRY_PCT. If e crosses zero after that (a response that overshoots), it starts again from the largest
     excursion after that crossing. ln|e| is fitted by a straight line in time until |e| falls to the floor or e
     crosses zero again; the slope gives -1/tau. A response that rings, with TAU_MIN_PEAKS or more excursions of
     alternate sign beyond TAU_MIN_EXCURSION floors after that crossing, is fitted by its envelope instead: ln of each
-    excursion's peak against the peak's time. Excursions that do not fall one after another, or not to half the
-    first (a limit cycle), an
+    excursion's peak against the peak's time. Excursions that do not fall one after another, or by less than a tenth
+    in all (a limit cycle), an
     excursion under TAU_MIN_EXCURSION floors, fewer than min_samples cycles, no entry or no decay is an error."""
     starts = np.asarray(starts, dtype=float)
     diff = np.asarray(diff, dtype=float)
@@ -160,6 +160,14 @@ def settling_tau(starts, diff, t_en, final=0.0, floor=TAU_FLOOR_PCT, min_samples
             f"(from {e[0] + final:+.4f} to {e[-1] + final:+.4f})"
         )
     first = int(entered[0])
+    # a response that leaves the band again after entering it (a slower mode behind a fast approach) is fitted
+    # from its last entry
+    outside = np.flatnonzero(np.abs(e) > TAU_ENTRY_PCT)
+    if outside.size and outside[-1] + 1 > first:
+        first = int(outside[-1]) + 1
+        if first >= e.size:
+            raise MeasureError(f"{name}: still {e[-1] + final:+.4f} points, outside {TAU_ENTRY_PCT:g} points of its "
+                               f"final {final:+.4f} points, at the record's end")
     # a crossing after the entry with an excursion beyond it worth fitting: the response overshoots, and the fit
     # starts from that excursion's peak
     sign0 = math.copysign(1.0, e[first])
@@ -169,7 +177,7 @@ def settling_tau(starts, diff, t_en, final=0.0, floor=TAU_FLOOR_PCT, min_samples
         envelope = _ring_peaks(e[cross:], TAU_MIN_EXCURSION * floor)
         sizes = [abs(e[cross + i]) for i in envelope]
         if any(not later < earlier for earlier, later in zip(sizes, sizes[1:])) or (
-            len(sizes) >= TAU_MIN_PEAKS and not sizes[-1] < 0.5 * sizes[0]
+            len(sizes) >= TAU_MIN_PEAKS and not sizes[-1] < 0.9 * sizes[0]
         ):
             raise MeasureError(
                 f"{name}: its excursions after the crossing do not decay ({', '.join(f'{v:.3f}' for v in sizes[:6])} "

@@ -493,9 +493,12 @@ def test_tau_direct_cases():
         settling_tau(starts, decay[:-1], 0.0)
     with pytest.raises(MeasureError, match="1 complete cycle"):
         settling_tau(starts[:1], decay[:1], 0.0)
-    # too few cycles above the floor
-    with pytest.raises(MeasureError, match="a fit needs"):
+    # a record that ends before the difference is within 1 point of its final value for good
+    with pytest.raises(MeasureError, match="outside 1 points"):
         settling_tau(starts[:6], decay[:6], 0.0)
+    # too few cycles above the floor after the last entry into the 1-point band
+    with pytest.raises(MeasureError, match="a fit needs"):
+        settling_tau(starts, np.concatenate(([-1.0], 0.9 * np.exp(-starts[1:] / 0.5e-9))), 0.0)
     # held 5 points off its final value: it never comes within the band
     with pytest.raises(MeasureError, match="never within 1 points"):
         settling_tau(starts, 5.0 + 0.0 * starts, 0.0)
@@ -517,14 +520,24 @@ def test_tau_of_a_ringing_response_is_its_envelope(tau, sign):
     assert settling_tau(starts, diff, 0.0) == pytest.approx(tau, rel=0.03)
 
 
+def test_tau_is_fitted_after_the_last_entry_into_the_band():
+    # a fast approach to 0.4 points, a slower excursion back out to 2.5 points, then a 20 ns decay: the fit starts
+    # after the excursion, so it reads 20 ns and not the approach
+    starts = np.arange(800) * PERIOD
+    t = starts * 1e9
+    diff = np.where(t < 40, -30.0 + 29.6 * t / 40,
+                    np.where(t < 60, -0.4 - 2.1 * (t - 40) / 20, -2.5 * np.exp(-(t - 60) / 20.0)))
+    assert settling_tau(starts, diff, 0.0) == pytest.approx(20e-9, rel=0.02)
+
+
 def test_ringing_that_holds_or_grows_gives_no_tau():
     # a limit cycle: excursions of one size after the crossing
     starts, diff = ring(1.0)
     with pytest.raises(MeasureError, match="do not decay"):
         settling_tau(starts, diff, 0.0)
-    # excursions that grow
+    # excursions that grow past the 1-point band
     starts, diff = ring(-200e-9)
-    with pytest.raises(MeasureError, match="do not decay"):
+    with pytest.raises(MeasureError, match="outside 1 points"):
         settling_tau(starts, diff, 0.0)
     # one that falls and then comes back larger, as the slow corner's relaxation at 2 GHz does
     starts, diff = ring(30e-9)

@@ -435,3 +435,37 @@ Rs Cf / (VDD kc) gives 41.5 ns at tt. The model reads the chain's curve from poi
 and the integrator's Cf from its slope; which of them, or which missing term, gives the difference is not found yet.
 pm_outer, which the model computes, may therefore read the outer loop's crossover low; the loop rows are judged on
 the transistors.
+
+## Converter rebuilt: sum kept, lag kept, and a DC current into VC mended (converter, chain and loop benches, schematic)
+The converter now keeps its sum (3.6, 5.6 and 3.4 % at tt, slow and fast, 7.4 % hot, converter bench) at the lag
+of the one before (4.85 / 3.85 ns at tt): a 23 kohm rppd level shift at 10 uA (rppd keeps the shift hot, where
+rhigh's fell), each level-shift sink on its own diode (a shared sink gate carried GA's swing into P, 0.3 ns), the fold
+at 0.5 um (20 um2 of PMOS gate on each fold node, not 80), CDA and CDB 0.15 pF (0.34 pF cost 1.3 ns), 13.5 kohm of
+degeneration and a replica switch under each foot diode. Trials on the way (converter bench, outside the tree): the
+pair's drains straight into the foot diodes kept x within -0.16 / +0.45 at tt; a subtracting converter pulled ICTL
+through a 160 um source's Cgd (VGC lag 10.9 ns). In the first cut the level-shift sinks were 20 um / 1 um (W/L 20):
+their diode had 0.26 V across it at tt and 0.17 V at fast, so MLS sank 7 to 17 % more than MLSP sourced and 1.0 and
+2.3 uA flowed into VC. While EN is low that current runs through the VC tie into VREF's divider, so VREF stood 8 mV
+under its running value and vc_start read 23.9 mV at tt against 20 (loop bench). Longer devices (2 um) and a replica
+of RLS in the diode's branch moved it by under 0.3 uA. Fix: sinks and their diodes 5 um / 2 um (W/L 2.5), the diode
+0.3 V up: -0.16, +0.31 and -0.58 uA at tt, slow and fast, vc_start 17.1 and 17.9 mV at tt and fast (loop bench).
+The chain's 2 GHz, 40 % lock-point gain at slow falls from 925 to about 464 points/V and chain_spread at slow from
+5.61 to 2.37 (chain bench, signoff sim, schematic), and the layout follows in the same rows (DRC, LVS and extraction
+clean).
+
+## Path with less capacitance per starved node: a first cut, not landed (chain bench, schematic, trials outside the tree)
+Feet of ten 0.2875 um / 0.17 um fingers in place of one 5 um / 0.5 um, heads in two fingers, the buffers and SH
+inverters 5 um / 2 um: the starved node falls from 14.7 to 11.4 fF and its edges at slow from 52 to 59 ps to 35 to
+39 ps. The error gain at VC = VREF / at the 40 % lock point reads 1.067 / 1.065 at tt, 1.328 / 1.163 at slow and
+1.043 / 1.044 at fast (from 1.306, 5.0 and 1.27; to SH 1.05, 1.11 and 1.04), the chains draw 0.769 mW at tt against
+0.861, the range rows hold (34.4 / 100 %, 34.2 / 100 %, 32.5 / 71.6 %) and the spread is 1.75, 3.44 and 1.15. The
+slow window stays at 43 mV: 43 mV above the 40 % lock point both outputs stop while SH still toggles, about
+30 points apart at SH (the drivers' coupler latching), and the drivers stretch SH's 22.3 points to 26.5. Trials that
+failed: feet of the old diode's 0.84 um fingers (a single 5 um finger carried 18 % more than six of them, I0 fell to
+145 uA, SH gain 2.31 at slow), a 1.6 um switch (SH gain 3.2: it turns on late on the previous head's ramp), the
+switch above the foot (range_dn 38.19 %, the foot's drain charge shared with the output), an SH of 7 / 2.8 um (gain
+1.32, its gate loads C4). The foot diode of one such finger doubles the balance point's spread over mismatch (26
+against 12 mV sigma, six seeds at tt). Not landed: with the rebuilt converter its denser, shorter foot diodes lift
+the mirror gates by about 0.2 V, and the converter's sum then reads 12.3 % at tt and 24.3 % at slow (converter
+bench on both changes together); the converter's fold and the feet have to be sized together before the core is
+redrawn with the new columns.
