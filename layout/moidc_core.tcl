@@ -435,7 +435,7 @@ set rowend $x
 
 # resistors
 set rx [expr {$width + 1.5}]
-foreach r {{RT 31.4 VDD VREF} {RB 34.6 VREF VSS} {RLB 45 VREF P} {RLS 45 VC GA} {RD 26 SA SB}} {
+foreach r {{RT 31.4 VDD VREF} {RB 34.6 VREF VSS} {RLB 45 VREF P} {RLS 45 VC GA} {RD 30 SA SB}} {
     lassign $r name l a b
     res rppd $name $l $rx 15.0 $a $b
     set rx [expr {$rx + 2.5}]

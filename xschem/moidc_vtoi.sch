@@ -86,10 +86,10 @@ C {lab_pin.sym} 1380 500 0 0 {name=l143 lab=ICTL}
 C {lab_pin.sym} 1420 530 0 0 {name=l144 lab=SB}
 C {lab_pin.sym} 1420 500 0 0 {name=l145 lab=VDD}
 T {tail, matched to MTA} 1440 550 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1800 500 0 0 {name=RD w=0.5e-6 l=26e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 500 0 0 {name=RD w=0.5e-6 l=30e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 470 0 0 {name=l146 lab=SA}
 C {lab_pin.sym} 1800 530 0 0 {name=l147 lab=SB}
-T {degeneration, about 13.5 kohm: x -0.68 / +0.76 at the range ends (tt), the least foot at fast 0.26 / 0.15 I0 at 0.3 V / VDD - 0.25 V (reach budget 0.285 I0)} 1840 550 0 0 0.15 0.15 {}
+T {degeneration, about 15.6 kohm: x -0.67 / +0.78 at the range ends (tt), the least foot at fast 0.28 / 0.16 I0 at 0.3 V / VDD - 0.25 V (reach budget 0.285 I0); at 13.5 kohm the chains' gain at tt rose to 374 points/V and the model's loop rang past its settle band} 1840 550 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 800 0 0 {name=MA l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 770 0 0 {name=l148 lab=SA}
 C {lab_pin.sym} 180 800 0 0 {name=l149 lab=GA}
@@ -143,7 +143,7 @@ C {lab_pin.sym} 1420 1070 0 0 {name=l180 lab=VDD}
 C {lab_pin.sym} 1380 1100 0 0 {name=l181 lab=PA}
 C {lab_pin.sym} 1420 1130 0 0 {name=l182 lab=VGF}
 C {lab_pin.sym} 1420 1100 0 0 {name=l183 lab=VDD}
-T {x1.5, about 30 uA into the foot diode: I0 255 uA at tt; the sum holds (5.6 % slow, 7.4 % hot) since the level shift keeps the tails saturated} 1440 1150 0 0 0.15 0.15 {}
+T {x1.5, about 30 uA into the foot diode: I0 255 uA at tt; the sum holds (6.5 % slow, 8.2 % hot) since the level shift keeps the tails saturated} 1440 1150 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1100 0 0 {name=MPB2 l=0.5u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 1070 0 0 {name=l184 lab=VDD}
 C {lab_pin.sym} 1780 1100 0 0 {name=l185 lab=PB}
