@@ -412,22 +412,20 @@ save moidc_rcnet.mag
 # Converter
 load moidc_vtoi -force
 # (a VSS track parts VC and VREF from the mirror gates, which carry the chains' kickback)
-channel {VC VREF VSS VGC VGF ICTL P GA DNB DNS SA SB DA DB PA PB SFA SFB VDD} 5
+channel {VC VREF VSS VGC VGF ICTL P GA DN SA SB DA DB PA PB VDD} 5
 set x 1.0
 foreach m {
-    {MLB nmos 5 2 1 P DNB VSS} {MSDB nmos 5 2 1 DNB DNB VSS} {MSDS nmos 5 2 1 DNS DNS VSS} {MLS nmos 5 2 1 GA DNS VSS}
-    {MNA nmos 2 0.5 1 DA DA VSS} {MNB nmos 2 0.5 1 DB DB VSS} {MNA2 nmos 4 0.5 2 PA DA VSS} {MNB2 nmos 4 0.5 2 PB DB VSS}
-    {MFA nmos 0.84 0.5 1 VGF VGF SFA} {MRA nmos 0.44 0.13 1 SFA VDD VSS}
-    {MFB nmos 0.84 0.5 1 VGC VGC SFB} {MRB nmos 0.44 0.13 1 SFB VDD VSS}} {
+    {MLB nmos 1.6 1 1 P DN VSS} {MLS nmos 1.6 1 1 GA DN VSS} {MSD nmos 4 1 1 DN DN VSS}
+    {MNA nmos 4 1 1 DA DA VSS} {MNB nmos 4 1 1 DB DB VSS} {MNA2 nmos 8 1 2 PA DA VSS} {MNB2 nmos 8 1 2 PB DB VSS}
+    {MFA nmos 0.84 0.5 1 VGF VGF VSS} {MFB nmos 0.84 0.5 1 VGC VGC VSS}} {
     set x [mos {*}[lrange $m 0 4] $x {*}[lrange $m 5 end]]
 }
 set nend $x
 foreach m {
-    {MLBP pmos 20 1 4 VREF ICTL VDD} {MSPB pmos 20 1 4 DNB ICTL VDD} {MSPS pmos 20 1 4 DNS ICTL VDD}
-    {MLSP pmos 20 1 4 VC ICTL VDD}
+    {MLBP pmos 8 1 2 VREF ICTL VDD} {MLSP pmos 8 1 2 VC ICTL VDD} {MSP pmos 20 1 4 DN ICTL VDD}
     {MPD pmos 20 1 4 ICTL ICTL VDD} {MTA pmos 20 1 4 SA ICTL VDD} {MTB pmos 20 1 4 SB ICTL VDD}
     {MA pmos 20 0.5 4 DA GA SA} {MB pmos 20 0.5 4 DB P SB}
-    {MPA pmos 16 0.5 4 PA PA VDD} {MPB pmos 16 0.5 4 PB PB VDD} {MPA2 pmos 24 0.5 6 VGF PA VDD} {MPB2 pmos 24 0.5 6 VGC PB VDD}} {
+    {MPA pmos 8 0.5 2 PA PA VDD} {MPB pmos 8 0.5 2 PB PB VDD} {MPA2 pmos 16 0.5 4 VGF PA VDD} {MPB2 pmos 16 0.5 4 VGC PB VDD}} {
     set x [mos {*}[lrange $m 0 4] $x {*}[lrange $m 5 end]]
 }
 set width $x
@@ -435,7 +433,7 @@ set rowend $x
 
 # resistors
 set rx [expr {$width + 1.5}]
-foreach r {{RT 31.4 VDD VREF} {RB 34.6 VREF VSS} {RLB 45 VREF P} {RLS 45 VC GA} {RD 30 SA SB}} {
+foreach r {{RT 31.4 VDD VREF} {RB 34.6 VREF VSS} {RLB 41.7 VREF P} {RLS 41.7 VC GA} {RD 40 SA SB}} {
     lassign $r name l a b
     res rppd $name $l $rx 15.0 $a $b
     set rx [expr {$rx + 2.5}]
@@ -443,8 +441,8 @@ foreach r {{RT 31.4 VDD VREF} {RB 34.6 VREF VSS} {RLB 45 VREF P} {RLS 45 VC GA} 
 set width $rx
 
 # capacitors
-cap CDA 10 33.0 25.0 VGF VSS
-cap CDB 10 57.0 25.0 VGC VSS
+cap CDA 15 33.0 25.0 VGF VSS
+cap CDB 15 57.0 25.0 VGC VSS
 foreach {cx cy} {81.0 25.0 114.0 25.0 81.0 57.0 114.0 57.0} {
     cap CREF$cx$cy 25.8 $cx $cy VREF VSS
 }

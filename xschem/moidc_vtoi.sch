@@ -24,50 +24,50 @@ C {sg13g2_pr/cap_cmim.sym} 1000 -100 0 0 {name=CREF model=cap_cmim w=25.8e-6 l=2
 C {lab_pin.sym} 1000 -130 0 0 {name=l104 lab=VREF}
 C {lab_pin.sym} 1000 -70 0 0 {name=l105 lab=VSS}
 T {4 pF in four 25.8 um units (the layout generator draws up to 30 um): holds the balance point against the amplifier's turn-on step, about 30 fC through the EN-low gate: 8 mV} 1040 -50 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1400 -100 0 0 {name=RLB w=0.5e-6 l=45e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1400 -100 0 0 {name=RLB w=0.5e-6 l=41.7e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 -130 0 0 {name=l106 lab=VREF}
 C {lab_pin.sym} 1400 -70 0 0 {name=l107 lab=P}
-T {23 kohm at 10 uA: the gates sit 0.235 V under their inputs (0.26 V at slow, rppd wcs), so the off side's tail keeps its headroom over VREF +-0.2 V at 1.08 V; rppd (+170 ppm/K) keeps the shift hot, where the tails need it too} 1440 -50 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1800 -100 0 0 {name=RLS w=0.5e-6 l=45e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {12.5 kohm, 4 uA: both gates 50 mV under their inputs, so the pair's sources keep 0.15 V of tail headroom at slow} 1440 -50 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1800 -100 0 0 {name=RLS w=0.5e-6 l=41.7e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 -130 0 0 {name=l108 lab=VC}
 C {lab_pin.sym} 1800 -70 0 0 {name=l109 lab=GA}
-T {matched to RLB: the pair balances at VC = VREF by symmetry; with MA's gate a lag of about 0.8 ns at tt} 1840 -50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=MLB l=2u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {matched to RLB: the pair balances at VC = VREF by symmetry; pole with MA's gate above 100 MHz} 1840 -50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=MLB l=1u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 170 0 0 {name=l110 lab=P}
-C {lab_pin.sym} 180 200 0 0 {name=l111 lab=DNB}
+C {lab_pin.sym} 180 200 0 0 {name=l111 lab=DN}
 C {lab_pin.sym} 220 230 0 0 {name=l112 lab=VSS}
 C {lab_pin.sym} 220 200 0 0 {name=l113 lab=VSS}
-T {10 uA level-shift sink on its own diode MSDB; W/L 2.5, so that its diode sits 0.26 V or more above VSS and stays saturated at fast (at W/L 20 the diode had 0.17 V across it at fast and MLS sank 17 % more than its diode, 2.3 uA into VC and, through the EN-low gate, into VREF)} 240 250 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=MLS l=2u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {4 uA level-shift sink} 240 250 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=MLS l=1u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 170 0 0 {name=l114 lab=GA}
-C {lab_pin.sym} 580 200 0 0 {name=l115 lab=DNS}
+C {lab_pin.sym} 580 200 0 0 {name=l115 lab=DN}
 C {lab_pin.sym} 620 230 0 0 {name=l116 lab=VSS}
 C {lab_pin.sym} 620 200 0 0 {name=l117 lab=VSS}
-T {matched to MLB, on its own diode MSDS: a shared sink gate carried GA's swing into P (0.3 ns of lag)} 640 250 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 200 0 0 {name=MLBP l=1u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {matched to MLB} 640 250 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 200 0 0 {name=MLBP l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 170 0 0 {name=l118 lab=VDD}
 C {lab_pin.sym} 980 200 0 0 {name=l119 lab=ICTL}
 C {lab_pin.sym} 1020 230 0 0 {name=l120 lab=VREF}
 C {lab_pin.sym} 1020 200 0 0 {name=l121 lab=VDD}
-T {10 uA into VREF for RLB, fingers as MPD's: the divider carries no level-shift current} 1040 250 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 200 0 0 {name=MLSP l=1u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {4 uA into VREF for RLB, so that the divider carries no level-shift current} 1040 250 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 200 0 0 {name=MLSP l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 170 0 0 {name=l122 lab=VDD}
 C {lab_pin.sym} 1380 200 0 0 {name=l123 lab=ICTL}
 C {lab_pin.sym} 1420 230 0 0 {name=l124 lab=VC}
 C {lab_pin.sym} 1420 200 0 0 {name=l125 lab=VDD}
-T {10 uA into VC for RLS: VC carries no DC load near VREF} 1440 250 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 200 0 0 {name=MSPB l=1u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {4 uA into VC for RLS: VC carries no DC load, and the EN-low gate no current} 1440 250 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 200 0 0 {name=MSP l=1u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 170 0 0 {name=l126 lab=VDD}
 C {lab_pin.sym} 1780 200 0 0 {name=l127 lab=ICTL}
-C {lab_pin.sym} 1820 230 0 0 {name=l128 lab=DNB}
+C {lab_pin.sym} 1820 230 0 0 {name=l128 lab=DN}
 C {lab_pin.sym} 1820 200 0 0 {name=l129 lab=VDD}
-T {10 uA into MLB's diode} 1840 250 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 500 0 0 {name=MSDB l=2u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 470 0 0 {name=l130 lab=DNB}
-C {lab_pin.sym} 180 500 0 0 {name=l131 lab=DNB}
+T {10 uA into the sink diode} 1840 250 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 500 0 0 {name=MSD l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 470 0 0 {name=l130 lab=DN}
+C {lab_pin.sym} 180 500 0 0 {name=l131 lab=DN}
 C {lab_pin.sym} 220 530 0 0 {name=l132 lab=VSS}
 C {lab_pin.sym} 220 500 0 0 {name=l133 lab=VSS}
-T {diode of MLB, as MLB} 240 550 0 0 0.15 0.15 {}
+T {sink diode} 240 550 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 500 0 0 {name=MPD l=1u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 470 0 0 {name=l134 lab=VDD}
 C {lab_pin.sym} 580 500 0 0 {name=l135 lab=ICTL}
@@ -86,10 +86,10 @@ C {lab_pin.sym} 1380 500 0 0 {name=l143 lab=ICTL}
 C {lab_pin.sym} 1420 530 0 0 {name=l144 lab=SB}
 C {lab_pin.sym} 1420 500 0 0 {name=l145 lab=VDD}
 T {tail, matched to MTA} 1440 550 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1800 500 0 0 {name=RD w=0.5e-6 l=30e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 500 0 0 {name=RD w=0.5e-6 l=40e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 470 0 0 {name=l146 lab=SA}
 C {lab_pin.sym} 1800 530 0 0 {name=l147 lab=SB}
-T {degeneration, about 15.6 kohm: x -0.67 / +0.78 at the range ends (tt), the least foot at fast 0.28 / 0.16 I0 at 0.3 V / VDD - 0.25 V (reach budget 0.285 I0); at 13.5 kohm the chains' gain at tt rose to 374 points/V and the model's loop rang past its settle band} 1840 550 0 0 0.15 0.15 {}
+T {degeneration, 24 kohm: x about 2.2 per volt round VREF, near-linear to +-0.2 V, -0.5 at VC = 0.3 V at slow} 1840 550 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 800 0 0 {name=MA l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 770 0 0 {name=l148 lab=SA}
 C {lab_pin.sym} 180 800 0 0 {name=l149 lab=GA}
@@ -102,101 +102,76 @@ C {lab_pin.sym} 580 800 0 0 {name=l153 lab=P}
 C {lab_pin.sym} 620 830 0 0 {name=l154 lab=DB}
 C {lab_pin.sym} 620 800 0 0 {name=l155 lab=VDD}
 T {pair, matched to MA} 640 850 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 800 0 0 {name=MNA l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 800 0 0 {name=MNA l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 770 0 0 {name=l156 lab=DA}
 C {lab_pin.sym} 980 800 0 0 {name=l157 lab=DA}
 C {lab_pin.sym} 1020 830 0 0 {name=l158 lab=VSS}
 C {lab_pin.sym} 1020 800 0 0 {name=l159 lab=VSS}
-T {fold diode at the pair's drain, 0.5 um: a quarter of the 1 um diode's gate for the same W/L, drains near 0.35 V} 1040 850 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 800 0 0 {name=MNB l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {fold: low-density diode keeps the pair drains near 0.35 V} 1040 850 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 800 0 0 {name=MNB l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 770 0 0 {name=l160 lab=DB}
 C {lab_pin.sym} 1380 800 0 0 {name=l161 lab=DB}
 C {lab_pin.sym} 1420 830 0 0 {name=l162 lab=VSS}
 C {lab_pin.sym} 1420 800 0 0 {name=l163 lab=VSS}
 T {matched to MNA} 1440 850 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 800 0 0 {name=MNA2 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 800 0 0 {name=MNA2 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 770 0 0 {name=l164 lab=PA}
 C {lab_pin.sym} 1780 800 0 0 {name=l165 lab=DA}
 C {lab_pin.sym} 1820 830 0 0 {name=l166 lab=VSS}
 C {lab_pin.sym} 1820 800 0 0 {name=l167 lab=VSS}
-T {x2, 20 uA at balance, fingers as MNA} 1840 850 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1100 0 0 {name=MNB2 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {x2, 20 uA at balance} 1840 850 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1100 0 0 {name=MNB2 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 1070 0 0 {name=l168 lab=PB}
 C {lab_pin.sym} 180 1100 0 0 {name=l169 lab=DB}
 C {lab_pin.sym} 220 1130 0 0 {name=l170 lab=VSS}
 C {lab_pin.sym} 220 1100 0 0 {name=l171 lab=VSS}
 T {x2} 240 1150 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1100 0 0 {name=MPA l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1100 0 0 {name=MPA l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 1070 0 0 {name=l172 lab=VDD}
 C {lab_pin.sym} 580 1100 0 0 {name=l173 lab=PA}
 C {lab_pin.sym} 620 1130 0 0 {name=l174 lab=PA}
 C {lab_pin.sym} 620 1100 0 0 {name=l175 lab=VDD}
-T {PMOS diode of the fold, 4 um fingers; 0.5 um long: the copies' gate on PA is 20 um2, not 80 (1 um copies doubled the lag)} 640 1150 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1100 0 0 {name=MPB l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {PMOS diode of the fold} 640 1150 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1100 0 0 {name=MPB l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 1070 0 0 {name=l176 lab=VDD}
 C {lab_pin.sym} 980 1100 0 0 {name=l177 lab=PB}
 C {lab_pin.sym} 1020 1130 0 0 {name=l178 lab=PB}
 C {lab_pin.sym} 1020 1100 0 0 {name=l179 lab=VDD}
 T {matched to MPA} 1040 1150 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1100 0 0 {name=MPA2 l=0.5u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1100 0 0 {name=MPA2 l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 1070 0 0 {name=l180 lab=VDD}
 C {lab_pin.sym} 1380 1100 0 0 {name=l181 lab=PA}
 C {lab_pin.sym} 1420 1130 0 0 {name=l182 lab=VGF}
 C {lab_pin.sym} 1420 1100 0 0 {name=l183 lab=VDD}
-T {x1.5, about 30 uA into the foot diode: I0 255 uA at tt; the sum holds (6.5 % slow, 8.2 % hot) since the level shift keeps the tails saturated} 1440 1150 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1100 0 0 {name=MPB2 l=0.5u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {x2: about 45 uA into the foot diode, whose gm (about 0.3 mS) holds VGF against the feet's kick-back} 1440 1150 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1100 0 0 {name=MPB2 l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 1070 0 0 {name=l184 lab=VDD}
 C {lab_pin.sym} 1780 1100 0 0 {name=l185 lab=PB}
 C {lab_pin.sym} 1820 1130 0 0 {name=l186 lab=VGC}
 C {lab_pin.sym} 1820 1100 0 0 {name=l187 lab=VDD}
-T {x1.5 into VGC} 1840 1150 0 0 0.15 0.15 {}
+T {x2 into VGC} 1840 1150 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1400 0 0 {name=MFA l=0.5u w=0.84u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 1370 0 0 {name=l188 lab=VGF}
 C {lab_pin.sym} 180 1400 0 0 {name=l189 lab=VGF}
-C {lab_pin.sym} 220 1430 0 0 {name=l190 lab=SFA}
+C {lab_pin.sym} 220 1430 0 0 {name=l190 lab=VSS}
 C {lab_pin.sym} 220 1400 0 0 {name=l191 lab=VSS}
-T {foot diode: one sixth of a 5u/0.5u foot, on its replica switch MRA} 240 1450 0 0 0.15 0.15 {}
+T {foot diode: one sixth of a 5u/0.5u foot, about 280 uA in each foot at balance} 240 1450 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1400 0 0 {name=MFB l=0.5u w=0.84u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 1370 0 0 {name=l192 lab=VGC}
 C {lab_pin.sym} 580 1400 0 0 {name=l193 lab=VGC}
-C {lab_pin.sym} 620 1430 0 0 {name=l194 lab=SFB}
+C {lab_pin.sym} 620 1430 0 0 {name=l194 lab=VSS}
 C {lab_pin.sym} 620 1400 0 0 {name=l195 lab=VSS}
-T {matched to MFA, on MRB} 640 1450 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 1400 0 0 {name=CDA model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+T {matched to MFA} 640 1450 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 1400 0 0 {name=CDA model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 1370 0 0 {name=l196 lab=VGF}
 C {lab_pin.sym} 1000 1430 0 0 {name=l197 lab=VSS}
-T {0.15 pF: holds VGF against the feet's kick-back; 0.34 pF cost 1.3 ns of lag} 1040 1450 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 1400 0 0 {name=CDB model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+T {0.34 pF: halves the kick-back; pole with the diode near 140 MHz} 1040 1450 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 1400 0 0 {name=CDB model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 1370 0 0 {name=l198 lab=VGC}
 C {lab_pin.sym} 1400 1430 0 0 {name=l199 lab=VSS}
 T {matched to CDA} 1440 1450 0 0 0.15 0.15 {}
 T {The pair steers its 20 uA by x = (I(MB) - I(MA)) / (I(MA) + I(MB)); the fold copies I(MB) into VGC (controlled feet,
-I0 (1 + x)) and I(MA) into VGF (the other feet, I0 (1 - x)); both foot diodes stand on replica switches (MRA, MRB).
-The gates sit 0.235 V under their inputs (RLS, RLB at 10 uA, each sink on its own diode) so that the tails keep their
-headroom at 1.08 V: the sum holds within 3.6 / 5.6 / 3.4 / 7.4 % (tt / slow / fast / hot) over VREF +-0.2 V. The fold is
-in 0.5 um devices and CDA, CDB are 0.15 pF, so that the lag from VC to the feet (mean of both) is 4.35 / 4.62 / 4.44 /
-5.57 ns. The pair balances at VC = VREF by symmetry at every corner.} -200 -600 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1700 0 0 {name=MSPS l=1u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 1670 0 0 {name=l300 lab=VDD}
-C {lab_pin.sym} 180 1700 0 0 {name=l301 lab=ICTL}
-C {lab_pin.sym} 220 1730 0 0 {name=l302 lab=DNS}
-C {lab_pin.sym} 220 1700 0 0 {name=l303 lab=VDD}
-T {10 uA into MLS's diode} 240 1750 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1700 0 0 {name=MSDS l=2u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 1670 0 0 {name=l304 lab=DNS}
-C {lab_pin.sym} 580 1700 0 0 {name=l305 lab=DNS}
-C {lab_pin.sym} 620 1730 0 0 {name=l306 lab=VSS}
-C {lab_pin.sym} 620 1700 0 0 {name=l307 lab=VSS}
-T {diode of MLS alone} 640 1750 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1700 0 0 {name=MRA l=0.13u w=0.44u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 1670 0 0 {name=l308 lab=SFA}
-C {lab_pin.sym} 980 1700 0 0 {name=l309 lab=VDD}
-C {lab_pin.sym} 1020 1730 0 0 {name=l310 lab=VSS}
-C {lab_pin.sym} 1020 1700 0 0 {name=l311 lab=VSS}
-T {replica of the foot's 2.6u/0.13u switch at the feet's current density (one sixth, as the diode), gate on VDD: the diode's VGS carries the switch's drop as the feet's does (review S6)} 1040 1750 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1700 0 0 {name=MRB l=0.13u w=0.44u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 1670 0 0 {name=l312 lab=SFB}
-C {lab_pin.sym} 1380 1700 0 0 {name=l313 lab=VDD}
-C {lab_pin.sym} 1420 1730 0 0 {name=l314 lab=VSS}
-C {lab_pin.sym} 1420 1700 0 0 {name=l315 lab=VSS}
-T {matched to MRA, under MFB} 1440 1750 0 0 0.15 0.15 {}
+I0 (1 + x)) and I(MA) into VGF (the other feet, I0 (1 - x)). Both gates sit 50 mV under their inputs (RLS, RLB), so
+at balance the pair's sources are VDD - 0.15 V at slow and the off side's tail stays saturated to about 0.2 V past
+VREF; x is 2.2 per volt round VREF at tt (2.4 below and 3.9 above at slow) and the pair balances at VC = VREF by
+symmetry at every corner, with no DC current drawn from VC or from the divider (MLSP, MLBP).} -200 -560 0 0 0.15 0.15 {}

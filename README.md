@@ -115,11 +115,13 @@ and 42 % in; at slow both outputs stick at VREF, and count at their rails. The w
 down from VDD - 0.25 V to 0.3 V and back, 30 mV steps within 0.2 V of each 2 GHz lock point: the least distance from a
 lock point to the first level past it where either output stops toggling. The converter figures come from the
 converter bench (one foot on each mirror gate, on its switch, drain at VDD/2; docs/plots/vtoi.png, `make vtoi-plot`).
-tau_ns is an exponential fitted to D_p - D_n, from 1 point down to 0.02 points where it approaches without crossing
-zero, and from the peak of its excursion where it crosses (tt and fast at 2 GHz, 60 % in, overshooting by 0.10
-and 0.43 points, and slow at 0.8 GHz, 40 % in, by 0.80 points). The responses are not first order: at 2 GHz, 40 % in a
-fast step is followed by a slower tail, and where the difference overshoots it returns slowly, so the two inputs give
-different figures.
+tau_ns is fitted to D_p - D_n from the cycle after which it stays within 1 point of its final value. A decay is
+fitted as a exp(-t/tau) + c over the rest of the record, so that c takes up the creep of the judged window; a
+response that rings is fitted by the envelope of its excursions' peaks; excursions that do not fall (a limit
+cycle), or a tail that no single time constant fits, give no figure, and the loop_tau row then fails. The responses
+are not first order: at 2 GHz, 60 % in the approach crosses zero within a tenth of a point and what follows is a
+slower creep, so the two inputs give different figures. The loop's delay t_d and the
+rule tau >= 3.3 t_d are worked out beside the integrator's sizes in the sense network's schematic.
 
 chainmc: 30 samples, mean 0.324, 3 sigma 0.821, from -0.247 to 0.837
 

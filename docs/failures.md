@@ -436,7 +436,7 @@ and the integrator's Cf from its slope; which of them, or which missing term, gi
 pm_outer, which the model computes, may therefore read the outer loop's crossover low; the loop rows are judged on
 the transistors.
 
-## Converter rebuilt: sum kept, lag kept, and a DC current into VC mended (converter, chain and loop benches, schematic)
+## Converter that keeps its sum at its old lag: tried in the macro, not landed (converter, chain, model and loop benches, schematic and extracted core)
 The converter now keeps its sum (3.6, 5.6 and 3.4 % at tt, slow and fast, 7.4 % hot, converter bench) at the lag
 of the one before (4.85 / 3.85 ns at tt): a 23 kohm rppd level shift at 10 uA (rppd keeps the shift hot, where
 rhigh's fell), each level-shift sink on its own diode (a shared sink gate carried GA's swing into P, 0.3 ns), the fold
@@ -449,9 +449,16 @@ their diode had 0.26 V across it at tt and 0.17 V at fast, so MLS sank 7 to 17 %
 under its running value and vc_start read 23.9 mV at tt against 20 (loop bench). Longer devices (2 um) and a replica
 of RLS in the diode's branch moved it by under 0.3 uA. Fix: sinks and their diodes 5 um / 2 um (W/L 2.5), the diode
 0.3 V up: -0.16, +0.31 and -0.58 uA at tt, slow and fast, vc_start 17.1 and 17.9 mV at tt and fast (loop bench).
-The chain's 2 GHz, 40 % lock-point gain at slow falls from 925 to about 464 points/V and chain_spread at slow from
-5.61 to 2.37 (chain bench, signoff sim, schematic), and the layout follows in the same rows (DRC, LVS and extraction
-clean).
+The chain's 2 GHz, 40 % lock-point gain at slow falls from 925 to about 464 points/V, chain_spread at slow from
+5.61 to 2.42 and the model's pm_outer at slow from -26.1 to 66.4 deg (chain and model benches, schematic), but slow
+at 2 GHz still relaxes (VC 0.48 to 0.81 V, loop bench). With 13.5 kohm of degeneration the chains' gain at tt rose
+to 374 points/V and the model's loop at tt no longer settled in its window (quarters 0.092 % apart, model bench);
+15.6 kohm mended that. The layout followed in the same rows (DRC, LVS and extraction clean), but on the extracted
+core the loop rang and crept through its window: locked = 0 at tt (quarters 0.062 % apart, overshoot 1.1 points)
+and at fast (0.14 %, overshoot 2.3 points), where the converter as built locks at both (CI run of f433f16,
+signoff/moidc_core.toml). With 18.7 and 20.8 kohm tt locked again (64 and 104 ns) but fast still crept (tau 66 and
+53 ns). Not landed: the converter as built stays, and with it vtoi_sum, chain_spread and pm_outer in
+signoff/pending; the next converter must be judged on the extracted core at fast from its first cut.
 
 ## Path with less capacitance per starved node: a first cut, not landed (chain bench, schematic, trials outside the tree)
 Feet of ten 0.2875 um / 0.17 um fingers in place of one 5 um / 0.5 um, heads in two fingers, the buffers and SH
@@ -465,7 +472,7 @@ failed: feet of the old diode's 0.84 um fingers (a single 5 um finger carried 18
 145 uA, SH gain 2.31 at slow), a 1.6 um switch (SH gain 3.2: it turns on late on the previous head's ramp), the
 switch above the foot (range_dn 38.19 %, the foot's drain charge shared with the output), an SH of 7 / 2.8 um (gain
 1.32, its gate loads C4). The foot diode of one such finger doubles the balance point's spread over mismatch (26
-against 12 mV sigma, six seeds at tt). Not landed: with the rebuilt converter its denser, shorter foot diodes lift
+against 12 mV sigma, six seeds at tt). Not landed: with the converter candidate of the section above its denser, shorter foot diodes lift
 the mirror gates by about 0.2 V, and the converter's sum then reads 12.3 % at tt and 24.3 % at slow (converter
 bench on both changes together); the converter's fold and the feet have to be sized together before the core is
 redrawn with the new columns.
