@@ -174,7 +174,15 @@ def main(argv=None):
                 raise spice.SpiceError("--mc needs a mismatch sample: SIGNOFF_SEED or --seed")
             lines = chain.mc_figures(runner, vdd)
         else:
-            lines, errors = chain.figures(runner, vdd, runner.stair)
+            # a row set that reads only the window figures (the hot crossing's) sets window_only = 1 in its at
+            only = os.environ.get("SIGNOFF_WINDOW_ONLY", "0")
+            try:
+                only = float(only)
+            except ValueError:
+                only = None
+            if only not in (0.0, 1.0):
+                raise spice.SpiceError(f"SIGNOFF_WINDOW_ONLY must be 0 or 1, not '{os.environ['SIGNOFF_WINDOW_ONLY']}'")
+            lines, errors = chain.figures(runner, vdd, runner.stair, window_only=only == 1.0)
     except (spice.SpiceError, chain.ChainError, measure.MeasureError, raw.RawError, OSError) as error:
         print(f"chain: {error}", file=sys.stderr)
         if runner is not None:

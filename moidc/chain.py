@@ -365,9 +365,12 @@ def _note(text):
     print(f"chain: {text}", file=sys.stderr)
 
 
-def figures(point, vdd, stair=None):
+def figures(point, vdd, stair=None, window_only=False):
     """Every chain figure line at one corner, and the errors that void the run. stair(din, levels), where given,
-    runs one VC staircase at 2 GHz (stair_figures)."""
+    runs one VC staircase at 2 GHz (stair_figures). window_only keeps the 2 GHz lock points, the error gains and
+    the staircases, for a crossing whose rows are those alone."""
+    if window_only:
+        return _window_figures(point, vdd, stair)
     lines, errors = [], []
 
     def line(name, value, form="{:.4f}"):
@@ -464,6 +467,40 @@ def figures(point, vdd, stair=None):
     return lines, errors
 
 
+def _window_figures(point, vdd, stair):
+    """The 2 GHz lock points (searched from VREF over the whole supply), the error gains and the staircases."""
+    lines, errors, locks = [], [], {}
+    vref = point(FIN_HIGH, SIGN_CASES[0], vdd / 2.0).vref
+    for case, fin, din in LOCK_CASES:
+        if fin != FIN_HIGH:
+            continue
+        try:
+            vc, _ = find_lock(lambda v, din=din: point(FIN_HIGH, din, v).diff, vref, 0.0, vdd)
+            lines.append(f"vc_lock_{case} = {vc:.4f}")
+            locks[case] = vc
+        except ChainError as error:
+            errors.append(f"lock point {case}: {error}")
+    if "2g_40" in locks:
+        try:
+            lines += error_gains(point, vref, locks["2g_40"])
+        except ChainError as error:
+            _note(f"no error gain: {error}")
+    else:
+        _note("no error gain: the 2 GHz, 40 % lock point was not found")
+    if stair is None or not all(f"2g_{din * 100:.0f}" in locks for din in SIGN_CASES):
+        _note("no window figure: no staircase runner or a 2 GHz lock point was not found")
+        return lines, errors
+    try:
+        stair_lines, bounded = stair_figures(stair, vdd, {din: locks[f"2g_{din * 100:.0f}"] for din in SIGN_CASES})
+        lines += stair_lines
+        if bounded:
+            _note(f"no stuck level past the lock point in {', '.join(bounded)}: the window is at least the distance "
+                  f"to the staircase's end")
+    except ChainError as error:
+        _note(f"no window figure: {error}")
+    return lines, errors
+
+
 def mc_figures(point, vdd, runs=MC_RUNS, tol=LOCK_TOL_PCT):
     """Balance point of one mismatch sample at 2 GHz, 50 % in, by secant from v(vref) of a first run."""
     x, found = vdd / 2.0, point(FIN_HIGH, 0.5, vdd / 2.0)
@@ -500,8 +537,9 @@ def curve_points(point, vdd, step=CURVE_STEP_V, cases=((FIN_LOW, 0.5), (FIN_HIGH
 # VC staircase: the window between each lock point and the nearest stuck output (S1, S4)
 
 STAIR_STEP_V = 0.03
-# levels 30 mV apart within STAIR_NEAR_V of the staircase's lock point, STAIR_FAR_STEP_V apart beyond it
-STAIR_NEAR_V = 0.2
+# levels 30 mV apart within STAIR_NEAR_V of the staircase's lock point, STAIR_FAR_STEP_V apart beyond it: the
+# chain_window row's 100 mV is read on the fine grid, and a window past 120 mV only to the next far level
+STAIR_NEAR_V = 0.12
 STAIR_FAR_STEP_V = 0.09
 STAIR_LO_V = 0.3
 STAIR_HI_MARGIN_V = 0.25

@@ -467,3 +467,30 @@ def test_flow_without_a_lock_point_prints_no_window(capsys):
     lines, _ = chain.figures(point, VDD, stuck_beyond(0.1))
     assert not any(line.startswith("window_mv") for line in lines)
     assert "no window figure" in capsys.readouterr().err
+
+
+def test_window_only_flow_prints_the_same_window_and_gains_and_nothing_else():
+    whole = dict(values(chain.figures(fake(), VDD, stuck_beyond(0.1))[0]))
+    lines, errors = chain.figures(fake(), VDD, stuck_beyond(0.1), window_only=True)
+    assert errors == []
+    found = dict(values(lines))
+    for name in ("vc_lock_2g_40", "vc_lock_2g_60", "error_gain", "window_mv"):
+        assert found[name] == pytest.approx(whole[name], abs=2e-3), name
+    # the sign grid, the range, the 0.8 GHz lock points and the balance are left out
+    for name in ("sign_kept", "range_dn_pct", "vc_lock_0g8_40", "spread", "balance_err_mv"):
+        assert name not in found
+
+
+def test_window_only_flow_without_a_lock_point_prints_no_window(capsys):
+    base = fake()
+
+    def point(fin, din, vc):
+        found = base(fin, din, vc)
+        if din == 0.6:
+            found.duty_p, found.duty_n = 80.0, 20.0
+        return found
+
+    lines, errors = chain.figures(point, VDD, stuck_beyond(0.1), window_only=True)
+    assert not any(line.startswith("window_mv") for line in lines)
+    assert errors and "lock point 2g_60" in errors[0]
+    assert "no window figure" in capsys.readouterr().err

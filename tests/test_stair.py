@@ -56,7 +56,7 @@ def test_levels_cover_the_range_finely_near_the_lock():
     assert levels[0] == pytest.approx(VDD - 0.25) and levels[-1] == pytest.approx(0.3)
     steps = -np.diff(levels)
     assert np.all(steps > 0)
-    near = [(a, b) for a, b in zip(levels[:-1], levels[1:]) if abs(a - 0.7) <= 0.2 and abs(b - 0.7) <= 0.2]
+    near = [(a, b) for a, b in zip(levels[:-1], levels[1:]) if abs(a - 0.7) <= 0.12 and abs(b - 0.7) <= 0.12]
     assert near and all(a - b <= 0.03 + 1e-9 for a, b in near)
     assert chain.stair_levels(VDD, 0.7, down=False) == levels[::-1]
     with pytest.raises(ChainError, match="no staircase"):
