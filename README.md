@@ -103,16 +103,21 @@ pulse a little away from the lock point and the loop is in a limit cycle (see si
 | chain: gain at the 2 GHz, 40 % lock point (points/V) | 300 | 925 | 237 | - | - |
 | chain: error gain at the outputs, 2 GHz, at VREF / at the 40 % lock point * | 1.306 / 1.281 | 5.000 / 1.883 | 1.273 / 1.277 | 1.3 (project) | chain_error_gain |
 | chain: error gain at SH, the same two cases * | 1.291 / 1.275 | 1.983 / 1.922 | 1.280 / 1.287 | - | - |
-| chain: window from the 2 GHz lock points to a stuck output (VC staircase) * | 140 mV | 10 mV | 200 mV | 100 mV (project) | chain_window |
+| chain: window from the 2 GHz lock points to a stuck output (VC staircase) * | 120 mV | 30 mV | 168 mV | 100 mV (project) | chain_window |
 | converter: foot currents' sum error over VREF +-0.2 V * | 9.8 % | 37.3 % | 4.0 % | 10 % (project) | vtoi_sum |
 | converter: least foot current; x at 0.3 V / VDD - 0.25 V * | 27 uA; -0.63 / +0.84 | 3.1 uA; -0.55 / +0.97 | 57 uA; -0.71 / +0.74 | - | - |
-| loop tau_ns, 2 GHz, 40 / 60 % in * | 20.9 / 47.9 | no lock | 23.7 / 5.4 | - | - |
-| loop tau_ns, 0.8 GHz, 40 / 60 % in * | 29.9 / 52.0 | 10.2 / 54.3 | 46.1 / 49.3 | - | - |
+| loop tau_ns, 2 GHz, 40 / 60 % in * | 23.2 / 66.8 | no lock | 29.1 / 42.2 | 27.4 to 60 ns (project) | loop_tau |
+| loop tau_ns, 0.8 GHz, 40 / 60 % in * | 30.9 / 59.9 | 28.3 / 60.5 | 48.2 / 53.5 | - | - |
+| converter lag from VC to the VGC / VGF feet at VREF * | 4.92 / 3.92 ns | 5.89 / 3.78 ns | 5.07 / 4.16 ns | - | - |
+| start-up from zero, EN low 300 ns, 2 GHz, 40 % in * | locked, 114 ns, 49.82 / 49.80 % | - | - | 1 at tt (project) | startup |
+| hot crossing (ss, 1.08 V, 105 C): loop, 2 GHz, 40 / 60 % in * | - | locked = 0 / 0 | - | 1 (project) | hot_locked, hot_duty, hot_tau |
+| hot crossing: error gain; window * | - | 5.0; 60 mV | - | 1.3; 100 mV (project) | hot_error_gain, hot_window |
 
-Rows marked * are from the CI run of commit 70675cc (schematic; the circuit is the one of 95aa9aa). The error gain
+Rows marked * are from the CI run of commit 1efe688 (schematic; the circuit is the one of 95aa9aa), the hot crossing's in its slow column. The error gain
 is d(Dp - Dn)out / d(Dp - Dn)in, at VC = VREF between 40 and 60 % in and at the 2 GHz, 40 % lock point between 40
 and 42 % in; at slow both outputs stick at VREF, and count at their rails. The window is read from a VC staircase run
-down from VDD - 0.25 V to 0.3 V and back, 30 mV steps within 0.2 V of each 2 GHz lock point: the least distance from a
+down from VDD - 0.25 V to 0.3 V and back, 30 mV steps within 0.12 V of each 2 GHz lock point, each level held 22
+cycles before its 4 measured ones: the least distance from a
 lock point to the first level past it where either output stops toggling. The converter figures come from the
 converter bench (one foot on each mirror gate, on its switch, drain at VDD/2; docs/plots/vtoi.png, `make vtoi-plot`).
 tau_ns is fitted to D_p - D_n from the cycle after which it stays within 1 point of its final value. A decay is
@@ -145,37 +150,39 @@ Over mismatch at tt (30 or 10 fixed seeds, from the same CI run):
 The chains' common error over mismatch is still over its own budget, but the drivers' coupler keeps it small enough
 that every trimmed sample locks.
 
-CI on commit 1b9c40c (`time bash .ci/run` on a clean clone, 8 cores, one thread per ngspice run) passed in 1537 s
-(real 25 min 37 s), with 153 core-minutes of user and system time in all (9073 s user, 92 s system); the runs of
-70675cc and 685a7b2 before it, with the same benches, took 1742 s and 172 core-minutes, and 1839 s and 186. `make check`
-runs the tests, the rule scripts and both sign-off configurations side by side, so the core's loop runs and the
-macro's fault runs fill cores that the other configuration leaves idle. The benches' runs of 1b9c40c, each timed from
-its folder's first file to its last (so under the load of the runs beside it, which side-by-side configurations
-raise), add up as follows:
+CI on commit 1efe688 (`time bash .ci/run` on a clean clone, 8 cores, one thread per ngspice run) passed in 2094 s
+(real 34 min 55 s), with 214 core-minutes of user and system time in all (12,706 s user, 120 s system). The run of
+f9a1df6 just before it, with the hot crossing's chain bench run whole and a 0.2 V fine zone in the staircases, took
+2238 s and 217 core-minutes; the last run before the start-up bench, the hot crossing's rows and the longer staircase
+levels (1b9c40c) took 1537 s and 153. `make check` runs the tests, the rule scripts and both sign-off configurations
+side by side. The benches' runs of 1efe688, each timed from its folder's first file to its last (so under the load
+of the runs beside it), add up as follows:
 
 | configuration | bench | runs | core-minutes | per run |
 |---|---|---|---|---|
-| moidc | loop (12 cases: 3 corners, 0.8 and 2 GHz, 40 and 60 % in) | 12 | 50.4 | 2 GHz 3.3 to 4.0, 0.8 GHz 4.4 to 5.5 |
-| moidc | loopmc (10 samples, 40 and 60 % in, trim then loop) | 20 | 50.5 | 2.3 to 2.8 |
-| moidc | chain (3 corners, 63 chain runs each, 4 of them VC staircases) | 3 | 21.3 | 6.6 to 7.5 |
-| moidc | model (3 corners, 39 chain runs, integ, DAC; the transistor loop at tt) | 3 | 10.2 | 2.5 to 5.0 |
-| moidc | chainmc (30 samples) | 30 | 6.2 | 0.19 to 0.23 |
-| moidc | trim (30 samples) | 30 | 3.5 | 0.11 to 0.13 |
-| moidc | drvpair (3 corners, 54 driver pairs in one run) | 3 | 2.2 | 0.7 to 0.8 |
-| moidc | cmact (3 corners, 8 chain runs each) | 3 | 2.0 | 0.6 to 0.7 |
-| moidc | cmpm (3 corners at 0.8 and 2 GHz, 30 samples at tt) | 36 | 0.7 | 0.02 |
-| moidc | dacstep, pm, vtoi | 9 | 0.5 | 0.01 to 0.13 |
-| moidc | faults: dacstep at 3 corners, model at tt, cmpm at tt (290 s wall) | 5 | about 7 | - |
-| moidc_core | loop on the extracted core (3 corners) | 3 | 15.0 | 4.7 to 5.2 |
+| moidc | loop (12 cases: 3 corners, 0.8 and 2 GHz, 40 and 60 % in; 2 at the hot crossing) | 14 | 73.0 | 2.5 to 7.7 |
+| moidc | loopmc (10 samples, 40 and 60 % in, trim then loop) | 20 | 61.4 | 2.7 to 3.5 |
+| moidc | chain (3 corners whole, about 60 chain runs and 4 VC staircases each; the hot crossing's lock points, error gains and staircases) | 4 | 35.8 | 5.4 to 12.0 |
+| moidc | model (3 corners, 39 chain runs, integ, DAC; the transistor loop at tt) | 3 | 12.7 | 3.3 to 6.0 |
+| moidc | chainmc (30 samples) | 30 | 7.9 | 0.21 to 0.33 |
+| moidc | startup (tt, 2 GHz, 40 % in, 595 ns of record) | 1 | 5.5 | 5.5 |
+| moidc | trim (30 samples) | 30 | 4.5 | 0.12 to 0.19 |
+| moidc | drvpair (3 corners, 54 driver pairs in one run) | 3 | 2.9 | 0.9 to 1.0 |
+| moidc | cmact (3 corners, 8 chain runs each) | 3 | 2.2 | 0.7 to 0.8 |
+| moidc | cmpm, dacstep, pm, vtoi | 45 | 1.3 | 0.01 to 0.17 |
+| moidc | faults: dacstep at 3 corners, model at tt, cmpm at tt (359 s wall) | 5 | about 8 | - |
+| moidc_core | loop on the extracted core (3 corners) | 3 | 21.4 | 7.1 to 7.2 |
 | both | pytest, layout, rule scripts, DRC, LVS, extraction, layout fault | - | about 5 | - |
 
-That is within the 200 core-minute aim; a 2-core machine would take at least 77 minutes (93 for the slowest of the
-three runs), inside the 120-minute limit, and 8 cores took 26, 29 and 31 minutes in the three runs: at the 30-minute
-aim in two of them. The loop runs are most of it. The loop deck runs at reltol 1e-3
+That is over the 200 core-minute aim and the 30-minute aim: the runs added (start-up, two hot loops, the hot chain
+run and staircase levels long enough for the converter) are about 30 core-minutes on their own, and with more runs
+side by side every run took longer (the extracted core's loop 7.1 minutes against 4.7 to 5.2 in the run of 1b9c40c,
+with the same deck and netlist). A 2-core machine would take at least 107 minutes, inside the 120-minute limit but
+without margin. ci-wall-time stands in signoff/pending. The loop runs are most of it. The loop deck runs at reltol 1e-3
 (against 1e-4, a locked duty moved by at most 0.014 points, tt, 2 GHz, 40 % in) and waits 432 ns instead of 600 ns
 before its 0.8 GHz window (no duty moved by more than 0.01 points, tt, 60 % in, which locks last); the chain deck
 at reltol 1e-3 was only 8 % faster, so it keeps 1e-4. Each deck's time step was checked by halving: halving the loop bench's largest step (5 ps to 2.5 ps at 2 GHz, tt,
-40 % in) moved each locked duty by 0.004 points (49.82 and 49.80 % either way) and the lock time by 0.5 ns, and the
+40 % in) moved each locked duty by 0.004 points (49.82 and 49.80 % either way) and the lock time by 0.5 ns, while doubling it to 10 ps moved them by up to 0.11 points (49.92 and 49.68 %), and the
 chain deck's step of 1/200 of a period against 1 ps moved no common error by more than 0.008 points.
 
 Only `SIGNOFF PASS` from the sign-off tool is a sign-off. This tree gives `SIGNOFF OPEN`: every failing item is listed

@@ -84,16 +84,20 @@ gives no figure is named.
 | cm_actuator_ratio | common-error actuator: d(Dp - Dn) against d(Dp + Dn) | 0.05 (project) | 0.0001 (tt) | 0.0001 | 0.0037 (slow) | schematic, cmact bench; the loop is not in the macro yet |
 | cm_pm | common-error loop's phase margin, 0.8 and 2 GHz | 60 deg (project) | 63.8 (tt, 2 GHz) | 63.8, 81.3 | 87.4 (slow, 0.8 GHz) | schematic, cmpm bench |
 | cm_offset | common-error amplifier's input offset, 3 sigma, 30 samples | 0.6 mV (project) | - | 0.93 | - | schematic, cmpm bench, tt only |
-| chain_error_gain | the input's duty error through chains and drivers, d(Dp - Dn)out / d(Dp - Dn)in, 2 GHz, at VREF and at the 40 % lock point | 1.3 (project) | 1.277 (fast) | 1.306 | 5.0 (slow: both outputs stuck at VREF) | schematic, chain bench, CI run of 70675cc |
-| chain_window | VC from a 2 GHz lock point to the first staircase level with an output stuck, both directions | 100 mV (project) | 10 (slow) | 140 | 200 (fast) | schematic, chain bench staircase, CI run of 70675cc |
-| vtoi_sum | the converter's two foot currents' sum against 2 I0 over VREF +-0.2 V | 10 % (project) | 4.0 (fast) | 9.8 | 37.3 (slow) | schematic, converter bench, CI run of 70675cc |
+| chain_error_gain | the input's duty error through chains and drivers, d(Dp - Dn)out / d(Dp - Dn)in, 2 GHz, at VREF and at the 40 % lock point | 1.3 (project) | 1.277 (fast) | 1.306 | 5.0 (slow: both outputs stuck at VREF) | schematic, chain bench, CI run of 1efe688 |
+| chain_window | VC from a 2 GHz lock point to the first staircase level with an output stuck, both directions | 100 mV (project) | 30 (slow) | 120 | 168 (fast) | schematic, chain bench staircase, CI run of 1efe688 |
+| vtoi_sum | the converter's two foot currents' sum against 2 I0 over VREF +-0.2 V | 10 % (project) | 4.0 (fast) | 9.8 | 37.3 (slow) | schematic, converter bench, CI run of 1efe688 |
+| startup | loop locks from supply, bias and clock at zero, EN low 300 ns, 2 GHz, 40 % in | 1 at tt (project) | - | 1 (lock 114 ns, 49.82 / 49.80 %) | - | schematic, start-up bench, tt only |
+| loop_tau | tau of Dp - Dn after lock, 2 GHz, 40 and 60 % in | 27.4 to 60 ns (project) | 23.2 (tt, 40 %) | 23.2, 66.8 | 66.8 (tt, 60 %) | schematic, loop bench; fast 29.1 and 42.2; slow gives none |
+| hot_locked, hot_duty, hot_tau | the loop at ss, 1.08 V, 105 C, wcs, 2 GHz, 40 and 60 % in | 1; 49 to 51 %; 27.4 to 60 ns (project) | 0 | - | 0 | schematic, loop bench at the hot crossing: relaxation, no duty or tau |
+| hot_error_gain, hot_window | chain_error_gain and chain_window at the hot crossing | 1.3; 100 mV (project) | - | - | 5.0; 60 mV | schematic, chain bench at the hot crossing |
 
 Other figures of the CI run of 95aa9aa: VC ripple after lock 0.13 mV p-p at 2 GHz and 1.40 to 1.46 mV at 0.8 GHz (budget
 2 mV), power at fast 3.03 mW, lock at 0.8 GHz 85 to 240 ns (loop bench, schematic). Power per block at tt, 2 GHz,
 40 % in (power bench, `make power`, outside CI, schematic): chains 0.854, drivers 1.092, converter and bias 0.287,
-integrator 0.111, DAC 0.005 mW. The loop's time constant tau_ns (an exponential fitted to D_p - D_n after lock,
-loop bench, schematic, CI run of 70675cc; the README gives how it is fitted) is 20.9 and 47.9 ns at tt and 23.7 and
-5.4 ns at fast at 2 GHz (40 and 60 % in), and 10.2 to 54.3 ns at 0.8 GHz over the three corners.
+integrator 0.111, DAC 0.005 mW. The loop's time constant tau_ns (fitted to D_p - D_n after lock,
+loop bench, schematic, CI run of 1efe688; the README gives how it is fitted) is 23.2 and 66.8 ns at tt and 29.1 and
+42.2 ns at fast at 2 GHz (40 and 60 % in), and 28.3 to 60.5 ns at 0.8 GHz over the three corners.
 
 ## Using the macro
 

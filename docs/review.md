@@ -53,16 +53,16 @@ that are not built in this tree; "later" marks those, and the rows that they bin
 
 | id | finding, in short | test or run that covers it | state |
 |---|---|---|---|
-| S1 | slow, 2 GHz: the loop is a relaxation oscillator; the outputs toggle over a VC window narrower than slew times delay, and the drivers' coupler is a latch | chain bench VC staircase per corner with window_mv (row chain_window); driver-pair run from both coupler states (row drivers_follow) | open: the driver-pair bench is built and in CI (row drivers_follow): as drawn 34, 18 and 42 of 54 pairs follow at tt, slow, fast, and the coupler's largest following strength is 0.075 of its widths at tt (scan, docs/failures.md); the chain bench's VC staircase (row chain_window, in CI) gives a window of 140, 10 and 200 mV at tt, slow and fast (chain bench, schematic, CI run of 70675cc): at slow an output stops toggling 10 mV below the 2 GHz, 40 % lock point, and chain_window stands in signoff/pending; main_corners, duty_2g, lock_2g and overshoot stand in signoff/pending for slow at 2 GHz (`make tran CORNER=slow`: locked = 0) |
-| S2 | the converter's total current collapses on one side at slow | converter DC bench with replica feet (row vtoi_sum) | open: the converter bench is built and in CI (row vtoi_sum): the foot currents' sum falls 37.3 % under 2 I0 at VREF + 0.2 V at slow, 9.8 % at tt and 4.0 % at fast (converter bench, schematic, CI run of 70675cc; docs/plots/vtoi.png); trials of a larger level shift and a replica switch on copies of the converter's netlist (converter, chain and loop benches, schematic, runs outside CI) bring slow to 8.9 to 12.9 % and halve its gain at the 2 GHz lock point, but slow still does not lock, so the converter is to change with the path (docs/failures.md) |
-| S3 | the path amplifies the input's duty error at slow | chain bench error_gain at SH and at the outputs (row chain_error_gain) | open: the chain bench prints the error gain (row chain_error_gain, in CI): 1.31 at tt, 5.0 at slow (both outputs stuck at VREF) and 1.28 at fast, against 1.3 (chain bench, schematic, CI run of 70675cc); the path is not rebuilt yet, and the row stands in signoff/pending |
-| S4 | no margin required between a lock point and the nearest stuck output | chain bench window_mv (row chain_window >= 100 mV) | open: built and in CI (see S1): 140, 10 and 200 mV at tt, slow and fast; pending at slow |
+| S1 | slow, 2 GHz: the loop is a relaxation oscillator; the outputs toggle over a VC window narrower than slew times delay, and the drivers' coupler is a latch | chain bench VC staircase per corner with window_mv (row chain_window); driver-pair run from both coupler states (row drivers_follow) | open: the driver-pair bench (row drivers_follow, in CI) still gives 34, 18 and 42 of 54 pairs at tt, slow and fast with the coupler as drawn; the chain bench's VC staircase (row chain_window, in CI) now holds each level for 22 settle cycles, since a 30 mV step of VC takes 8 to 11 ns to reach 90 % of its foot current and the 6-cycle levels read every window a level wide: 120, 30 and 168 mV at tt, slow and fast (a level of 30 mV short of the 6-cycle reading at tt and slow) (chain bench, schematic, CI run of 1efe688); chain_window, main_corners, duty_2g, lock_2g and overshoot stand in signoff/pending for slow at 2 GHz (locked = 0, VC relaxing between 0.45 and 0.82 V at 40 % in and 0.35 and 0.66 V at 60 %) |
+| S2 | the converter's total current collapses on one side at slow | converter DC bench with replica feet (row vtoi_sum) | open: vtoi_sum (converter bench, in CI) reads 9.8, 37.3 and 4.0 % at tt, slow and fast (CI run of 1efe688); a converter that keeps its sum (3.6 to 6.5 %, 8.2 % hot) at its old lag, with replica switches, was built and drawn (DRC, LVS clean) but withdrawn: on the extracted core its loop crept through the judged window at fast (docs/failures.md); vtoi_sum stays in signoff/pending |
+| S3 | the path amplifies the input's duty error at slow | chain bench error_gain at SH and at the outputs (row chain_error_gain) | open: chain_error_gain (chain bench, in CI) reads 1.306, 5.0 (both outputs stuck at VREF) and 1.277 at tt, slow and fast (CI run of 1efe688); a path with 11.4 fF starved nodes gave 1.07, 1.33 and 1.04 on the chain bench (schematic, outside CI) but is not landed: its feet's diode lifts the mirror gates past the rebuilt converter's headroom, so path and converter are to be sized together (docs/failures.md) |
+| S4 | no margin required between a lock point and the nearest stuck output | chain bench window_mv (row chain_window >= 100 mV) | open: built and in CI (see S1), with levels that settle; pending at slow and at the hot crossing |
 | S5 | power spent where the output does not need it; 2.463 mW on the extracted core | power row on the extracted core, per-block budget in the README | later: the macro's runs still simulate the schematic core (signoff/pending, moidc-extracted-core) |
-| S6 | no replica of the switch under the foot diodes | converter DC bench reads each foot current through a replica foot and switch | open: the converter bench reads each foot through a replica foot on its switch (see S2); a replica switch under each foot diode was tried (converter bench, schematic, run outside CI: I0 318, 270 and 353 uA; slow's sum 12.9 %) and is to land with the path (docs/failures.md) |
+| S6 | no replica of the switch under the foot diodes | converter DC bench reads each foot current through a replica foot and switch | open: replica switches under the foot diodes were part of the withdrawn converter (see S2); the converter as built has none |
 | S7 | loosely packed core, 413 fF between SN- and SN+ | moidc_core.area_um2 and the SN- to SN+ coupling from the core's extraction | later: the core is not redrawn yet (140,485 um2, 413 fF, CI run of signoff/moidc_core.toml) |
-| S8 | CI over 30 minutes and 200 core-minutes | run count and minutes per bench in the README; records and time steps no longer than their figures need | open: the loop deck's largest step is 5 ps at 2 GHz (with KLU) and the chain deck's 1/200 of a period, each checked by halving (see the decks' comments); with the sign-off configurations run side by side, CI took 1537 s and 153 core-minutes (CI run of 1b9c40c; 1742 s and 172 for 70675cc, 1839 s and 186 for 685a7b2), at the 30-minute aim in two of three runs and under 200 core-minutes; runs and minutes per bench are in the README, and signoff/pending holds ci-wall-time |
+| S8 | CI over 30 minutes and 200 core-minutes | run count and minutes per bench in the README; records and time steps no longer than their figures need | open: the loop deck's largest step is 5 ps at 2 GHz (10 ps moved a locked duty by 0.11 points) and the chain deck's 1/200 of a period, 1/100 for the staircases (same windows), each checked by halving or doubling; with the start-up bench, the hot crossing's rows and staircase levels long enough for the converter, CI took 2094 s and 214 core-minutes (CI run of 1efe688; 1537 s and 153 for 1b9c40c before them), over both aims: ci-wall-time stands in signoff/pending with the per-bench table in the README |
 | Q1 | a coupler weak enough never to latch cannot hold the common error | common-error loop; chain_mc and duty_mc with it closed; driver-pair run | open: the loop's cells are built with their own benches in CI (cmact: rows cm_actuator_ratio; cmpm: cm_pm, cm_offset, the last missed at 0.93 mV); three attempts to put it in the macro are recorded (docs/failures.md, loop bench outside CI): with a replica divider for the outputs' level droop, wider pull-up stacks and a free-running loop, five of the ten cases that are not slow at 2 GHz lock with the common error within 0.07 %, and five still drift in the judged window, the loop's time constant running from 77 to 542 ns against three times the main loop's 20.9 ns (tau_ns at tt, 2 GHz, 40 % in, loop bench, schematic, CI run of 70675cc); the macro keeps the coupler; chain_mc with the loop closed waits (signoff/pending, cmloop-in-macro) |
-| Q2 | a fixed floor of 0.4 I0 removes the 0.8 GHz reach | converter bench least foot current and x at the range ends; range rows | open: the converter bench prints the least foot current (27, 3.1 and 57 uA at tt, slow and fast) and x at 0.3 V and VDD - 0.25 V (-0.63 / +0.84, -0.55 / +0.97, -0.71 / +0.74), converter bench, schematic, CI run of 70675cc; the range rows are met on the present converter |
-| Q3 | a fixed window does not test the relaxation; tau against the loop's delay | loop bench tau_ns at every corner and the hot crossing; written analysis of t_d | open: the loop bench prints tau_ns (an exponential fitted to D_p - D_n from the lock band down to 0.02 points): see the README's results for each case (loop bench, schematic, CI run of 70675cc); the t_d analysis and the rows on tau are later |
+| Q2 | a fixed floor of 0.4 I0 removes the 0.8 GHz reach | converter bench least foot current and x at the range ends; range rows | open: the converter bench prints the least foot current and x at the range ends (27, 3.1 and 57 uA; -0.63 / +0.84, -0.55 / +0.97, -0.71 / +0.74, CI run of 1efe688); the withdrawn converter met the reach budget at fast (least foot 0.28 and 0.16 I0 against 0.285); range rows met |
+| Q3 | a fixed window does not test the relaxation; tau against the loop's delay | loop bench tau_ns at every corner and the hot crossing; written analysis of t_d | open: the loop delay t_d is worked out beside the integrator's sizes (6.8, 7.4, 7.0 and 8.3 ns at tt, slow, fast and the hot crossing, the converter's lag from the converter bench being the larger part) and the row loop_tau (3.3 t_d = 27.4 to 60 ns at the 2 GHz lock points) is in CI: tt 23.2 / 66.8 ns, fast 29.1 / 42.2 ns (40 / 60 % in), slow and hot give none (loop bench, schematic, CI run of 1efe688); tau_ns is now fitted from the last entry into the 1-point band, with an offset, or by its envelope where it rings (docs/failures.md); pending |
 | Q4 | error gain judged at SH and at VREF only | chain bench error_gain at the outputs, at VREF and at the 2 GHz, 40 % lock point | open: built (see S3), at the outputs and at SH, at VREF and at the lock point; the lock point gives 1.28, 1.88 and 1.28 at tt, slow and fast (chain bench, schematic, CI run of 70675cc) |
-| Q5 | the hot, low-supply crossing sits outside every row | hot-crossing rows in CI; `make crossings` on the final circuit | later: the hot crossing fails as slow does (docs/crossings.md, signoff/pending loopmc-frozen-codes and crossings-misses) |
+| Q5 | the hot, low-supply crossing sits outside every row | hot-crossing rows in CI; `make crossings` on the final circuit | open: the hot crossing (ss, 1.08 V, 105 C, wcs) is in CI as rows hot_locked, hot_duty, hot_tau (loop bench, 2 GHz, 40 and 60 % in: locked = 0, VC relaxing with a period of about 100 ns) and hot_error_gain, hot_window (chain bench: error gain 5.0, window 60 mV), CI run of 1efe688; all stand in signoff/pending; `make crossings` was not run again, since the circuit has not changed |
