@@ -453,18 +453,24 @@ def figures(point, vdd, stair=None, window_only=False):
 
     # the staircases about the 2 GHz lock points, left out as the error gain is
     if stair is not None:
-        if not all(f"2g_{din * 100:.0f}" in locks for din in SIGN_CASES):
-            _note("no window figure: a 2 GHz lock point was not found")
-        else:
-            try:
-                stair_lines, bounded = stair_figures(stair, vdd, {din: locks[f"2g_{din * 100:.0f}"] for din in SIGN_CASES})
-                lines += stair_lines
-                if bounded:
-                    _note(f"no stuck level past the lock point in {', '.join(bounded)}: the window is at least the "
-                          f"distance to the staircase's end")
-            except ChainError as error:
-                _note(f"no window figure: {error}")
+        lines += _stair_lines(stair, vdd, locks)
     return lines, errors
+
+
+def _stair_lines(stair, vdd, locks):
+    """The staircases about both 2 GHz lock points; a missing lock point or staircase leaves the window out."""
+    if not all(f"2g_{din * 100:.0f}" in locks for din in SIGN_CASES):
+        _note("no window figure: a 2 GHz lock point was not found")
+        return []
+    try:
+        stair_lines, bounded = stair_figures(stair, vdd, {din: locks[f"2g_{din * 100:.0f}"] for din in SIGN_CASES})
+    except ChainError as error:
+        _note(f"no window figure: {error}")
+        return []
+    if bounded:
+        _note(f"no stuck level past the lock point in {', '.join(bounded)}: the window is at least the distance to "
+              f"the staircase's end")
+    return stair_lines
 
 
 def _window_figures(point, vdd, stair):
@@ -487,17 +493,10 @@ def _window_figures(point, vdd, stair):
             _note(f"no error gain: {error}")
     else:
         _note("no error gain: the 2 GHz, 40 % lock point was not found")
-    if stair is None or not all(f"2g_{din * 100:.0f}" in locks for din in SIGN_CASES):
-        _note("no window figure: no staircase runner or a 2 GHz lock point was not found")
-        return lines, errors
-    try:
-        stair_lines, bounded = stair_figures(stair, vdd, {din: locks[f"2g_{din * 100:.0f}"] for din in SIGN_CASES})
-        lines += stair_lines
-        if bounded:
-            _note(f"no stuck level past the lock point in {', '.join(bounded)}: the window is at least the distance "
-                  f"to the staircase's end")
-    except ChainError as error:
-        _note(f"no window figure: {error}")
+    if stair is None:
+        _note("no window figure: no staircase runner")
+    else:
+        lines += _stair_lines(stair, vdd, locks)
     return lines, errors
 
 
