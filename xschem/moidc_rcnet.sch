@@ -164,7 +164,7 @@ pre-filter (5.2 kohm with Cp, 97 MHz) 2.7 deg, foot diodes (3.3 kohm with 0.45 p
 There is no other capacitor on VC. At slow the 2 GHz chain gain is about six times that at tt (1700 points/V),
 fc moves near the amplifier's crossing and the margin is gone: the loop there is the open item.
 Loop delay t_d, from VC to the sensed duty at the amplifier's inputs, as the sum of the lags on that path:
-converter, VC to each foot current at VREF (converter bench, lag_vgc_ns and lag_vgf_ns): 4.92 and 3.92 ns at tt,
+converter, VC to each foot current at VREF (converter bench, schematic, lag_vgc_ns and lag_vgf_ns, CI run of 1efe688): 4.92 and 3.92 ns at tt,
 5.89 and 3.78 slow, 5.07 and 4.16 fast, 6.44 and 4.91 at the hot crossing (ss, 1.08 V, 105 C); Dp - Dn follows
 both gates, so their mean counts: 4.42, 4.83, 4.62 and 5.68 ns. Chain and drivers: 0.3 ns through the path and
 half a 2 GHz period before a cycle's duty is whole, 0.55 ns (est. 0.75 ns at slow and hot). Pre-filter,
@@ -173,7 +173,7 @@ t_d is 6.8 ns at tt, 7.4 slow, 7.0 fast and 8.3 at the hot crossing. The amplifi
 crossing near 14 MHz) is not part of t_d; pm_outer holds it.
 A first-order loop through a lag t_d rings once its time constant falls under e t_d (2.7 t_d); the rule
 tau >= 3.3 t_d keeps a fifth over that bound: 3.3 x 8.3 = 27.4 ns at the highest-gain 2 GHz lock point at every
-corner (row loop_tau), and tau <= 60 ns at the lowest keeps lock within 200 ns. The loop bench fits 23.2 ns at tt
+corner (row loop_tau), and tau <= 60 ns at the lowest keeps lock within 200 ns. The loop bench (schematic, CI run of 1efe688) fits 23.2 ns at tt
 and 29.1 ns at fast, 2 GHz, 40 % in (3.4 and 4.2 t_d of their own corner), half of Rs Cf / (VDD kc) = 41.5 ns that
 the model's parameters give at tt (kc = d(Dp - Dn)/dVC from the chain bench); the difference is not explained yet,
 so the row is judged on the loop bench. Scaled by kc VDD, slow's 12.3 /V gives est. 5.9 ns, 0.8 t_d: the relaxation.} -400 -700 0 0 0.15 0.15 {}

@@ -87,10 +87,10 @@ gives no figure is named.
 | chain_error_gain | the input's duty error through chains and drivers, d(Dp - Dn)out / d(Dp - Dn)in, 2 GHz, at VREF and at the 40 % lock point | 1.3 (project) | 1.277 (fast) | 1.306 | 5.0 (slow: both outputs stuck at VREF) | schematic, chain bench, CI run of 1efe688 |
 | chain_window | VC from a 2 GHz lock point to the first staircase level with an output stuck, both directions | 100 mV (project) | 30 (slow) | 120 | 168 (fast) | schematic, chain bench staircase, CI run of 1efe688 |
 | vtoi_sum | the converter's two foot currents' sum against 2 I0 over VREF +-0.2 V | 10 % (project) | 4.0 (fast) | 9.8 | 37.3 (slow) | schematic, converter bench, CI run of 1efe688 |
-| startup | loop locks from supply, bias and clock at zero, EN low 300 ns, 2 GHz, 40 % in | 1 at tt (project) | - | 1 (lock 114 ns, 49.82 / 49.80 %) | - | schematic, start-up bench, tt only |
-| loop_tau | tau of Dp - Dn after lock, 2 GHz, 40 and 60 % in | 27.4 to 60 ns (project) | 23.2 (tt, 40 %) | 23.2, 66.8 | 66.8 (tt, 60 %) | schematic, loop bench; fast 29.1 and 42.2; slow gives none |
-| hot_locked, hot_duty, hot_tau | the loop at ss, 1.08 V, 105 C, wcs, 2 GHz, 40 and 60 % in | 1; 49 to 51 %; 27.4 to 60 ns (project) | 0 | - | 0 | schematic, loop bench at the hot crossing: relaxation, no duty or tau |
-| hot_error_gain, hot_window | chain_error_gain and chain_window at the hot crossing | 1.3; 100 mV (project) | - | - | 5.0; 60 mV | schematic, chain bench at the hot crossing |
+| startup | loop locks from supply, bias and clock at zero, EN low 300 ns, 2 GHz, 40 % in | 1 at tt (project) | - | 1 (lock 114 ns, 49.82 / 49.80 %) | - | schematic, start-up bench, tt only, CI run of 1efe688 |
+| loop_tau | tau of Dp - Dn after lock, 2 GHz, 40 and 60 % in | 27.4 to 60 ns (project) | 23.2 (tt, 40 %) | 23.2, 66.8 | 66.8 (tt, 60 %) | schematic, loop bench, CI run of 1efe688; fast 29.1 and 42.2; slow gives none |
+| hot_locked, hot_duty, hot_tau | the loop at ss, 1.08 V, 105 C, wcs, 2 GHz, 40 and 60 % in | 1; 49 to 51 %; 27.4 to 60 ns (project) | 0 | - | 0 | schematic, loop bench at the hot crossing, CI run of 1efe688: relaxation, no duty or tau |
+| hot_error_gain, hot_window | chain_error_gain and chain_window at the hot crossing | 1.3; 100 mV (project) | - | - | 5.0; 60 mV | schematic, chain bench at the hot crossing (window-only run), CI run of 1efe688 |
 
 Other figures of the CI run of 95aa9aa: VC ripple after lock 0.13 mV p-p at 2 GHz and 1.40 to 1.46 mV at 0.8 GHz (budget
 2 mV), power at fast 3.03 mW, lock at 0.8 GHz 85 to 240 ns (loop bench, schematic). Power per block at tt, 2 GHz,
