@@ -148,7 +148,8 @@ Over mismatch at tt (30 or 10 fixed seeds, from the same CI run):
 | common error at the chains' balance point | mean 0.32 %, 3 sigma 0.82 % (samples -0.25 to +0.84 %) | 3 sigma 0.35 % (project) | chainmc |
 
 The chains' common error over mismatch is still over its own budget, but the drivers' coupler keeps it small enough
-that every trimmed sample locks.
+that every trimmed sample locks at tt; away from tt a trimmed part whose common error adds to the corner's own fails
+the 50 +-1 % band (fast devices at 1.08 V and 105 C, 2 GHz).
 
 CI on commit 1efe688 (`time bash .ci/run` on a clean clone, 8 cores, one thread per ngspice run) passed in 2094 s
 (real 34 min 55 s), with 214 core-minutes of user and system time in all (12,706 s user, 120 s system). The run of

@@ -380,13 +380,16 @@ loop 2 GHz 40 %.
 
 ### What the crossings show
 
-The circuit keeps working where the devices are fast or typical, but three kinds of miss stand out. The crossings
-with slow devices at 2 GHz do not lock: at 105 C and 1.08 V the loop is in the same limit cycle as at CI's slow
-corner, and at -40 C and 1.32 V it rings with about 10 points of overshoot. With typical devices, bcs passives (a
-smaller Rs Cf) make the loop faster and it overshoots by 2.8 and 5.9 points, and wcs passives slow the 40 % case so
-that its window does not settle. At 105 C and 1.08 V the DAC step leaves its band (0.144 % with ss devices,
-0.172 % with ff devices), since the unit current does not follow VDD / Rs (DR11). None of these is mended yet; they
-stand in signoff/pending as crossings-misses, next to the slow-corner items that CI reports.
+No crossing met every row that judges it, and four kinds of miss stand out. The crossings with slow devices at
+2 GHz do not lock: at 105 C and 1.08 V the loop is in the same limit cycle as at CI's slow corner, and at -40 C and
+1.32 V it rings with about 10 points of overshoot. Fast devices at 105 C and 1.08 V with res and cap wcs do not
+lock at 2 GHz either (locked 0 at 40 and 60 % in), and their chain misses chain_range_dn (38.92 % against 38 %);
+fast devices at -40 C and 1.32 V with bcs passives lock, but with a common error of -0.273 % at 40 % in and an
+overshoot of 2.79 points at 60 % in. With typical devices, bcs passives (a smaller Rs Cf) make the loop faster and
+it overshoots by 2.8 and 5.9 points, and wcs passives slow the 40 % case so that its window does not settle. At
+105 C and 1.08 V the DAC step leaves its band (0.144 % with ss devices, 0.172 % with ff devices), since the unit
+current does not follow VDD / Rs (DR11). None of these is mended yet; they stand in signoff/pending as
+crossings-misses, next to the slow-corner items that CI reports.
 
 <!-- trim-sweep begin -->
 ## Frozen trim codes

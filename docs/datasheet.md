@@ -167,6 +167,6 @@ extracted for capacitance (CI run of signoff/moidc_core.toml). The drivers, the 
 The slow corner (ss, 1.08 V, -40 C) does not lock at 2 GHz: the chain passes a 40 % input only within about 100 mV
 of VC above VREF, and the loop falls into a relaxation cycle. The model shows the same case with a negative outer
 phase margin (-26 deg at 2 GHz, 40 % in; model bench, CI run). The hot, low-supply crossing (105 C, 1.08 V) fails the same way. The
-chains' common error over mismatch is 0.82 % at 3 sigma against its 0.35 % budget (schematic, chainmc bench, CI run). The macro's runs simulate the
+chains' common error over mismatch is 0.82 % at 3 sigma against its 0.35 % budget (schematic, chainmc bench, CI run). Away from tt this common error can take a trimmed part out of the 50 +-1 % band; the trimmed loop over mismatch is judged at tt only. The macro's runs simulate the
 schematic core, since the extracted core misses the power and common-error rows. Every open item stands in
 signoff/pending with its figure and reason.
