@@ -35,8 +35,8 @@ XN ckn_in ckn_sh vgf vgc vgf vgc vddc 0 moidc_pwchain
 XDP ckp_sh ckp_out dxn dxp vddd 0 moidc_drv
 XDN ckn_sh ckn_out dxp dxn vddd 0 moidc_drv
 * estimate: wire load as in the core
-CWVGC vgc 0 15f
-CWVGF vgf 0 15f
+CWVGC vgc 0 50f
+CWVGF vgf 0 45f
 
 * probes
 * serializer clock buffer 40 fF, sense network end about 30 fF

@@ -46,8 +46,8 @@ XN ckn_in ckn_sh vgf vgc vgf vgc vdd 0 moidc_pwchain
 XDP drvp ckp_out xip dxp vdd 0 moidc_drv
 XDN drvn ckn_out xin dxn vdd 0 moidc_drv
 * estimate: wire load as in the core
-CWVGC vgc 0 15f
-CWVGF vgf 0 15f
+CWVGC vgc 0 50f
+CWVGF vgf 0 45f
 
 * links, closed (1 ohm) in the transient
 * Each noise run opens some (1 Gohm) and closes their alternatives. The drivers' coupled first nodes have no

@@ -31,13 +31,14 @@ CSERVO SERVO 0 1e6
 XOP SNP SNM VCA IAMP EN VDD 0 moidc_opamp
 XRC SENSEP SENSEN SNM SNP VC EN VREF VDD 0 moidc_rcnet
 * wire loads as in moidc_integ and moidc_core
-CWVC VC 0 25f
-CWSNM SNM 0 10f
-CWSNP SNP 0 10f
+CWVC VC 0 480f
+CWSNM SNM 0 35f
+CWSNP SNP 0 25f
+CWSN SNM SNP 70f
 * the control converter is the amplifier's load; its reference is the middle point
 XCTL VC VREF VGC VGF ICTL VDD 0 moidc_vtoi
-CWVGC VGC 0 15f
-CWVGF VGF 0 15f
+CWVGC VGC 0 50f
+CWVGF VGF 0 45f
 
 * probes
 * loop broken at the amplifier output: series voltage and shunt current injection

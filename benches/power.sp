@@ -49,8 +49,8 @@ XDRVP ckp_s ckp_out dxn dxp vdddr 0 moidc_drv
 XDRVN ckn_s ckn_out dxp dxn vdddr 0 moidc_drv
 XDAC t4 t3 t2 t1 t0 iref snm snp vddda 0 moidc_dac
 * estimate: wire loads of spice/moidc_core.spice and spice/moidc.spice
-CWVGC vgc 0 15f
-CWVGF vgf 0 15f
+CWVGC vgc 0 50f
+CWVGF vgf 0 45f
 CWVC vc 0 5f
 CWOP ckp_out 0 10f
 CWON ckn_out 0 10f

@@ -21,8 +21,8 @@ VVC VC 0 {vdd/2} ac 1
 * DUT
 XCTL VC VREF VGC VGF ICTL VDD 0 moidc_vtoi
 * estimate: wire load of the mirror gates, as in the core (DC: no effect)
-CWVGC VGC 0 15f
-CWVGF VGF 0 15f
+CWVGC VGC 0 50f
+CWVGF VGF 0 45f
 
 * probes
 * One starved stage's foot and switch on each mirror gate (moidc_csinv: foot 5u/0.5u on switch 2.6u/0.13u, the

@@ -301,10 +301,10 @@ proc ring {x1 y1 x2 y2} {
 # The input pair is split into single fingers in ABBA order with a dummy at each end, so that both halves share one
 # centroid. The core draws a guard ring round the cell.
 load moidc_opamp -force
-channel {INP INN OUT IB EN TAIL MIRROR FIRST SRCN SRCP ENB ZERO VSS VDD} 16
+channel {INP INN OUT IB EN TAIL MIRROR FIRST SRCN SRCP ENB ZERO Z1 Z2 VSS VDD} 16
 set x 1.0
 foreach m {
-    {M3 nmos 8 3 1 MIRROR MIRROR VSS} {M4 nmos 8 3 1 FIRST MIRROR VSS} {M5 nmos 40 3 5 OUT FIRST SRCN}
+    {M3 nmos 4 1 1 MIRROR MIRROR VSS} {M4 nmos 4 1 1 FIRST MIRROR VSS} {M5 nmos 16 1 4 OUT FIRST SRCN}
     {MSN nmos 8 0.13 2 SRCN EN VSS} {MPARK nmos 0.5 0.13 1 FIRST ENB MIRROR} {MIN nmos 0.5 0.13 1 ENB EN VSS}} {
     set x [mos {*}[lrange $m 0 4] $x {*}[lrange $m 5 end]]
 }
@@ -322,10 +322,15 @@ foreach m {{M6 pmos 96 2 6 OUT IB SRCP} {MSP pmos 16 0.13 4 SRCP ENB VDD} {MIP p
     set x [mos {*}[lrange $m 0 4] $x {*}[lrange $m 5 end]]
 }
 set rowend $x
-res rsil RZ 100 [expr {$rowend + 1.5}] 15.0 ZERO OUT
+# the nulling resistor: three bars in series, joined through their tracks
+set rx [expr {$rowend + 1.5}]
+foreach {name a b} {RZ1 ZERO Z1 RZ2 Z1 Z2 RZ3 Z2 OUT} {
+    res rsil $name 100 $rx 15.0 $a $b
+    set rx [expr {$rx + 2.5}]
+}
 set cell(opamp,top) [expr {15.0 + 100 + 0.9}]
-set width [expr {$rowend + 4.0}]
-cap CC 28 [expr {$nend + 1.0}] [expr {$rail + 3.7}] FIRST ZERO
+set width $rx
+cap CC 20 [expr {$nend + 1.0}] [expr {$rail + 3.7}] FIRST ZERO
 close_rows $nend $rowend $width
 channel_pins {INP INN OUT IB EN} $nend
 keep opamp $width
@@ -333,46 +338,52 @@ save moidc_opamp.mag
 
 # Sense network
 # The two sense strings stand as bars in ABBA order, and so do the two level-shift strings, each group between dummy
-# bars tied to VSS, all inside a guard ring. Cf and Cg are 16 units each in a
-# checkerboard of four rows, so that both share one centroid, inside a ring of dummy units tied to VSS.
+# bars tied to VSS, all inside a guard ring; the zero resistors of Cf and Cg stand beside them as a matched pair.
+# Cf and Cg are 16 units each in a checkerboard of four rows, so that both share one centroid, inside a ring of
+# dummy units tied to VSS. Their top plates hang on CFX and CGX, behind the zero resistors, so that the array's
+# drops and long tracks stay off SN- and SN+.
 load moidc_rcnet -force
-# (a VSS track parts the clock-carrying sense ends from SN- and SN+)
-channel {SENSEP SENSEN VSS SNM SNP VC EN VREF P1 P2 P3 PMID P5 P6 P7 N1 N2 N3 NMID N5 N6 N7
+# (a VSS track parts the clock-carrying sense ends from SN- and SN+; VC runs beside CFX, Cf's own top plate)
+channel {SENSEP SENSEN VSS SNM SNP VC CFX CGX EN VREF P1 P2 P3 PMID P5 P6 P7 N1 N2 N3 NMID N5 N6 N7
     LM1 LM2 LM3 LP1 LP2 LP3 ENB END ENR VDD} 8
 set x 1.0
 foreach m {
-    {MTN nmos 4 0.13 1 VC ENB VREF} {MSS nmos 8 0.13 2 SNM ENB SNP}
+    {MTN nmos 8 0.13 2 VC ENB VREF} {MSS nmos 8 0.13 2 SNM ENB SNP}
     {MIN nmos 0.5 0.13 1 ENB ENR VSS} {MIN2 nmos 0.5 0.13 1 END ENB VSS}} {
     set x [mos {*}[lrange $m 0 4] $x {*}[lrange $m 5 end]]
 }
 set nend $x
-foreach m {{MTP pmos 8 0.13 1 VC END VREF} {MIP pmos 1 0.13 1 ENB ENR VDD} {MIP2 pmos 1 0.13 1 END ENB VDD}} {
+foreach m {{MTP pmos 16 0.13 2 VC END VREF} {MIP pmos 1 0.13 1 ENB ENR VDD} {MIP2 pmos 1 0.13 1 END ENB VDD}} {
     set x [mos {*}[lrange $m 0 4] $x {*}[lrange $m 5 end]]
 }
 set rowend $x
 
-# resistor bars: a dummy, the sense strings in ABBA, a dummy, the level-shift strings in ABBA, a dummy
+# resistor bars: a dummy, the sense strings in ABBA, a dummy, the level-shift strings in ABBA, a dummy, the zero
+# resistors, a short dummy; each bar is {top-end bottom-end length}
 set sense {SENSEP P1 P2 P3 PMID P5 P6 P7 SNM}
 set senseN {SENSEN N1 N2 N3 NMID N5 N6 N7 SNP}
 set shiftM {SNM LM1 LM2 LM3 VSS}
 set shiftP {SNP LP1 LP2 LP3 VSS}
-set bars {{VSS VSS}}
+set bars {{VSS VSS 184.4}}
 foreach {k side} {0 A 0 B 1 B 1 A 2 A 2 B 3 B 3 A 4 A 4 B 5 B 5 A 6 A 6 B 7 B 7 A} {
     set chain [expr {$side eq "A" ? $sense : $senseN}]
-    lappend bars [list [lindex $chain $k] [lindex $chain [expr {$k + 1}]]]
+    lappend bars [list [lindex $chain $k] [lindex $chain [expr {$k + 1}]] 184.4]
 }
-lappend bars {VSS VSS}
+lappend bars {VSS VSS 184.4}
 foreach {k side} {0 A 0 B 1 B 1 A 2 A 2 B 3 B 3 A} {
     set chain [expr {$side eq "A" ? $shiftM : $shiftP}]
-    lappend bars [list [lindex $chain $k] [lindex $chain [expr {$k + 1}]]]
+    lappend bars [list [lindex $chain $k] [lindex $chain [expr {$k + 1}]] 184.4]
 }
-lappend bars {VSS VSS}
+lappend bars {VSS VSS 184.4}
+# (SN- and SN+ take the zero resistors' bottom ends, so that the long Metal2 beside each bar is CFX's and CGX's)
+lappend bars {CFX SNM 86 RZF} {CGX SNP 86 RZG} {VSS VSS 86}
 set rx [expr {$rowend + 4.5}]
 set rx0 $rx
 set n 0
 foreach bar $bars {
-    lassign $bar a b
-    res rsil RS$n 184.4 $rx $prow $a $b
+    lassign $bar a b l name
+    if {$name eq ""} { set name RS$n }
+    res rsil $name $l $rx $prow $a $b
     set rx [expr {$rx + 2.5}]
     incr n
 }
@@ -387,21 +398,25 @@ set cy [expr {$rail + 3.7}]
 cap CPP 14.6 [expr {$nend + 3.0}] $cy PMID VSS
 cap CPN 14.6 [expr {$nend + 3.0}] [expr {$cy + 22.0}] NMID VSS 1
 cap CDLY 5.8 [expr {$nend + 3.0}] [expr {$cy + 44.0}] ENR VSS 2
+# (the pitch keeps 13.2 um between columns for the drops' lanes and 4.2 um between rows, whatever the unit)
+set cu 14.5
+set cpx [expr {$cu + 13.2}]
+set cpy [expr {$cu + 4.2}]
 set ax [expr {$rx + 6.0}]
 for {set r 0} {$r < 6} {incr r} {
     for {set c 0} {$c < 10} {incr c} {
-        set ux [expr {$ax + $c * 29.0}]
-        set uy [expr {$cy + $r * 20.0}]
+        set ux [expr {$ax + $c * $cpx}]
+        set uy [expr {$cy + $r * $cpy}]
         if {$r == 0 || $r == 5 || $c == 0 || $c == 9} {
-            cap CD$r$c 15.8 $ux $uy VSS VSS $r
+            cap CD$r$c $cu $ux $uy VSS VSS $r
         } elseif {($r + $c) % 2} {
-            cap CF$r$c 15.8 $ux $uy SNM VC $r
+            cap CF$r$c $cu $ux $uy CFX VC $r
         } else {
-            cap CG$r$c 15.8 $ux $uy SNP VSS $r
+            cap CG$r$c $cu $ux $uy CGX VSS $r
         }
     }
 }
-set width [expr {$ax + 10 * 29.0}]
+set width [expr {$ax + 10 * $cpx}]
 
 shield VSS {SENSEP SENSEN SNM}
 close_rows $nend $rowend $width
@@ -441,8 +456,8 @@ foreach r {{RT 31.4 VDD VREF} {RB 34.6 VREF VSS} {RLB 41.7 VREF P} {RLS 41.7 VC 
 set width $rx
 
 # capacitors
-cap CDA 15 33.0 25.0 VGF VSS
-cap CDB 15 57.0 25.0 VGC VSS
+cap CDA 10 33.0 25.0 VGF VSS
+cap CDB 10 57.0 25.0 VGC VSS
 foreach {cx cy} {81.0 25.0 114.0 25.0 81.0 57.0 114.0 57.0} {
     cap CREF$cx$cy 25.8 $cx $cy VREF VSS
 }

@@ -16,6 +16,10 @@ FIT_SPREAD = 0.02
 STRING_BAND_HZ = (1.0, 10e3)
 STRING_SPREAD = 0.005
 STRING_PHASE_DEG = 2.0
+# Feedback branch Z_f = Rz + 1/(s Cf): Rz = Re(Z_f) and Cf = -1/(w Im(Z_f)) within this band, around the branch's zero
+# (about 26 MHz at tt) and the outer loop's crossover (a few MHz), below the strings' own distributed capacitance
+BRANCH_BAND_HZ = (1e6, 100e6)
+BRANCH_SPREAD = 0.01
 # Amplifier: its DC gain is the level of the first two points, which must agree
 PLATEAU_DB = 0.1
 # VC of the operating point against VREF, as the pm bench holds it
@@ -103,6 +107,39 @@ def string_resistance(frequency, admittance, band=STRING_BAND_HZ, spread=STRING_
     return rs
 
 
+def feedback_branch(frequency, impedance, band=BRANCH_BAND_HZ, spread=BRANCH_SPREAD):
+    """(Rz, Cf) of the integrator's feedback branch from impedance = Z_f = V(VC) / I(Cf branch into SN-).
+
+    Z_f = Rz + 1/(s Cf): Rz = Re(Z_f) and Cf = -1/(w Im(Z_f)), each the median over the band. A negative or
+    zero Rz, an Im(Z_f) that is not capacitive, or either figure moving by more than spread over the band fails.
+    """
+    frequency, impedance = _arrays(frequency, impedance, "feedback branch")
+    inside = _band(frequency, band, "feedback branch")
+    z = impedance[inside]
+    real = np.real(z)
+    if not np.all(real > 0):
+        raise ExtractError(
+            f"feedback branch: Re(Z_f) from {real.min():.4g} to {real.max():.4g} ohm over {band[0]:.3g} to "
+            f"{band[1]:.3g} Hz: not a positive series resistance (a reversed probe or no Rz)"
+        )
+    if not np.all(np.imag(z) < 0):
+        raise ExtractError(
+            f"feedback branch: Im(Z_f) is not negative over {band[0]:.3g} to {band[1]:.3g} Hz: not a capacitor "
+            "(a reversed probe)"
+        )
+    rz = float(np.median(real))
+    capacitance = -1.0 / (2.0 * np.pi * frequency[inside] * np.imag(z))
+    cf = float(np.median(capacitance))
+    for name, values, middle, unit in (("Re(Z_f)", real, rz, "ohm"), ("Cf from Im(Z_f)", capacitance, cf, "F")):
+        moved = float((values.max() - values.min()) / middle)
+        if moved > spread:
+            raise ExtractError(
+                f"feedback branch: {name} moves by {100 * moved:.2f} % over {band[0]:.3g} to {band[1]:.3g} Hz "
+                f"({values.min():.4g} to {values.max():.4g} {unit}): not Rz in series with Cf there"
+            )
+    return rz, cf
+
+
 def falling_crossing(frequency, magnitude, level, name="response"):
     """First frequency at which magnitude falls through level, interpolated in log frequency and log magnitude."""
     frequency = np.asarray(frequency, dtype=float)
@@ -183,8 +220,9 @@ def integ_parameters(operating, ac):
     """Integrator, string and amplifier parameters from the integ bench's plots.
 
     T = Rs Cf is the integrator's own slope, so it holds the amplifier's finite gain-bandwidth as the loop sees
-    it, (1 + Rs/Rls) / (2 pi A0 f1) (about 21 ns at tt); cf_f = T / Rs is Cf as the integrator acts, above the
-    drawn capacitor by that share.
+    it, (1 + Rs/Rls) / (2 pi A0 f1) (about 11 ns at tt); cf_f = T / Rs is Cf as the integrator acts, above the
+    drawn capacitor by that share. rz_ohm is Rz of the feedback branch on its own (the third sense network);
+    cf_branch_f, the branch's own Cf, is returned beside the parameters.
     """
     vc = _on_target(operating, "v(vc)", "v(vref)", "VC")
     _on_target(operating, "v(vca)", "v(vrefa)", "the open amplifier's output")
@@ -193,10 +231,13 @@ def integ_parameters(operating, ac):
     admittance = ac["i(vhm)"] / ac["v(sensep2)"]
     rs = string_resistance(frequency, admittance)
     gain_db, pole_hz, unity_hz = amplifier_figures(frequency, ac["v(vca)"] / (ac["v(inp)"] - ac["v(inm)"]))
+    rz, cf_branch = feedback_branch(frequency, ac["v(vcz)"] / ac["i(vzcf)"])
     return {
-        "integrator": {"rs_ohm": rs, "cf_f": t / rs, "prefilter_pole_hz": prefilter_pole(frequency, admittance, rs)},
+        "integrator": {"rs_ohm": rs, "cf_f": t / rs, "prefilter_pole_hz": prefilter_pole(frequency, admittance, rs),
+                       "rz_ohm": rz},
         "amplifier": {"gain_db": gain_db, "pole_hz": pole_hz, "unity_hz": unity_hz},
         "rs_cf_s": t,
+        "cf_branch_f": cf_branch,
         "vc_op_v": vc,
     }
 

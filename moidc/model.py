@@ -58,8 +58,8 @@ def _get(container, key, path):
     return container[key]
 
 
-def _number(container, key, path, low=None, high=None):
-    """A finite number, strictly between low and high where given."""
+def _number(container, key, path, low=None, high=None, least=None):
+    """A finite number, strictly between low and high where given, and not below least where given."""
     value = _get(container, key, path)
     name = _where(path, key)
     if isinstance(value, bool) or not isinstance(value, numbers.Real):
@@ -69,6 +69,8 @@ def _number(container, key, path, low=None, high=None):
         raise ModelError(f"{name} must be finite, got {value}")
     if (low is not None and not value > low) or (high is not None and not value < high):
         raise ModelError(f"{name} = {value:g} outside ({low}, {high})")
+    if least is not None and not value >= least:
+        raise ModelError(f"{name} = {value:g} below {least:g}")
     return value
 
 
@@ -144,6 +146,8 @@ def check_params(params):
     checked["integrator"] = {
         key: _number(integrator, key, "integrator", low=0.0) for key in ("rs_ohm", "cf_f", "prefilter_pole_hz")
     }
+    # Rz in series with Cf: 0 for a plain integrator, required so that a file from before Rz is not read as one
+    checked["integrator"]["rz_ohm"] = _number(integrator, "rz_ohm", "integrator", least=0.0)
     amplifier = _get(params, "amplifier", "")
     checked["amplifier"] = {
         "gain_db": _number(amplifier, "gain_db", "amplifier", low=0.0),
@@ -271,59 +275,73 @@ def prefilter_gain(params, s):
     return 1.0 / (1.0 + s / (2 * math.pi * params["integrator"]["prefilter_pole_hz"]))
 
 
-def integrator_gain(params, s):
-    """VC over the sensed V(CKN_OUT) - V(CKP_OUT): H(s) = 1 / (s Rs Cf (1 + 1/A(s)) + 1/A(s)).
-
-    With A infinite, H = 1/(s Rs Cf): VC' = (V(CKN_OUT) - V(CKP_OUT)) / (Rs Cf). A finite DC gain A0 makes the
-    integrator a leaky one, H(0) = A0 with its pole at 1/(2 pi A0 Rs Cf (1 + 1/A0)) instead of at 0 Hz: the loop
-    then locks with a residual V(CKN_OUT) - V(CKP_OUT) = (VC - VREF)/A0, that is Dp - Dn = -100 (VC - VREF)/(A0 VDD).
-    Near the amplifier's unity frequency 1/A(s) is no longer small and H falls below 1/(s Rs Cf) with extra phase
-    lag. The level-shift resistors Rls (which multiply 1/A by 1 + Rs/Rls) are not in the parameter set.
-    """
+def feedback_impedance(params, s):
+    """Z_f(s) = Rz + 1/(s Cf): the integrator's feedback branch from SN- to VC."""
     params = check_params(params)
     integrator = params["integrator"]
-    inverse = 1.0 / amplifier_gain(params, s)
-    return 1.0 / (s * integrator["rs_ohm"] * integrator["cf_f"] * (1.0 + inverse) + inverse)
+    return integrator["rz_ohm"] + 1.0 / (s * integrator["cf_f"])
+
+
+def integrator_gain(params, s):
+    """VC over the sensed V(CKN_OUT) - V(CKP_OUT): H(s) = (Z_f/Rs) / (1 + (1 + Z_f/Rs)/A(s)), Z_f = Rz + 1/(s Cf).
+
+    With A infinite, H = Z_f/Rs = Rz/Rs + 1/(s Rs Cf): a PI integrator, VC' = (V(CKN_OUT) - V(CKP_OUT)) / (Rs Cf)
+    plus a proportional step Rz/Rs, its zero at 1/(2 pi Rz Cf). For Rz = 0, H = 1 / (s Rs Cf (1 + 1/A) + 1/A).
+    A finite DC gain A0 makes the integrator a leaky one, H(0) = A0 with its pole at 1/(2 pi A0 Rs Cf (1 + 1/A0))
+    instead of at 0 Hz: the loop then locks with a residual V(CKN_OUT) - V(CKP_OUT) = (VC - VREF)/A0, that is
+    Dp - Dn = -100 (VC - VREF)/(A0 VDD). Near the amplifier's unity frequency 1/A(s) is no longer small and H falls
+    below Z_f/Rs with extra phase lag. The level-shift resistors Rls (which multiply 1/A by 1 + Rs/Rls) are not in
+    the parameter set.
+    """
+    params = check_params(params)
+    ratio = feedback_impedance(params, s) / params["integrator"]["rs_ohm"]
+    return ratio / (1.0 + (1.0 + ratio) / amplifier_gain(params, s))
 
 
 def integrator_state(params):
     """State equations of the sense network and the integrator, matrices (A, B) of z' = A z + B u.
 
-    States z = (x, q, y, v): x the pre-filtered V(CKN_OUT) - V(CKP_OUT), q = V(SN-) - VC the voltage on Cf, y the
+    States z = (x, q, y, v): x the pre-filtered V(CKN_OUT) - V(CKP_OUT), q = V(CFX) - VC the voltage on Cf, y the
     amplifier's first stage in output volts, v = VC - VREF. Inputs u = (e, w): e the cycle average of
-    V(CKN_OUT) - V(CKP_OUT), w the DAC's current times Rs, which enters at SN- after the pre-filter.
+    V(CKN_OUT) - V(CKP_OUT), w the DAC's current times Rs, which enters at SN- after the pre-filter. The current
+    through Rs into SN- (and through Rz into Cf) is i = (-(x + w) - q - v) / (Rs + Rz), so that
+    SN- = q + v + Rz i = (1 - r) (q + v) - r (x + w) with r = Rz / (Rs + Rz):
         x' = wp (e - x)
-        q' = (-(x + w) - (q + v)) / (Rs Cf)         SN- = q + v, sensed through Rs
-        y' = w1 (-A0 (q + v) - y)
+        q' = i / Cf = (-(x + w) - (q + v)) / ((Rs + Rz) Cf)
+        y' = w1 (-A0 SN- - y)
         v' = w2 (y - v)
-    For a one-pole amplifier (w2 infinite) y is v itself and z = (x, q, v). For A0 infinite this is
-    v' = (x + w) / (Rs Cf). The transfer from e to v is P(s) H(s).
+    For a one-pole amplifier (w2 infinite) y is v itself and z = (x, q, v). For A0 infinite SN- = 0 and
+    v = Rz/Rs (x + w) - q with -q' = (x + w) / (Rs Cf). The transfer from e to v is P(s) H(s).
     """
     params = check_params(params)
     integrator = params["integrator"]
     gain, first, second = amplifier_poles(params)
     wp = 2 * math.pi * integrator["prefilter_pole_hz"]
     w1, w2 = 2 * math.pi * first, 2 * math.pi * second
-    rate = 1.0 / (integrator["rs_ohm"] * integrator["cf_f"])
+    series = integrator["rs_ohm"] + integrator["rz_ohm"]
+    rate = 1.0 / (series * integrator["cf_f"])
+    share = integrator["rz_ohm"] / series
+    # -A0 SN- = A0 r (x + w) - A0 (1 - r) (q + v)
+    direct, through = gain * share, gain * (1.0 - share)
     if math.isinf(second):
         a = np.array(
             [
                 [-wp, 0.0, 0.0],
                 [-rate, -rate, -rate],
-                [0.0, -w1 * gain, -w1 * (gain + 1.0)],
+                [w1 * direct, -w1 * through, -w1 * (through + 1.0)],
             ]
         )
-        b = np.array([[wp, 0.0], [0.0, -rate], [0.0, 0.0]])
+        b = np.array([[wp, 0.0], [0.0, -rate], [0.0, w1 * direct]])
         return a, b
     a = np.array(
         [
             [-wp, 0.0, 0.0, 0.0],
             [-rate, -rate, 0.0, -rate],
-            [0.0, -w1 * gain, -w1, -w1 * gain],
+            [w1 * direct, -w1 * through, -w1, -w1 * through],
             [0.0, 0.0, w2, -w2],
         ]
     )
-    b = np.array([[wp, 0.0], [0.0, -rate], [0.0, 0.0], [0.0, 0.0]])
+    b = np.array([[wp, 0.0], [0.0, -rate], [0.0, w1 * direct], [0.0, 0.0]])
     return a, b
 
 
@@ -380,7 +398,8 @@ def sweep_cycles(fin):
 
 
 def judged_cycles(fin):
-    """Cycles after EN in the loop bench's record: tjudge + 205 periods, tjudge 600 ns below 1.4 GHz, else 192 ns."""
+    """Cycles after EN judged by the model: tjudge + 205 periods, tjudge 600 ns below 1.4 GHz (longer than the loop
+    bench's 330 ns, since the model's tail is slower than the transistors'), else 192 ns as the loop bench."""
     judge = 600e-9 if fin < 1.4e9 else 192e-9
     return int(math.floor(fin * judge + 1e-6)) + TAIL_CYCLES - 1
 

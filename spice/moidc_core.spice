@@ -14,10 +14,11 @@ XCHN CKN_IN CKN_S VGF VGC VGF VGC VDD VSS moidc_pwchain
 * difference integrator
 XINT SENSEP SENSEN SNM SNP VC IAMP EN VREF VDD VSS moidc_integ
 
-* estimate: wire load of the schematic core (mirror gates across both chains, VC to the converter); the LVS
+* estimate: wire load of the schematic core from the drawn core's extraction (mirror gates across both chains, VC
+* to the converter); the LVS
 * reference (make core-netlist) leaves it out, and the extracted core replaces this subcircuit where it is simulated
-CWVGC VGC VSS 15f
-CWVGF VGF VSS 15f
+CWVGC VGC VSS 50f
+CWVGF VGF VSS 45f
 CWVC VC VSS 5f
 
 .ends moidc_core

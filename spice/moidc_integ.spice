@@ -3,9 +3,11 @@
 XAMP SNP SNM VC IAMP EN VDD VSS moidc_opamp
 XNET SENSEP SENSEN SNM SNP VC EN VREF VDD VSS moidc_rcnet
 
-* estimate: wire load of the schematic core; left out of the LVS reference (make core-netlist) and replaced by
-* the extracted core wherever that is simulated
-CWVC VC VSS 20f
-CWSNM SNM VSS 10f
-CWSNP SNP VSS 10f
+* estimate: wire load of the schematic core, taken from the drawn core's extraction (VC mostly over the Cf array's
+* bottom plates); left out of the LVS reference (make core-netlist) and replaced by the extracted core wherever that
+* is simulated
+CWVC VC VSS 475f
+CWSNM SNM VSS 35f
+CWSNP SNP VSS 25f
+CWSN SNM SNP 70f
 .ends

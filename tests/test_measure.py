@@ -572,7 +572,7 @@ def loop_deck_times(fin):
 
 
 def test_0g8_record_judges_six_tau_after_enable(synth, tmp_path):
-    fin, tau = 0.8e9, 60e-9
+    fin, tau = 0.8e9, 54e-9
     period = 1.0 / fin
     t_en, tjudge, t_stop = loop_deck_times(fin)
     assert tjudge >= 6 * tau

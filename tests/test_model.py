@@ -89,6 +89,71 @@ def test_finite_gain_leaves_the_leaky_integrator_error():
     assert run.duty_p - run.duty_n == pytest.approx(expected, abs=0.005)
 
 
+# Feedback branch Rz + 1/(s Cf)
+
+
+AMPLIFIERS = {
+    "ideal": None,
+    "one pole": {"gain_db": 63.08, "pole_hz": 1.618e4, "unity_hz": 2.911e7},
+    "two poles": {"gain_db": 58.0, "pole_hz": 5.5e4, "unity_hz": 1.5e7},
+}
+
+
+def state_transfer(params, s):
+    """v over e and over w of the state equations: C (s I - A)^-1 B, C picking v."""
+    a, b = model.integrator_state(params)
+    identity = np.eye(a.shape[0])
+    return np.array([np.linalg.solve(value * identity - a, b)[-1] for value in s])
+
+
+@pytest.mark.parametrize("rz", [0.0, 1.2e3, 5e3])
+@pytest.mark.parametrize("amplifier", list(AMPLIFIERS))
+def test_state_model_has_the_transfer_of_integrator_gain(rz, amplifier):
+    params = model.check_params(cases.params(cases.straight(300.0), prefilter=9e7, amplifier=AMPLIFIERS[amplifier],
+                                             rz=rz))
+    s = 2j * math.pi * np.array([1e3, 1e5, 1e6, 5e6, 2.6e7, 1e8])
+    transfer = state_transfer(params, s)
+    gain = model.integrator_gain(params, s)
+    # e passes the pre-filter, w enters after it
+    assert np.allclose(transfer[:, 0], gain * model.prefilter_gain(params, s), rtol=1e-9, atol=0.0)
+    assert np.allclose(transfer[:, 1], gain, rtol=1e-9, atol=0.0)
+
+
+def test_integrator_gain_with_rz_is_a_pi_integrator():
+    # Ideal amplifier: H = Rz/Rs + 1/(s Rs Cf), its zero at 1/(2 pi Rz Cf) where the phase is -45 degrees
+    # (within 1e-3: the "ideal" amplifier's 1 THz of bandwidth shows at 10 times the zero)
+    rz = 1.2e3
+    params = cases.params(cases.straight(300.0), rz=rz)
+    zero = 1.0 / (2 * math.pi * rz * cases.CF)
+    frequency = np.array([zero / 100.0, zero, 10.0 * zero])
+    gain = model.integrator_gain(params, 2j * math.pi * frequency)
+    assert np.allclose(gain, rz / cases.RS + 1.0 / (2j * math.pi * frequency * RC), rtol=1e-3)
+    assert math.degrees(np.angle(gain[1])) == pytest.approx(-45.0, abs=0.1)
+    assert abs(gain[2]) == pytest.approx(rz / cases.RS * math.hypot(1.0, 0.1), rel=1e-3)
+    # Rz = 0 leaves the plain integrator's formula
+    plain = cases.params(cases.straight(300.0), amplifier=AMPLIFIERS["two poles"])
+    s = 2j * math.pi * frequency
+    inverse = 1.0 / model.amplifier_gain(plain, s)
+    assert np.allclose(model.integrator_gain(plain, s), 1.0 / (s * RC * (1.0 + inverse) + inverse), rtol=1e-12)
+
+
+def test_loop_with_rz_follows_its_sampled_recursion():
+    # Ideal amplifier, straight curves: v_k = Rz/Rs e_(k-1) - q_k with -q' = e/(Rs Cf), e = -VDD d/100 of the error
+    # d = Dp - Dn, so d_(k+1) = (1 - g (a + r)) d_k + g r d_(k-1), g = kc VDD, a = T/(Rs Cf), r = Rz/Rs, d_(-1) = 0
+    slope, rz, period = 400.0, 1.2e3, 0.5e-9
+    run = model.run_loop(ideal(slope, rz=rz), 2e9, 0.40)
+    error = run.duty_p_pct - run.duty_n_pct
+    g, a, r = slope / 100.0 * cases.VDD, period / RC, rz / cases.RS
+    expected = (1.0 - g * (a + r)) * error[1:-1] + g * r * error[:-2]
+    # within 1e-4: the "ideal" amplifier (1 THz of bandwidth) lags VC's ramp by a fraction of a picosecond
+    assert error[1] == pytest.approx((1.0 - g * (a + r)) * error[0], rel=1e-4)
+    assert np.allclose(error[2:60], expected[:58], rtol=1e-4, atol=1e-6)
+    # The first cycle's step holds the proportional part: VC moves by (Rz/Rs + T/(Rs Cf)) e_0
+    e0 = cases.VDD * (60.0 - 40.0) / 100.0
+    assert run.vc_v[1] - run.vc_v[0] == pytest.approx(e0 * (r + a), rel=1e-4)
+    assert run.locked, run.reason
+
+
 def test_prefilter_pole_makes_the_loop_overshoot():
     # A first-order loop never overshoots; a pre-filter pole below its crossover makes it ring
     plain = model.run_loop(ideal(400.0), 2e9, 0.40)
@@ -203,12 +268,14 @@ def test_lock_points_and_their_slopes():
 # Outer loop's phase margin
 
 
-def margin_closed_form(kc, prefilter_hz, fin):
-    """L = K/s / (1 + s/wp) exp(-s T): crossover from |L| = 1, margin 90 - atan(wc/wp) - wc T degrees."""
+def margin_closed_form(kc, prefilter_hz, fin, rz=0.0):
+    """L = K (1 + s Rz Cf)/s / (1 + s/wp) exp(-s T): crossover from |L| = 1, margin
+    90 + atan(wc Rz Cf) - atan(wc/wp) - wc T degrees."""
     gain = kc * cases.VDD / RC
     wp = 2 * math.pi * prefilter_hz
-    wc = brentq(lambda w: gain / (w * math.hypot(1.0, w / wp)) - 1.0, 1.0, 1e12)
-    return 90.0 - math.degrees(math.atan(wc / wp) + wc / fin), wc / (2 * math.pi)
+    wz = rz * cases.CF
+    wc = brentq(lambda w: gain * math.hypot(1.0, w * wz) / (w * math.hypot(1.0, w / wp)) - 1.0, 1.0, 1e12)
+    return 90.0 - math.degrees(math.atan(wc / wp) - math.atan(wc * wz) + wc / fin), wc / (2 * math.pi)
 
 
 @pytest.mark.parametrize("prefilter_hz", [3e6, 1e7])
@@ -224,6 +291,20 @@ def test_pm_outer_against_the_closed_form(prefilter_hz):
         assert margin["crossover_hz"] == pytest.approx(crossover, rel=1e-3)
     # The steeper 2 GHz curve crosses higher and keeps less margin
     assert margins[2]["pm_deg"] < margins[0]["pm_deg"]
+
+
+def test_pm_outer_with_rz_against_the_closed_form():
+    # The zero at 1/(2 pi Rz Cf) = 22 MHz lends phase at the 2 GHz points' crossover
+    rz, prefilter_hz = 1.2e3, 1e8
+    chain = cases.straight(200.0, fins=(0.8e9,)) + cases.straight(400.0, fins=(2e9,))
+    margins = model.pm_outer(cases.params(chain, prefilter=prefilter_hz, rz=rz))
+    plain = model.pm_outer(cases.params(chain, prefilter=prefilter_hz))
+    for margin, before in zip(margins, plain):
+        kc = 2.0 if margin["fin"] == 0.8e9 else 4.0
+        pm, crossover = margin_closed_form(kc, prefilter_hz, margin["fin"], rz)
+        assert margin["pm_deg"] == pytest.approx(pm, abs=0.1)
+        assert margin["crossover_hz"] == pytest.approx(crossover, rel=1e-3)
+        assert margin["pm_deg"] > before["pm_deg"]
 
 
 def test_pm_outer_sees_the_amplifier_second_pole():
@@ -301,6 +382,7 @@ def write(tmp_path, data, name="params.json"):
 def test_the_tt_case_loads(tmp_path):
     params = model.load_params(ROOT / "tests" / "cases" / "model_tt.json")
     assert params["corner"]["name"] == "tt"
+    assert params["integrator"]["rz_ohm"] == cases.RZ_TT
     # The committed file is what tt_like() writes
     assert json.loads((ROOT / "tests" / "cases" / "model_tt.json").read_text()) == json.loads(json.dumps(cases.tt_like()))
     assert model.load_params(write(tmp_path, cases.tt_like()))["chain"][0]["fin_hz"] == 0.8e9
@@ -314,6 +396,7 @@ def test_the_tt_case_loads(tmp_path):
         ("corner", "vdd"),
         ("integrator", "cf_f"),
         ("integrator", "prefilter_pole_hz"),
+        ("integrator", "rz_ohm"),
         ("amplifier", "unity_hz"),
         ("dac",),
         ("chain", 0, "duty_n_pct"),
@@ -353,6 +436,8 @@ def test_nan_in_the_file_fails(tmp_path):
     [
         (lambda d: d["chain"][0]["duty_p_pct"].__setitem__(3, float("nan")), "duty_p_pct"),
         (lambda d: d["integrator"].__setitem__("rs_ohm", float("inf")), "rs_ohm"),
+        (lambda d: d["integrator"].__setitem__("rz_ohm", -1.0), "rz_ohm"),
+        (lambda d: d["integrator"].__setitem__("rz_ohm", "1200"), "rz_ohm"),
         (lambda d: d["amplifier"].__setitem__("gain_db", "75"), "gain_db"),
         (lambda d: d["dac"].__setitem__("step_pct", True), "step_pct"),
         (lambda d: d["chain"][0]["duty_n_pct"].pop(), "duty_n_pct"),

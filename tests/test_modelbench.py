@@ -11,6 +11,8 @@ FREQUENCY = np.logspace(0, 10, 201)
 RC = 141.5e-9
 RS = 20.0e3
 POLE = 85e6
+RZ = 1.18e3
+CF_BRANCH = 5.08e-12
 
 
 def integrator(frequency, rc=RC, pole=POLE, leak=None):
@@ -23,6 +25,11 @@ def integrator(frequency, rc=RC, pole=POLE, leak=None):
 def string(frequency, rs=RS, pole=POLE):
     s = 2j * np.pi * frequency
     return 1.0 / (rs * (1.0 + s / (2 * np.pi * pole)))
+
+
+def branch(frequency, rz=RZ, cf=CF_BRANCH):
+    """Z_f = V(VC) / I(Cf branch) of Rz in series with Cf."""
+    return rz + 1.0 / (2j * np.pi * frequency * cf)
 
 
 def amplifier(frequency, gain_db=63.0, first=16e3, second=8e6):
@@ -123,6 +130,54 @@ def test_string_that_never_falls_fails():
         extract.prefilter_pole(frequency, y, RS)
 
 
+# Feedback branch Rz + 1/(s Cf)
+
+
+def test_feedback_branch_is_read_back():
+    rz, cf = extract.feedback_branch(FREQUENCY, branch(FREQUENCY))
+    assert rz == pytest.approx(RZ, rel=1e-9)
+    assert cf == pytest.approx(CF_BRANCH, rel=1e-9)
+
+
+def test_feedback_branch_twice_the_resistor_is_twice_rz():
+    rz, cf = extract.feedback_branch(FREQUENCY, branch(FREQUENCY, rz=2 * RZ, cf=CF_BRANCH / 2))
+    assert rz == pytest.approx(2 * RZ, rel=1e-9)
+    assert cf == pytest.approx(CF_BRANCH / 2, rel=1e-9)
+
+
+def test_feedback_branch_without_a_positive_resistor_fails():
+    with pytest.raises(extract.ExtractError, match="not a positive series resistance"):
+        extract.feedback_branch(FREQUENCY, branch(FREQUENCY, rz=-RZ))
+    with pytest.raises(extract.ExtractError, match="not a positive series resistance"):
+        extract.feedback_branch(FREQUENCY, branch(FREQUENCY, rz=0.0))
+
+
+def test_feedback_branch_with_a_reversed_probe_fails():
+    with pytest.raises(extract.ExtractError, match="feedback branch"):
+        extract.feedback_branch(FREQUENCY, -branch(FREQUENCY))
+    # Rz right but Im reversed: an inductor is no capacitor
+    with pytest.raises(extract.ExtractError, match="not a capacitor"):
+        extract.feedback_branch(FREQUENCY, np.conj(branch(FREQUENCY)))
+
+
+def test_feedback_branch_that_is_not_flat_fails():
+    # 1 pF across Rz: Re(Z_f) = Rz / (1 + (w Rz C)^2) falls to Rz / 2 at 135 MHz, 35 % low at 100 MHz
+    s = 2j * np.pi * FREQUENCY
+    shunted = 1.0 / (1.0 / RZ + s * 1e-12) + 1.0 / (s * CF_BRANCH)
+    with pytest.raises(extract.ExtractError, match=r"Re\(Z_f\) moves"):
+        extract.feedback_branch(FREQUENCY, shunted)
+
+
+def test_feedback_branch_garbled_input_fails():
+    impedance = branch(FREQUENCY)
+    impedance[170] = np.nan
+    with pytest.raises(extract.ExtractError, match="not finite"):
+        extract.feedback_branch(FREQUENCY, impedance)
+    frequency = np.logspace(0, 5, 51)
+    with pytest.raises(extract.ExtractError, match="points between"):
+        extract.feedback_branch(frequency, branch(frequency))
+
+
 # Amplifier
 
 
@@ -170,7 +225,7 @@ def test_amplifier_that_never_falls_below_unity_fails():
 # The integ bench's record
 
 
-def write_integ(path, vc=0.6315, vref=0.6315, vca=0.6316, vrefa=0.6315, sign=1.0, plots=2):
+def write_integ(path, vc=0.6315, vref=0.6315, vca=0.6316, vrefa=0.6315, sign=1.0, plots=2, impedance=None):
     """An integ.raw as the deck writes it: an operating point, then one AC run."""
     parts = []
     op = path.parent / "op.raw"
@@ -192,8 +247,11 @@ def write_integ(path, vc=0.6315, vref=0.6315, vca=0.6316, vrefa=0.6315, sign=1.0
             amplifier(FREQUENCY) * (inp - inm),
             inp,
             inm,
+            1.0 + 0j * FREQUENCY,
+            1.0 / (branch(FREQUENCY) if impedance is None else impedance),
         ]
-        names = ["frequency", "v(vc)", "v(sensep)", "v(sensen)", "v(sensep2)", "i(vhm)", "v(vca)", "v(inp)", "v(inm)"]
+        names = ["frequency", "v(vc)", "v(sensep)", "v(sensen)", "v(sensep2)", "i(vhm)", "v(vca)", "v(inp)", "v(inm)",
+                 "v(vcz)", "i(vzcf)"]
         raw.write(ac, names, columns, plotname="AC Analysis")
         parts.append(ac.read_bytes())
     path.write_bytes(b"".join(parts))
@@ -208,6 +266,14 @@ def test_integ_record_gives_every_parameter(tmp_path):
     assert found["integrator"]["prefilter_pole_hz"] == pytest.approx(POLE, rel=0.01)
     assert found["amplifier"]["gain_db"] == pytest.approx(63.0, abs=0.01)
     assert found["amplifier"]["pole_hz"] == pytest.approx(16e3, rel=0.01)
+    assert found["integrator"]["rz_ohm"] == pytest.approx(RZ, rel=1e-9)
+    assert found["cf_branch_f"] == pytest.approx(CF_BRANCH, rel=1e-9)
+
+
+def test_integ_record_with_a_reversed_branch_probe_fails(tmp_path):
+    path = write_integ(tmp_path / "integ.raw", impedance=-branch(FREQUENCY))
+    with pytest.raises(extract.ExtractError, match="feedback branch"):
+        extract.integ_parameters(*extract.integ_record(path))
 
 
 def test_integ_record_with_vc_off_vref_fails(tmp_path):

@@ -98,26 +98,26 @@ C {sg13g2_pr/cap_cmim.sym} 320 200 0 0 {name=CPN model=cap_cmim w=14.6e-6 l=14.6
 C {lab_pin.sym} 320 170 0 0 {name=l51 lab=NMID}
 C {lab_pin.sym} 320 230 0 1 {name=l52 lab=VSS}
 T {matched to CPP} 360 235 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 640 200 0 0 {name=CF model=cap_cmim w=15.8e-6 l=15.8e-6 m=16 spiceprefix=X}
-C {lab_pin.sym} 640 170 0 0 {name=l53 lab=SNM}
+C {sg13g2_pr/cap_cmim.sym} 640 200 0 0 {name=CF model=cap_cmim w=14.5e-6 l=14.5e-6 m=16 spiceprefix=X}
+C {lab_pin.sym} 640 170 0 0 {name=l53 lab=CFX}
 C {lab_pin.sym} 640 230 0 1 {name=l54 lab=VC}
-T {Cf 6 pF in 16 units of 15.8 um, checkerboarded with Cg in the layout: Rs Cf = 123 ns sets tau = Rs Cf / (VDD G) from 35 ns (2 GHz, G 2.9 /V) to 68 ns (0.8 GHz, 60 %, G 1.5 /V) at tt; see the loop analysis} 680 235 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 960 200 0 0 {name=CG model=cap_cmim w=15.8e-6 l=15.8e-6 m=16 spiceprefix=X}
-C {lab_pin.sym} 960 170 0 0 {name=l55 lab=SNP}
+T {Cf 5.1 pF in 16 units of 14.5 um, checkerboarded with Cg in the layout: Rs Cf = 102 ns at tt; see the loop analysis} 680 235 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 960 200 0 0 {name=CG model=cap_cmim w=14.5e-6 l=14.5e-6 m=16 spiceprefix=X}
+C {lab_pin.sym} 960 170 0 0 {name=l55 lab=CGX}
 C {lab_pin.sym} 960 230 0 1 {name=l56 lab=VSS}
 T {matched to CF} 1000 235 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 200 0 0 {name=MTN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 200 0 0 {name=MTN l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 170 0 1 {name=l57 lab=VC}
 C {lab_pin.sym} 1260 200 0 0 {name=l58 lab=ENB}
 C {lab_pin.sym} 1300 230 0 1 {name=l59 lab=VREF}
 C {lab_pin.sym} 1300 200 0 1 {name=l60 lab=VSS}
 T {tie VC to the converter's reference VREF, the chains' balance point, while EN is low} 1320 235 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 200 0 0 {name=MTP l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 200 0 0 {name=MTP l=0.13u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 230 0 1 {name=l61 lab=VC}
 C {lab_pin.sym} 1580 200 0 0 {name=l62 lab=END}
 C {lab_pin.sym} 1620 170 0 1 {name=l63 lab=VREF}
 C {lab_pin.sym} 1620 200 0 1 {name=l64 lab=VDD}
-T {PMOS half of the gate; both halves wide, about 1 kohm, since the amplifier's turn-on current flows through them for the first 3 ns} 1640 235 0 0 0.15 0.15 {}
+T {PMOS half of the gate; both halves wide, about 0.5 kohm, since the amplifier's turn-on current flows through them for the first 3 ns and vc_start is read 2 ns after EN} 1640 235 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1920 200 0 0 {name=MIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1940 230 0 1 {name=l65 lab=ENB}
 C {lab_pin.sym} 1900 200 0 0 {name=l66 lab=ENR}
@@ -155,25 +155,31 @@ C {lab_pin.sym} 2540 500 0 0 {name=l133 lab=ENB}
 C {lab_pin.sym} 2580 530 0 1 {name=l134 lab=SNP}
 C {lab_pin.sym} 2580 500 0 1 {name=l135 lab=VSS}
 T {ties SN- to SN+ while the loop is held, so that the integrator starts from a balanced input: without it VC stepped by (Dn - Dp) VDD / 3 at release. Wide, about 1 kohm: the two sense strings drive up to 27 uA through it when the outputs are stuck, and at 1u the amplifier's inputs sat 0.1 V apart at EN} 2600 535 0 0 0.15 0.15 {}
-T {Outer loop at tt (chain gains G from the chain bench, poles from the pm bench and the sizes here).
-Integrator: VC = (V(CKN_OUT) - V(CKP_OUT)) / (s Rs Cf), so the loop gain is VDD G / (s Rs Cf) and crossover
-fc = VDD G / (2 pi Rs Cf): 4.5 MHz at the steepest lock point (2 GHz, 40 %), 2.3 MHz at the flattest (0.8 GHz, 60 %).
-Phase that the poles inside the loop cost at 4.5 MHz: amplifier (Cf loop crossing at 14.2 MHz, 67 deg) about 18 deg,
-pre-filter (5.2 kohm with Cp, 97 MHz) 2.7 deg, foot diodes (3.3 kohm with 0.45 pF, 106 MHz) 2.4 deg, MA gate
-(12.5 kohm with 0.1 pF, 127 MHz) 2.0 deg, chain and driver delay (0.3 ns) 0.5 deg: 26 deg, PM about 64 deg.
-There is no other capacitor on VC. At slow the 2 GHz chain gain is about six times that at tt (1700 points/V),
-fc moves near the amplifier's crossing and the margin is gone: the loop there is the open item.
-Loop delay t_d, from VC to the sensed duty at the amplifier's inputs, as the sum of the lags on that path:
-converter, VC to each foot current at VREF (converter bench, schematic, lag_vgc_ns and lag_vgf_ns, CI run of 1efe688): 4.92 and 3.92 ns at tt,
-5.89 and 3.78 slow, 5.07 and 4.16 fast, 6.44 and 4.91 at the hot crossing (ss, 1.08 V, 105 C); Dp - Dn follows
-both gates, so their mean counts: 4.42, 4.83, 4.62 and 5.68 ns. Chain and drivers: 0.3 ns through the path and
-half a 2 GHz period before a cycle's duty is whole, 0.55 ns (est. 0.75 ns at slow and hot). Pre-filter,
-1 / (2 pi fp) with fp from the model's block benches: 1.87 ns at tt, 1.83 at slow and fast (est. 1.85 hot).
-t_d is 6.8 ns at tt, 7.4 slow, 7.0 fast and 8.3 at the hot crossing. The amplifier's own lag (its Cf loop
-crossing near 14 MHz) is not part of t_d; pm_outer holds it.
-A first-order loop through a lag t_d rings once its time constant falls under e t_d (2.7 t_d); the rule
-tau >= 3.3 t_d keeps a fifth over that bound: 3.3 x 8.3 = 27.4 ns at the highest-gain 2 GHz lock point at every
-corner (row loop_tau), and tau <= 60 ns at the lowest keeps lock within 200 ns. The loop bench (schematic, CI run of 1efe688) fits 23.2 ns at tt
-and 29.1 ns at fast, 2 GHz, 40 % in (3.4 and 4.2 t_d of their own corner), half of Rs Cf / (VDD kc) = 41.5 ns that
-the model's parameters give at tt (kc = d(Dp - Dn)/dVC from the chain bench); the difference is not explained yet,
-so the row is judged on the loop bench. Scaled by kc VDD, slow's 12.3 /V gives est. 5.9 ns, 0.8 t_d: the relaxation.} -400 -700 0 0 0.15 0.15 {}
+C {sg13g2_pr/rsil.sym} 0 800 0 0 {name=RZF w=0.5e-6 l=86e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 770 0 0 {name=l136 lab=SNM}
+C {lab_pin.sym} 0 830 0 1 {name=l137 lab=CFX}
+T {Rz 1.2 kohm in series with Cf: the integrator's zero at 1 / (2 pi Rz Cf), 26 MHz, lends the outer loop its phase where the chain gain is steepest; on this side of Cf it also keeps the capacitor array's drops off SN-} 40 835 0 0 0.15 0.15 {}
+C {sg13g2_pr/rsil.sym} 320 800 0 0 {name=RZG w=0.5e-6 l=86e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 320 770 0 0 {name=l138 lab=SNP}
+C {lab_pin.sym} 320 830 0 1 {name=l139 lab=CGX}
+T {matched to RZF: Rz + 1/(s Cg) from SN+ equals Rz + 1/(s Cf) from SN-, so VC = (V(CKN_OUT) - V(CKP_OUT)) (Rz + 1/(s Cf)) / Rs exactly} 360 835 0 0 0.15 0.15 {}
+T {Outer loop (chain gains G = d(Dp - Dn)/dVC from the chain bench; the rest from AC runs of the core with VC held at the
+lock point, sense ends driven differentially, schematic and extracted core, outside CI).
+Integrator: VC = (V(CKN_OUT) - V(CKP_OUT)) (Rz + 1/(s Cf)) / Rs, so the loop gain is VDD G (1 + s Rz Cf) / (s Rs Cf).
+Its integral crossover VDD G / (2 pi Rs Cf) spreads about 4.9 times over the crossings that the ranges allow, since
+rsil's 3100 ppm/K and the passives' corners move Rs Cf by 2.4 times and the chain gain moves 2.5 times: 12 MHz at ss,
+-40 C, 1.08 V with bcs passives, 0.8 GHz, 40 % in (G 5.2 /V, Rs Cf 74 ns), 5 MHz at tt, 2 GHz, 40 %, and 2.4 MHz at
+ff, 105 C, 1.32 V with wcs passives, 2 GHz, 40 % (G 2.0 /V, Rs Cf 175 ns).
+Phase inside the loop at the highest crossover: the converter's lag from VC to the foot currents (4.5 to 7 ns, the
+foot diodes and the pair's far side through RD) about 25 deg, the amplifier with Cf (unity near 26 MHz) about 20 deg,
+the pre-filter 7 deg, chain and half a period 4 deg; the zero of Rz Cf at 26 MHz gives back about 25 deg, and
+placing Rz on the SN side keeps the array's drops (CFX to CGX 328 fF) off the amplifier's inputs. The margin there is
+about 48 deg on the extracted core (AC), and the transistor loop rings down and locks.
+At the lowest crossover Rs Cf / (VDD G) is about 60 ns, so the loop locks in about 2.6 of it after EN, later for the
+output that settles away from 50 % with the common error. A larger 1 / (Rs Cf) speeds that end and rings the steep
+end into a limit cycle (design-failures page): the spread, not the margin, is what bounds both.
+Loop delay t_d, from VC to the sensed duty (the converter's mean lag, chain and half a 2 GHz period, pre-filter):
+6.8, 7.4, 7.0 and 8.3 ns at tt, slow, fast and the hot crossing (converter bench, schematic, CI run of 1efe688,
+with CDA and CDB at 0.34 pF; at 0.15 pF the converter's lag is about 1 ns shorter). A first-order loop through a lag
+rings once its time constant falls under e t_d; the row loop_tau asks tau >= 3.3 t_d = 27.4 ns at the 2 GHz lock
+points and tau <= 60 ns.} -400 -700 0 0 0.15 0.15 {}

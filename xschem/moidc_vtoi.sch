@@ -162,11 +162,11 @@ C {lab_pin.sym} 580 1400 0 0 {name=l193 lab=VGC}
 C {lab_pin.sym} 620 1430 0 0 {name=l194 lab=VSS}
 C {lab_pin.sym} 620 1400 0 0 {name=l195 lab=VSS}
 T {matched to MFA} 640 1450 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 1400 0 0 {name=CDA model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 1400 0 0 {name=CDA model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 1370 0 0 {name=l196 lab=VGF}
 C {lab_pin.sym} 1000 1430 0 0 {name=l197 lab=VSS}
-T {0.34 pF: halves the kick-back; pole with the diode near 140 MHz} 1040 1450 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 1400 0 0 {name=CDB model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
+T {0.15 pF: takes part of the feet's kick-back; a larger one (0.34 pF) added 1.1 ns to the converter's lag} 1040 1450 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 1400 0 0 {name=CDB model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 1370 0 0 {name=l198 lab=VGC}
 C {lab_pin.sym} 1400 1430 0 0 {name=l199 lab=VSS}
 T {matched to CDA} 1440 1450 0 0 0.15 0.15 {}

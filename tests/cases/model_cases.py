@@ -15,6 +15,9 @@ VDD = 1.2
 VREF = 0.6315
 RS = 2.07e4
 CF = 6.0e-12
+# Rz of tt_like(): the series resistor of the integrator's feedback branch as drawn; the other builders default to
+# a plain integrator (Rz = 0)
+RZ_TT = 1.2e3
 GRID_STEP = 0.05
 FINS = (0.8e9, 1.2e9, 1.6e9, 2e9)
 # Far-away poles: an amplifier of 200 dB, unity at 950 GHz and its second pole 3x above, no pre-filter
@@ -28,13 +31,13 @@ def grid(step=GRID_STEP, vdd=VDD):
 
 
 def params(chain, rs=RS, cf=CF, prefilter=IDEAL_PREFILTER_HZ, amplifier=None, step=0.103, vref=VREF, vdd=VDD,
-           source="test case"):
+           source="test case", rz=0.0):
     return {
         "source": source,
         "corner": {"name": "tt", "process": "tt", "vdd": vdd, "temp": 27.0},
         "vref_v": vref,
         "chain": chain,
-        "integrator": {"rs_ohm": rs, "cf_f": cf, "prefilter_pole_hz": prefilter},
+        "integrator": {"rs_ohm": rs, "cf_f": cf, "prefilter_pole_hz": prefilter, "rz_ohm": rz},
         "amplifier": dict(IDEAL_AMPLIFIER if amplifier is None else amplifier),
         "dac": {"step_pct": step},
     }
@@ -59,7 +62,7 @@ def tt_like():
 
     It gives the README's tt chain figures: D(CKP_OUT) 23.9 % at 0.3 V and 100 % at VDD - 0.25 V (0.8 GHz, 50 % in),
     300 points/V at the 2 GHz, 40 % lock point and a gain spread of about 2; common error -0.06 % at 0.8 GHz and
-    -0.19 % at 2 GHz.
+    -0.19 % at 2 GHz. The integrator holds Rz = RZ_TT in series with Cf.
     """
     vc = np.asarray(grid())
     shift = 186e-12 * np.sinh((vc - VREF) / 0.25)
@@ -74,6 +77,7 @@ def tt_like():
     return params(
         chain,
         prefilter=9.7e7,
+        rz=RZ_TT,
         amplifier={"gain_db": 75.0, "pole_hz": 2.73e3, "unity_hz": 1.4e7},
         source="test case tests/cases/model_cases.py tt_like(): curves shaped after the README's tt chain figures, "
                "not a bench output",

@@ -476,3 +476,36 @@ against 12 mV sigma, six seeds at tt). Not landed: with the converter candidate 
 the mirror gates by about 0.2 V, and the converter's sum then reads 12.3 % at tt and 24.3 % at slow (converter
 bench on both changes together); the converter's fold and the feet have to be sized together before the core is
 redrawn with the new columns.
+
+## The loop at the crossings of passives against transistors (loop bench on the extracted core, outside CI)
+On the drawn core extracted, ss devices at 1.08 V and -40 C with bcs passives, 0.8 GHz, 40 % in, the loop did not
+lock: both outputs swung by 8.6 points with a period of about 80 ns (overshoot 8.2 points, locked = 0). Ff devices
+at 1.32 V and 105 C with wcs passives, 2 GHz, 40 % in, locked late: CKN_OUT last left the band 225 ns after EN.
+Cause: the outer loop's crossover VDD G / (2 pi Rs Cf) spreads about 4.9 times between those two crossings (rsil's
+3100 ppm/K and the passives' corners move Rs Cf 2.4 times, the chain gain moves 2.5 times). At the steep end it rose
+to 8.4 MHz, where the amplifier's Cf loop (unity 14 MHz, slowed further by the drawn SN- and SN+ wiring, 750 fF each
+with 413 fF between them) and the converter's 5 to 7 ns lag left a margin of 25 deg and a gain margin of 2 dB (AC
+runs of the core with VC held at the lock point and the chain bench's gain). At the flat end Rs Cf / (VDD G) is
+80 ns, and CKN_OUT, which settles 0.37 % high with the common error, enters the band last.
+Fix: the amplifier's FIRST node lost its 120 um2 of M5 gate (M3 to M5 at L 1 um, M5 four 4 um units) and CC went
+from 1.18 to 0.6 pF with a 4.2 kohm nulling resistor, so the Cf loop crosses at 24 to 28 MHz with 58 to 64 deg at
+the same power (pm bench, schematic wire loads now taken from the extraction); a matched 1.2 kohm rsil Rz in series
+with Cf and with Cg puts a zero at 26 MHz into the integrator and, on the SN side of the capacitors, keeps the array's
+drops off SN- and SN+ (SN- to SN+ 413 fF to 70 fF); Cf and Cg went to 5.1 pF (14.5 um units), 1.19 times the loop
+gain; CDA and CDB went to 0.15 pF (1.1 ns less converter lag). The 0.8 GHz crossing now locks on the extracted core
+and rings down (overshoot 8 points); the 2 GHz crossing enters the band at 216 ns, still over 200 ns.
+Attempts on the 2 GHz crossing, each on the extracted core with the amplifier and Rz above (loop bench, judged
+window 6 tau after EN so that a late lock is read): 1. Cf at 14.5 um units as landed: 216 ns (CKP_OUT 168 ns).
+2. Cf at 13.5 um units, 1.37 times the gain: 187 ns, but the 0.8 GHz crossing rang with 13.5 points of overshoot
+and its window crept (locked = 0). 3. The same with CDA and CDB removed and 0.1 pF across the converter's
+degeneration RD (converter lag 4.7 ns): 171 ns, but the 0.8 GHz crossing oscillated (overshoot 32 points). The two
+ends pull against each other while the loop gain spreads 4.9 times; the common error of the fast crossing
+(+0.37 %) costs CKN_OUT about 45 ns of the lock time. The row stays unmet with its best figure
+(signoff/pending, moidc_crossings:spec:xcore_lock_2g).
+
+## vc_start over its row with the faster amplifier (loop bench, schematic, tt and fast)
+With the faster amplifier VC read 21 mV from VREF at tt and 23 mV at fast, 2 ns after EN, against 20 mV: while
+VC is still tied to VREF the output stage, now quicker to turn on, sank current through the tie and drew VREF down
+(15 mV in 2 ns on CREF). A stronger enable inverter changed it by under 1 mV, and six M4 units in M5 made it worse
+(24.8 mV at fast). Fix: M5 as four M4 units, so that it sinks less than M6 sources at turn-on, and the tie switches
+twice as wide (about 0.5 kohm): 13.3 and 16.6 mV at tt and fast.
