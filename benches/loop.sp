@@ -15,7 +15,7 @@ MOIDC loop: lock and locked duty of both outputs
 .param tjudge={fin < 1.4e9 ? 330n : 192n}
 * largest step: 5 ps at 2 GHz, where halving it to 2.5 ps moved each locked duty by 0.004 points and the lock
 * time by 0.5 ns (tt, 40 % in), at 1.7 times the speed; 6.25 ps at 0.8 GHz, where a longer step was no faster
-.param per={1/fin} tstop={ten + tjudge + 205/fin} tmax={fin < 1.4e9 ? per/200 : per/100}
+.param per={1/fin} tstop={ten+tjudge+205/fin} tmax={fin < 1.4e9 ? per/200 : per/100}
 .param mag={abs(code)}
 .param b3={floor(mag/8)} b2={floor(mag/4) - 2*floor(mag/8)}
 .param b1={floor(mag/2) - 2*floor(mag/4)} b0={mag - 2*floor(mag/2)}

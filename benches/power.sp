@@ -9,7 +9,7 @@ MOIDC power per block: the loop bench with one supply source for each block
 * the loop bench's conditions and record, its judged window included (benches/loop.sp)
 .param vdd=1.2 fin=2e9 din=0.40 code=0
 .param ten=20n tedge=30p ibias=10u cload=40f
-.param tjudge={fin < 1.4e9 ? 432n : 192n}
+.param tjudge={fin < 1.4e9 ? 330n : 192n}
 .param per={1/fin} tstop={ten + tjudge + 205/fin} tmax={fin < 1.4e9 ? per/200 : per/100}
 
 * sources

@@ -11,7 +11,7 @@ MOIDC start-up: supply, bias and clock from zero, no initial condition, EN low f
 * EN stays low for ten after the clock starts (the datasheet's start-up time), and the judged window is the loop
 * bench's own (192 ns after EN at 2 GHz, 200 cycles)
 .param tramp=10n ten=300n tedge=30p ibias=10u cload=40f
-.param tjudge={fin < 1.4e9 ? 432n : 192n}
+.param tjudge={fin < 1.4e9 ? 330n : 192n}
 .param per={1/fin} tstop={ten + tjudge + 205/fin} tmax={fin < 1.4e9 ? per/200 : per/100}
 .param mag={abs(code)}
 .param b3={floor(mag/8)} b2={floor(mag/4) - 2*floor(mag/8)}

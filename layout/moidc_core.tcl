@@ -304,7 +304,7 @@ load moidc_opamp -force
 channel {INP INN OUT IB EN TAIL MIRROR FIRST SRCN SRCP ENB ZERO Z1 Z2 VSS VDD} 16
 set x 1.0
 foreach m {
-    {M3 nmos 4 1 1 MIRROR MIRROR VSS} {M4 nmos 4 1 1 FIRST MIRROR VSS} {M5 nmos 16 1 4 OUT FIRST SRCN}
+    {M3 nmos 8 3 1 MIRROR MIRROR VSS} {M4 nmos 8 3 1 FIRST MIRROR VSS} {M5 nmos 16 1 4 OUT FIRST SRCN}
     {MSN nmos 8 0.13 2 SRCN EN VSS} {MPARK nmos 0.5 0.13 1 FIRST ENB MIRROR} {MIN nmos 0.5 0.13 1 ENB EN VSS}} {
     set x [mos {*}[lrange $m 0 4] $x {*}[lrange $m 5 end]]
 }
@@ -330,7 +330,7 @@ foreach {name a b} {RZ1 ZERO Z1 RZ2 Z1 Z2 RZ3 Z2 OUT} {
 }
 set cell(opamp,top) [expr {15.0 + 100 + 0.9}]
 set width $rx
-cap CC 20 [expr {$nend + 1.0}] [expr {$rail + 3.7}] FIRST ZERO
+cap CC 23 [expr {$nend + 1.0}] [expr {$rail + 3.7}] FIRST ZERO
 close_rows $nend $rowend $width
 channel_pins {INP INN OUT IB EN} $nend
 keep opamp $width

@@ -563,7 +563,7 @@ def loop_deck_times(fin):
     deck = open(os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches", "loop.sp")).read()
     params = "\n".join(line for line in deck.splitlines() if line.lower().startswith(".param"))
     judge = re.search(r"^\.param tjudge=\{fin < (\S+) \? (\S+) : (\S+)\}$", params, re.MULTILINE)
-    stop = re.search(r"\btstop=\{ten \+ tjudge \+ (\d+)/fin\}", params)
+    stop = re.search(r"\btstop=\{ten ?\+ ?tjudge ?\+ ?(\d+)/fin\}", params)
     enable = re.search(r"\bten=(\S+)", params)
     assert judge and stop and enable, "loop.sp lacks the tjudge, tstop or ten parameter"
     tjudge = spice_number(judge.group(2) if fin < spice_number(judge.group(1)) else judge.group(3))

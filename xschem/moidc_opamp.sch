@@ -36,13 +36,13 @@ C {lab_pin.sym} 940 -400 0 0 {name=l14 lab=INP}
 C {lab_pin.sym} 980 -430 0 1 {name=l15 lab=TAIL}
 C {lab_pin.sym} 980 -400 0 1 {name=l16 lab=VDD}
 T {matched to M1} 1000 -365 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=M3 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=M3 l=3u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 1 {name=l17 lab=MIRROR}
 C {lab_pin.sym} -20 -200 0 0 {name=l18 lab=MIRROR}
 C {lab_pin.sym} 20 -170 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 20 -200 0 1 {name=l20 lab=VSS}
-T {load mirror: L 1u, so that FIRST carries little gate; the gain stays near 90 dB in all} 40 -165 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 -200 0 0 {name=M4 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {load mirror: 24 um2 each, since its mismatch sets most of the untrimmed offset (4 um2 read 0.86 % at 3 sigma against 0.6); L 3u for first-stage gain} 40 -165 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 -200 0 0 {name=M4 l=3u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 -230 0 1 {name=l21 lab=FIRST}
 C {lab_pin.sym} 300 -200 0 0 {name=l22 lab=MIRROR}
 C {lab_pin.sym} 340 -170 0 1 {name=l23 lab=VSS}
@@ -53,7 +53,7 @@ C {lab_pin.sym} 660 -230 0 1 {name=l25 lab=OUT}
 C {lab_pin.sym} 620 -200 0 0 {name=l26 lab=FIRST}
 C {lab_pin.sym} 660 -170 0 1 {name=l27 lab=SRCN}
 C {lab_pin.sym} 660 -200 0 1 {name=l28 lab=VSS}
-T {output NMOS: four M4 units at the same L, 40 uA at the mirror voltage against M6's 60 uA, so that while VC is still tied the turn-on step does not pull VREF down (five units read vc_start 21.7 mV at fast); 16 um2 of gate on FIRST (120 at L 3u) keeps the output pole well above the Cf loop's unity} 680 -165 0 0 0.15 0.15 {}
+T {output NMOS: 16u/1u in four fingers, at M4's current per square near 60 uA, so FIRST sits near the mirror voltage; 16 um2 of gate on FIRST (120 um2 as five M4 units) keeps the output pole well above the Cf loop's unity; 20u/1u pulled VREF down at turn-on while VC was still tied (vc_start 21.7 mV at fast)} 680 -165 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 -200 0 0 {name=M6 l=2u w=96u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 -170 0 1 {name=l29 lab=OUT}
 C {lab_pin.sym} 940 -200 0 0 {name=l30 lab=IB}
@@ -90,10 +90,10 @@ C {lab_pin.sym} -20 200 0 0 {name=l50 lab=EN}
 C {lab_pin.sym} 20 230 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 20 200 0 1 {name=l52 lab=VSS}
 T {enable inverter} 40 235 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 320 200 0 0 {name=CC model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 320 200 0 0 {name=CC model=cap_cmim w=23e-6 l=23e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 320 170 0 0 {name=l53 lab=FIRST}
 C {lab_pin.sym} 320 230 0 1 {name=l54 lab=ZERO}
-T {Miller cap 0.6 pF: the Cf loop crosses unity near 28 MHz with 68, 70, 64 deg at tt, slow, fast (pm bench, schematic)} 360 235 0 0 0.15 0.15 {}
+T {Miller cap 0.79 pF: the Cf loop crosses unity near 20 MHz with 67, 69, 63 deg at tt, slow, fast (pm bench, schematic, drawn wire loads); at 0.6 pF the mirror's pole left 50 deg at fast} 360 235 0 0 0.15 0.15 {}
 C {sg13g2_pr/rsil.sym} 640 200 0 0 {name=RZ1 w=0.5e-6 l=100e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 640 170 0 0 {name=l55 lab=ZERO}
 C {lab_pin.sym} 640 230 0 1 {name=l56 lab=Z1}
@@ -104,6 +104,6 @@ C {lab_pin.sym} 960 230 0 1 {name=l58 lab=Z2}
 C {sg13g2_pr/rsil.sym} 1280 200 0 0 {name=RZ3 w=0.5e-6 l=100e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1280 170 0 0 {name=l59 lab=Z2}
 C {lab_pin.sym} 1280 230 0 1 {name=l60 lab=OUT}
-T {The amplifier with Cf crosses unity near 28 MHz (pm bench, schematic), six times the outer loop's crossover at
-tt and twice its highest, at ss, -40 C with bcs passives, 0.8 GHz. Its output carries the converter's gate through
+T {The amplifier with Cf crosses unity near 20 MHz (pm bench, schematic), four times the outer loop's crossover at
+tt and well above its highest, at ss, -40 C with bcs passives, 0.8 GHz. Its output carries the converter's gate through
 12.5 kohm and the 4 uA current sources, with no DC load.} -400 -560 0 0 0.15 0.15 {}

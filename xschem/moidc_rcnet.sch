@@ -171,10 +171,10 @@ rsil's 3100 ppm/K and the passives' corners move Rs Cf by 2.4 times and the chai
 -40 C, 1.08 V with bcs passives, 0.8 GHz, 40 % in (G 5.2 /V, Rs Cf 74 ns), 5 MHz at tt, 2 GHz, 40 %, and 2.4 MHz at
 ff, 105 C, 1.32 V with wcs passives, 2 GHz, 40 % (G 2.0 /V, Rs Cf 175 ns).
 Phase inside the loop at the highest crossover: the converter's lag from VC to the foot currents (4.5 to 7 ns, the
-foot diodes and the pair's far side through RD) about 25 deg, the amplifier with Cf (unity near 26 MHz) about 20 deg,
+foot diodes and the pair's far side through RD) about 25 deg, the amplifier with Cf (unity near 20 MHz) about 30 deg,
 the pre-filter 7 deg, chain and half a period 4 deg; the zero of Rz Cf at 26 MHz gives back about 25 deg, and
-placing Rz on the SN side keeps the array's drops (CFX to CGX 328 fF) off the amplifier's inputs. The margin there is
-about 48 deg on the extracted core (AC), and the transistor loop rings down and locks.
+placing Rz on the SN side keeps the array's drops (CFX to CGX 328 fF) off the amplifier's inputs. These terms leave
+about 50 deg there; the transistor loop on the extracted core rings down and locks (crossings configuration).
 At the lowest crossover Rs Cf / (VDD G) is about 60 ns, so the loop locks in about 2.6 of it after EN, later for the
 output that settles away from 50 % with the common error. A larger 1 / (Rs Cf) speeds that end and rings the steep
 end into a limit cycle (design-failures page): the spread, not the margin, is what bounds both.

@@ -11,7 +11,8 @@ converter turns VC into the two foot currents I0 (1 + x) and I0 (1 - x), with x 
 against its own reference VREF near mid-supply. Raising VC lengthens the true output's high time and shortens the
 complement's; each chain's delay change is odd in x, and the chains balance at VC = VREF at every corner. A
 differential RC-active integrator senses both driver outputs through rsil strings and drives VC until the two duties
-are equal. The loop cannot see an error common to both outputs (D_p + D_n - 1), so the two output drivers hold
+are equal; a matched rsil resistor Rz in series with each of its capacitors puts a zero at 26 MHz into it, which
+keeps the loop damped where its gain is highest (slow devices, cold, with fast passives). The loop cannot see an error common to both outputs (D_p + D_n - 1), so the two output drivers hold
 their first nodes together with a cross-coupled inverter, which divides the chains' share of that error by about 100.
 A 5-bit sign-magnitude current DAC, set once at production test, cancels the integrator's offset.
 
@@ -21,7 +22,7 @@ A 5-bit sign-magnitude current DAC, set once at production test, cancels the int
                                                 cross-coupled
  CKN_IN -> BUF -> [CS1 CS2 CS3 CS4] -> SH -> [DRV x1 x2 x4] -> CKN_OUT (40 fF) --Rs/2-+-Rs/2--> SN+  <- DAC
                    VGF VGC VGF VGC                                          Cp to VSS
-        VC <---- two-stage Miller amplifier (PMOS pair), Cf from SN- to VC, Cg from SN+ to VSS, Rls to VSS
+        VC <---- two-stage Miller amplifier (PMOS pair), Rz + Cf from SN- to VC, Rz + Cg from SN+ to VSS, Rls to VSS
    VC, VREF -> converter (PMOS pair, fold, foot diodes) -> VGC, VGF;  EN low ties VC to VREF and SN- to SN+
    IBIAS -> BIAS -> amplifier bias, DAC reference, converter bias
 ```
@@ -192,7 +193,7 @@ in signoff/pending with its measured figure and reason.
 ### Behavioural model
 
 moidc/model.py steps the loop once per clock cycle: each output's duty against VC from the chain bench's curves at
-the corner, the integrator VC' = (V(CKN_OUT) - V(CKP_OUT)) / (Rs Cf) through the pre-filter pole and the amplifier's
+the corner, the integrator VC = (V(CKN_OUT) - V(CKP_OUT)) (Rz + 1/(s Cf)) / Rs through the pre-filter pole and the amplifier's
 finite gain, and the DAC step. The model bench (benches/model.py) simulates those blocks at each corner (39 chain
 runs, the integrator and amplifier AC deck benches/integ.sp, two DC-bench runs for the DAC), writes the parameter
 file, runs the model, and at tt also runs the transistor loop for the comparison. Figures from the same CI run:
@@ -243,7 +244,9 @@ layout/moidc_core.tcl, from the kit's device generators; `make layout` writes bu
 - The amplifier's input pair stands as 16 single fingers in ABBA order with a dummy at each end, inside a guard
   ring; a Metal4 wall tied to VSS stands between it and the chains.
 - The sense network's two sense strings and two level-shift strings are rsil bars in ABBA order between dummy bars,
-  inside a guard ring; Cf and Cg are 16 cmim units each in a checkerboard inside a ring of dummy units.
+  inside a guard ring, and the two zero resistors Rz stand beside them as a matched pair; Cf and Cg are 16 cmim
+  units each in a checkerboard inside a ring of dummy units, with their top plates behind Rz, so that the array's
+  drops load the nodes CFX and CGX and not SN- and SN+.
 - A VSS track parts the clock-carrying sense ends from SN- and SN+, and VC and VREF from the mirror gates.
 
 In the CI run on this tree, `signoff run signoff/moidc_core.toml` passes drc (the kit's deck), lvs and pex on it:

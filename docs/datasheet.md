@@ -8,7 +8,8 @@ trim. It runs from one 1.08 to 1.32 V supply over -40 to 105 C, biased by a 10 u
 Each phase passes a pulse-width chain of four current-starved inverters whose starved feet sit on two mirror gates.
 A control converter turns the control voltage VC into the two foot currents I0 (1 + x) and I0 (1 - x), so one VC
 lengthens the true output's high time and shortens the complement's. A differential RC-active integrator senses both
-output drivers through rsil strings and drives VC until the two duties are equal. A 5-bit sign-magnitude current DAC,
+output drivers through rsil strings and drives VC until the two duties are equal; a matched resistor in series
+with each of its capacitors adds a zero at 26 MHz that keeps the loop damped where its gain is highest. A 5-bit sign-magnitude current DAC,
 set once at production test, cancels the integrator's offset.
 
 ```
@@ -17,7 +18,7 @@ set once at production test, cancels the integrator's offset.
                                                 cross-coupled
  CKN_IN -> BUF -> [CS1 CS2 CS3 CS4] -> SH -> [DRV x1 x2 x4] -> CKN_OUT (40 fF) --Rs/2-+-Rs/2--> SN+  <- DAC
                    VGF VGC VGF VGC                                          Cp to VSS
-        VC <---- two-stage Miller amplifier (PMOS pair), Cf from SN- to VC, Cg from SN+ to VSS, Rls to VSS
+        VC <---- two-stage Miller amplifier (PMOS pair), Rz + Cf from SN- to VC, Rz + Cg from SN+ to VSS, Rls to VSS
    VC, VREF -> converter (PMOS pair, fold, foot diodes) -> VGC, VGF;  EN low ties VC to VREF and SN- to SN+
    IBIAS -> BIAS -> amplifier bias, DAC reference, converter bias
 ```

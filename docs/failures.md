@@ -487,25 +487,42 @@ to 8.4 MHz, where the amplifier's Cf loop (unity 14 MHz, slowed further by the d
 with 413 fF between them) and the converter's 5 to 7 ns lag left a margin of 25 deg and a gain margin of 2 dB (AC
 runs of the core with VC held at the lock point and the chain bench's gain). At the flat end Rs Cf / (VDD G) is
 80 ns, and CKN_OUT, which settles 0.37 % high with the common error, enters the band last.
-Fix: the amplifier's FIRST node lost its 120 um2 of M5 gate (M3 to M5 at L 1 um, M5 four 4 um units) and CC went
-from 1.18 to 0.6 pF with a 4.2 kohm nulling resistor, so the Cf loop crosses at 24 to 28 MHz with 58 to 64 deg at
-the same power (pm bench, schematic wire loads now taken from the extraction); a matched 1.2 kohm rsil Rz in series
-with Cf and with Cg puts a zero at 26 MHz into the integrator and, on the SN side of the capacitors, keeps the array's
-drops off SN- and SN+ (SN- to SN+ 413 fF to 70 fF); Cf and Cg went to 5.1 pF (14.5 um units), 1.19 times the loop
-gain; CDA and CDB went to 0.15 pF (1.1 ns less converter lag). The 0.8 GHz crossing now locks on the extracted core
-and rings down (overshoot 8 points); the 2 GHz crossing enters the band at 216 ns, still over 200 ns.
+Fix: the amplifier's output NMOS went from five 8/3 um mirror units (120 um2 of gate on FIRST) to 16/1 um in four
+fingers (16 um2), and CC from 1.18 to 0.79 pF with a 4.2 kohm nulling resistor, so the Cf loop crosses near 20 MHz
+with 63 to 69 deg at the same power (pm bench, schematic wire loads now taken from the extraction); a matched
+1.2 kohm rsil Rz in series with Cf and with Cg puts a zero at 26 MHz into the integrator and, on the SN side of the
+capacitors, keeps the array's drops off SN- and SN+ (SN- to SN+ 413 fF to 70 fF); Cf and Cg went to 5.1 pF (14.5 um
+units), 1.19 times the loop gain; CDA and CDB went to 0.15 pF (1.1 ns less converter lag). A first cut also shrank
+the load mirror M3 and M4 to 4/1 um: the untrimmed offset rose from 0.29 to 0.86 % at 3 sigma against 0.6
+(untrimmed_budget, CI run of 05ca3c2), its mismatch being most of that offset; the mirror went back to 8/3 um
+(0.31 %, 30 seeds, same DC bench outside CI), and CC from 0.6 to 0.79 pF, since the slower mirror pole left 50 deg at
+fast with 0.6 pF. The 0.8 GHz crossing now locks on the extracted core (49.76 / 50.05 %, ringing down from an
+overshoot of 5.8 points at about 19 MHz, lock 355 ns); the 2 GHz crossing enters the band 206.8 ns after EN (50.41 /
+50.34 %, common +0.37 %), over 200 ns (`signoff run signoff/moidc_crossings.toml` on this circuit, extracted core).
 Attempts on the 2 GHz crossing, each on the extracted core with the amplifier and Rz above (loop bench, judged
-window 6 tau after EN so that a late lock is read): 1. Cf at 14.5 um units as landed: 216 ns (CKP_OUT 168 ns).
+window 6 tau after EN so that a late lock is read): 1. Cf at 14.5 um units with CC 0.6 pF and M3, M4 at 4/1 um: 216 ns
+(CKP_OUT 168 ns), 203 ns with the vc_start fix below, 206.8 ns with the final amplifier.
 2. Cf at 13.5 um units, 1.37 times the gain: 187 ns, but the 0.8 GHz crossing rang with 13.5 points of overshoot
 and its window crept (locked = 0). 3. The same with CDA and CDB removed and 0.1 pF across the converter's
 degeneration RD (converter lag 4.7 ns): 171 ns, but the 0.8 GHz crossing oscillated (overshoot 32 points). The two
 ends pull against each other while the loop gain spreads 4.9 times; the common error of the fast crossing
-(+0.37 %) costs CKN_OUT about 45 ns of the lock time. The row stays unmet with its best figure
-(signoff/pending, moidc_crossings:spec:xcore_lock_2g).
+(+0.37 %) costs CKN_OUT about 40 ns of the lock time. 4. With the final amplifier, a cause of the slow start:
+at enable the source switch of the output PMOS M6 lifts M6's source by 0.33 V, and through M6's gate capacitance
+the bias line IB steps up by 0.10 V and recovers over some 30 ns (ff, 105 C, wcs, extracted core), starving the
+tail and M6, so VC first falls 20 mV below VREF and the loop starts about 15 ns late. M6 switched at its drain,
+its current parked in VSS while disabled, locked the 2 GHz crossing in 185.8 ns and the 0.8 GHz crossing in 79 ns
+(overshoot 1.1 points) on the extracted core, but failed vc_start at slow (schematic, 2 GHz, 40 % in: 32.4 mV
+against 20; the source switches give 2.5 mV there): while VC is still tied (6 ns at slow) the first stage runs
+open loop, its output drifts, and the output stage drives its current into the tie, which is weak at slow. With
+the source switches the same drift is hidden by the starved M6. Doubling or quadrupling the tie left 23 and 18 mV;
+parking M5 at its drain too changed nothing (34.7 mV). Not landed: the output stage has to be released together
+with the tie's delayed enable, which needs a new connection between the amplifier and the sense network. The row
+stays unmet with its best figure (signoff/pending, moidc_crossings:spec:xcore_lock_2g).
 
 ## vc_start over its row with the faster amplifier (loop bench, schematic, tt and fast)
 With the faster amplifier VC read 21 mV from VREF at tt and 23 mV at fast, 2 ns after EN, against 20 mV: while
 VC is still tied to VREF the output stage, now quicker to turn on, sank current through the tie and drew VREF down
 (15 mV in 2 ns on CREF). A stronger enable inverter changed it by under 1 mV, and six M4 units in M5 made it worse
-(24.8 mV at fast). Fix: M5 as four M4 units, so that it sinks less than M6 sources at turn-on, and the tie switches
-twice as wide (about 0.5 kohm): 13.3 and 16.6 mV at tt and fast.
+(24.8 mV at fast). Fix: M5 at 16/1 um, so that it sinks less than M6 sources at turn-on, and the tie switches
+twice as wide (about 0.5 kohm): 11.1 and 17.5 mV at tt and fast with the final amplifier (loop bench, schematic,
+outside CI).
