@@ -43,7 +43,7 @@ CSERVOA SERVOA 0 1e6
 * DUT
 * the integrator as in the macro
 XOP SNP SNM VC IAMP EN VDD 0 moidc_opamp
-XRC SENSEP SENSEN SNM SNP VC EN VREF VDD 0 moidc_rcnet
+XRC SENSEP SENSEN SNM SNP VC EN VREF END VDD 0 moidc_rcnet
 * wire loads as in moidc_integ and moidc_core
 CWVC VC 0 480f
 CWSNM SNM 0 35f
@@ -59,7 +59,7 @@ CWVGF VGF 0 45f
 * the amplifier
 VSP2 SENSEP2 0 dc {vdd/2} ac 0.5
 VSN2 SENSEN2 0 dc {vdd/2} ac 0.5 180
-XRC2 SENSEP2 SENSEN2 SNM2 SNP2 VC2 EN VREF VDD 0 moidc_rcnet
+XRC2 SENSEP2 SENSEN2 SNM2 SNP2 VC2 EN VREF END2 VDD 0 moidc_rcnet
 VHM SNM2 0 {vhold}
 VHP SNP2 0 {vhold}
 VHC VC2 0 {vdd/2}
@@ -69,7 +69,7 @@ VHC VC2 0 {vdd/2}
 * V(VCZ) / I(VZCF) = Z_f = Rz + 1/(s Cf) of the feedback branch
 VSPZ SENSEPZ 0 {vdd/2}
 VSNZ SENSENZ 0 {vdd/2}
-XRCZ SENSEPZ SENSENZ SNMZ SNPZ VCZ EN VREFZ VDD 0 moidc_rcnet
+XRCZ SENSEPZ SENSENZ SNMZ SNPZ VCZ EN VREFZ ENDZ VDD 0 moidc_rcnet
 VZCF SNMZ 0 {vhold}
 VZCG SNPZ 0 {vhold}
 VZVC VCZ 0 dc {vdd/2} ac 1
@@ -78,7 +78,7 @@ VZREF VREFZ 0 {vdd/2}
 * the amplifier open loop with its real load: a converter, the wire loads, and a sense network whose summing
 * nodes are held, so that Cf loads VC as in the macro but feeds nothing back to the inputs
 XOPA INP INM VCA IAMPA EN VDD 0 moidc_opamp
-XRCA SENSEPA SENSENA SNMA SNPA VCA EN VREFA VDD 0 moidc_rcnet
+XRCA SENSEPA SENSENA SNMA SNPA VCA EN VREFA ENDA VDD 0 moidc_rcnet
 VSPA SENSEPA 0 {vdd/2}
 VSNA SENSENA 0 {vdd/2}
 VHMA SNMA 0 {vhold}

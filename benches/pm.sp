@@ -29,7 +29,7 @@ CSERVO SERVO 0 1e6
 
 * DUT
 XOP SNP SNM VCA IAMP EN VDD 0 moidc_opamp
-XRC SENSEP SENSEN SNM SNP VC EN VREF VDD 0 moidc_rcnet
+XRC SENSEP SENSEN SNM SNP VC EN VREF END VDD 0 moidc_rcnet
 * wire loads as in moidc_integ and moidc_core
 CWVC VC 0 480f
 CWSNM SNM 0 35f

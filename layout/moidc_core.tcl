@@ -301,11 +301,11 @@ proc ring {x1 y1 x2 y2} {
 # The input pair is split into single fingers in ABBA order with a dummy at each end, so that both halves share one
 # centroid. The core draws a guard ring round the cell.
 load moidc_opamp -force
-channel {INP INN OUT IB EN TAIL MIRROR FIRST SRCN SRCP ENB ZERO Z1 Z2 VSS VDD} 16
+channel {INP INN OUT IB EN TAIL MIRROR FIRST SRCN DRP ENB ZERO Z1 Z2 VSS VDD} 16
 set x 1.0
 foreach m {
     {M3 nmos 8 3 1 MIRROR MIRROR VSS} {M4 nmos 8 3 1 FIRST MIRROR VSS} {M5 nmos 16 1 4 OUT FIRST SRCN}
-    {MSN nmos 8 0.13 2 SRCN EN VSS} {MPARK nmos 0.5 0.13 1 FIRST ENB MIRROR} {MIN nmos 0.5 0.13 1 ENB EN VSS}} {
+    {MSN nmos 8 0.13 2 SRCN EN VSS} {MPK nmos 2 0.13 1 DRP ENB VSS} {MPARK nmos 0.5 0.13 1 FIRST ENB MIRROR} {MIN nmos 0.5 0.13 1 ENB EN VSS}} {
     set x [mos {*}[lrange $m 0 4] $x {*}[lrange $m 5 end]]
 }
 set nend $x
@@ -318,7 +318,7 @@ foreach {i side} {0 A 1 B 2 B 3 A 4 A 5 B 6 B 7 A 8 A 9 B 10 B 11 A 12 A 13 B 14
     else { set x [mos M2_$i pmos 10 2 1 $x FIRST INP TAIL] }
 }
 set x [mos MDR pmos 10 2 1 $x VDD VDD VDD]
-foreach m {{M6 pmos 96 2 6 OUT IB SRCP} {MSP pmos 16 0.13 4 SRCP ENB VDD} {MIP pmos 1 0.13 1 ENB EN VDD}} {
+foreach m {{M6 pmos 96 2 6 DRP IB VDD} {MSP pmos 16 0.13 4 OUT ENB DRP} {MIP pmos 1 0.13 1 ENB EN VDD}} {
     set x [mos {*}[lrange $m 0 4] $x {*}[lrange $m 5 end]]
 }
 set rowend $x
@@ -420,7 +420,7 @@ set width [expr {$ax + 10 * $cpx}]
 
 shield VSS {SENSEP SENSEN SNM}
 close_rows $nend $rowend $width
-channel_pins {SENSEP SENSEN SNM SNP VC EN VREF} $nend
+channel_pins {SENSEP SENSEN SNM SNP VC EN VREF END} $nend
 keep rcnet $width
 save moidc_rcnet.mag
 
@@ -556,13 +556,13 @@ rect metal2 [expr {$vx + 0.4}] [expr {$orail - 0.45}] [expr {$ox + 0.3}] [expr {
 foreach y [list [expr {$orail + 0.3}] [expr {$orail - 0.25}]] { via via1 [expr {$vx + 0.7}] $y }
 foreach x [list [expr {$ox - 0.45}] [expr {$ox + 0.1}]] { via via1 $x [expr {$orail + 0.3}] }
 
-# Sense network above both, its bottom clear of a channel of four tracks (VC, SN-, SN+, EN) between them
+# Sense network above both, its bottom clear of a channel of four tracks (VC, SN-, SN+, END) between them
 set ry 123.5
 box 0 0 0 0
 getcell moidc_rcnet child 0 0 parent 0 ${ry}um
 identify XNET
 set rrail $cell(rcnet,rail)
-set chan [dict create VC 118.6 SNM 119.3 SNP 120.0 EN 120.7]
+set chan [dict create VC 118.6 SNM 119.3 SNP 120.0 END 121.4]
 
 # A cell's track taken out of its left end in Metal3 to a Metal4 column at x, which runs to y
 proc column_to {name net cx cy x y} {
@@ -579,21 +579,25 @@ proc chan_track {y x1 x2} {
     rect metal3 [expr {min($x1, $x2) - 0.15}] [expr {$y - 0.15}] [expr {max($x1, $x2) + 0.15}] [expr {$y + 0.15}]
 }
 
-# amplifier columns just left of its ring: IN+ is SN+, IN- is SN-, OUT is VC
+# amplifier columns just left of its ring: IN+ is SN+, IN- is SN-, OUT is VC, and its enable is the sense
+# network's delayed enable END
 foreach {net x to} [list INP [expr {$ox - 4.2}] SNP INN [expr {$ox - 4.9}] SNM OUT [expr {$ox - 5.6}] VC \
-        EN [expr {$ox - 6.3}] EN] {
+        EN [expr {$ox - 6.3}] END] {
     column_to opamp $net $ox 0 $x [dict get $chan $to]
     set ocol($to) $x
 }
-# the left columns: VC and VREF from the converter to the sense network, SN-, SN+ and EN from the channel
+# the left columns: VC and VREF from the converter to the sense network, SN-, SN+ and END from the channel
 column_to vtoi VC 0 0 -3.0 [expr {$ry + $cell(rcnet,track,VC)}]
 column_to rcnet VC 0 $ry -3.0 [dict get $chan VC]
 column_to vtoi VREF 0 0 -3.7 [expr {$ry + $cell(rcnet,track,VREF)}]
 column_to rcnet VREF 0 $ry -3.7 [expr {$ry + $cell(rcnet,track,VREF)}]
-foreach {net x} {SNM -4.4 SNP -5.1 EN -5.8} {
+foreach {net x} {SNM -4.4 SNP -5.1 END -6.5} {
     column_to rcnet $net 0 $ry $x [dict get $chan $net]
     chan_track [dict get $chan $net] $x $ocol($net)
 }
+# EN only enters the sense network: its track out to the port
+set t [expr {$ry + $cell(rcnet,track,EN)}]
+rect metal3 -5.95 [expr {$t - 0.15}] [expr {[lindex $cell(rcnet,span,EN) 0] + 0.15}] [expr {$t + 0.15}]
 chan_track [dict get $chan VC] -3.0 $ocol(VC)
 
 # the amplifier's bias input out to its port

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {two-stage Miller amplifier, PMOS input pair, output stage off while EN is low} -400 -500 0 0 0.3 0.3 {}
+T {two-stage Miller amplifier, PMOS input pair, output stage parked while EN is low (the integrator drives EN from the sense network's delayed enable)} -400 -500 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -410 0 0 {name=p1 lab=INP}
 C {ipin.sym} -400 -380 0 0 {name=p2 lab=INN}
 C {opin.sym} -400 -350 0 0 {name=p3 lab=OUT}
@@ -53,19 +53,19 @@ C {lab_pin.sym} 660 -230 0 1 {name=l25 lab=OUT}
 C {lab_pin.sym} 620 -200 0 0 {name=l26 lab=FIRST}
 C {lab_pin.sym} 660 -170 0 1 {name=l27 lab=SRCN}
 C {lab_pin.sym} 660 -200 0 1 {name=l28 lab=VSS}
-T {output NMOS: 16u/1u in four fingers, at M4's current per square near 60 uA, so FIRST sits near the mirror voltage; 16 um2 of gate on FIRST (120 um2 as five M4 units) keeps the output pole well above the Cf loop's unity; 20u/1u pulled VREF down at turn-on while VC was still tied (vc_start 21.7 mV at fast)} 680 -165 0 0 0.15 0.15 {}
+T {output NMOS: 16u/1u in four fingers, at M4's current per square near 60 uA, so FIRST sits near the mirror voltage; 16 um2 of gate on FIRST (120 um2 as five M4 units) keeps the output pole well above the Cf loop's unity} 680 -165 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 -200 0 0 {name=M6 l=2u w=96u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 -170 0 1 {name=l29 lab=OUT}
+C {lab_pin.sym} 980 -170 0 1 {name=l29 lab=DRP}
 C {lab_pin.sym} 940 -200 0 0 {name=l30 lab=IB}
-C {lab_pin.sym} 980 -230 0 1 {name=l31 lab=SRCP}
+C {lab_pin.sym} 980 -230 0 1 {name=l31 lab=VDD}
 C {lab_pin.sym} 980 -200 0 1 {name=l32 lab=VDD}
-T {output current source: six units, 60 uA; wide for a low Vdsat for VC up to VDD-0.25 V} 1000 -165 0 0 0.15 0.15 {}
+T {output current source: six MB units, 60 uA; wide for a low Vdsat for VC up to VDD-0.25 V; its source stays on VDD, so enabling does not step IB through its gate} 1000 -165 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MSP l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 30 0 1 {name=l33 lab=SRCP}
+C {lab_pin.sym} 20 30 0 1 {name=l33 lab=OUT}
 C {lab_pin.sym} -20 0 0 0 {name=l34 lab=ENB}
-C {lab_pin.sym} 20 -30 0 1 {name=l35 lab=VDD}
+C {lab_pin.sym} 20 -30 0 1 {name=l35 lab=DRP}
 C {lab_pin.sym} 20 0 0 1 {name=l36 lab=VDD}
-T {enable switch: about 10 mV drop at 60 uA} 40 35 0 0 0.15 0.15 {}
+T {enable switch in M6's drain, about 10 mV drop at 60 uA (a switch in its source lifted IB by 0.1 V through M6's gate at enable at ff, 105 C, starving the tail for 20 ns)} 40 35 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 0 0 0 {name=MSN l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 -30 0 1 {name=l37 lab=SRCN}
 C {lab_pin.sym} 300 0 0 0 {name=l38 lab=EN}
@@ -107,3 +107,9 @@ C {lab_pin.sym} 1280 230 0 1 {name=l60 lab=OUT}
 T {The amplifier with Cf crosses unity near 20 MHz (pm bench, schematic), four times the outer loop's crossover at
 tt and well above its highest, at ss, -40 C with bcs passives, 0.8 GHz. Its output carries the converter's gate through
 12.5 kohm and the 4 uA current sources, with no DC load.} -400 -560 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MPK l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 -30 0 1 {name=l61 lab=DRP}
+C {lab_pin.sym} 1580 0 0 0 {name=l62 lab=ENB}
+C {lab_pin.sym} 1620 30 0 1 {name=l63 lab=VSS}
+C {lab_pin.sym} 1620 0 0 1 {name=l64 lab=VSS}
+T {parks M6's current in VSS while disabled, so that M6 stays in saturation and its drain starts near VSS: from VDD its channel's charge stepped VC and VREF by 35 mV at enable (ff, 105 C)} 1640 35 0 0 0.15 0.15 {}

@@ -12,6 +12,7 @@ C {iopin.sym} -400 -320 0 0 {name=p4 lab=SNP}
 C {iopin.sym} -400 -290 0 0 {name=p5 lab=VC}
 C {ipin.sym} -400 -260 0 0 {name=p6 lab=EN}
 C {ipin.sym} -400 -230 0 0 {name=p7 lab=VREF}
+C {opin.sym} -400 -140 0 0 {name=p10 lab=END}
 C {iopin.sym} -400 -200 0 0 {name=p8 lab=VDD}
 C {iopin.sym} -400 -170 0 0 {name=p9 lab=VSS}
 C {sg13g2_pr/rsil.sym} 0 -400 0 0 {name=RSP1 w=0.5e-6 l=184.4e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
@@ -117,7 +118,7 @@ C {lab_pin.sym} 1620 230 0 1 {name=l61 lab=VC}
 C {lab_pin.sym} 1580 200 0 0 {name=l62 lab=END}
 C {lab_pin.sym} 1620 170 0 1 {name=l63 lab=VREF}
 C {lab_pin.sym} 1620 200 0 1 {name=l64 lab=VDD}
-T {PMOS half of the gate; both halves wide, about 0.5 kohm, since the amplifier's turn-on current flows through them for the first 3 ns and vc_start is read 2 ns after EN} 1640 235 0 0 0.15 0.15 {}
+T {PMOS half of the gate; both halves wide, about 0.5 kohm, sized when the amplifier's turn-on current still flowed through them} 1640 235 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1920 200 0 0 {name=MIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1940 230 0 1 {name=l65 lab=ENB}
 C {lab_pin.sym} 1900 200 0 0 {name=l66 lab=ENR}
@@ -133,7 +134,7 @@ T {delayed enable inverter} 2280 235 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1280 500 0 0 {name=RDLY w=0.5e-6 l=167e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1280 470 0 0 {name=l120 lab=EN}
 C {lab_pin.sym} 1280 530 0 1 {name=l121 lab=ENR}
-T {100 kohm with CDLY: the VC tie and the SN tie let go about 3 ns after the amplifier's output stage turns on, so its turn-on step lands on VREF, not on the loop} 1320 535 0 0 0.15 0.15 {}
+T {100 kohm with CDLY: the VC tie and the SN tie let go 3 to 7 ns after EN rises, and END, the integrator's enable of the amplifier, releases its output stage at the same moment, so that nothing drives the tie and VC starts at VREF (the amplifier released at EN drove the tie 32 mV off at slow)} 1320 535 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 500 0 0 {name=CDLY model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 470 0 0 {name=l122 lab=ENR}
 C {lab_pin.sym} 1600 530 0 1 {name=l123 lab=VSS}
@@ -143,7 +144,7 @@ C {lab_pin.sym} 1940 530 0 1 {name=l124 lab=END}
 C {lab_pin.sym} 1900 500 0 0 {name=l125 lab=ENB}
 C {lab_pin.sym} 1940 470 0 1 {name=l126 lab=VDD}
 C {lab_pin.sym} 1940 500 0 1 {name=l127 lab=VDD}
-T {second inverter: END, the delayed enable} 1960 535 0 0 0.15 0.15 {}
+T {second inverter: END, the delayed enable, also the amplifier's enable} 1960 535 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2240 500 0 0 {name=MIN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2260 470 0 1 {name=l128 lab=END}
 C {lab_pin.sym} 2220 500 0 0 {name=l129 lab=ENB}

@@ -30,6 +30,9 @@ T {EN} -55 -4 0 0 0.15 0.15 {}
 B 5 -82.5 17.5 -77.5 22.5 {name=VREF dir=in}
 L 4 -80 20 -60 20 {}
 T {VREF} -55 16 0 0 0.15 0.15 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=END dir=out}
+L 4 -80 40 -60 40 {}
+T {END} -55 36 0 0 0.15 0.15 {}
 B 5 77.5 17.5 82.5 22.5 {name=VDD dir=inout}
 L 4 60 20 80 20 {}
 T {VDD} 55 16 0 1 0.15 0.15 {}

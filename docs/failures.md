@@ -496,9 +496,8 @@ units), 1.19 times the loop gain; CDA and CDB went to 0.15 pF (1.1 ns less conve
 the load mirror M3 and M4 to 4/1 um: the untrimmed offset rose from 0.29 to 0.86 % at 3 sigma against 0.6
 (untrimmed_budget, CI run of 05ca3c2), its mismatch being most of that offset; the mirror went back to 8/3 um
 (0.31 %, 30 seeds, same DC bench outside CI), and CC from 0.6 to 0.79 pF, since the slower mirror pole left 50 deg at
-fast with 0.6 pF. The 0.8 GHz crossing now locks on the extracted core (49.76 / 50.05 %, ringing down from an
-overshoot of 5.8 points at about 19 MHz, lock 355 ns); the 2 GHz crossing enters the band 206.8 ns after EN (50.41 /
-50.34 %, common +0.37 %), over 200 ns (`signoff run signoff/moidc_crossings.toml` on this circuit, extracted core).
+fast with 0.6 pF. With that the 0.8 GHz crossing locked on the extracted core (lock 355 ns, overshoot 5.8 points),
+and the 2 GHz crossing still entered the band after 200 ns; attempts on it follow.
 Attempts on the 2 GHz crossing, each on the extracted core with the amplifier and Rz above (loop bench, judged
 window 6 tau after EN so that a late lock is read): 1. Cf at 14.5 um units with CC 0.6 pF and M3, M4 at 4/1 um: 216 ns
 (CKP_OUT 168 ns), 203 ns with the vc_start fix below, 206.8 ns with the final amplifier.
@@ -506,23 +505,26 @@ window 6 tau after EN so that a late lock is read): 1. Cf at 14.5 um units with 
 and its window crept (locked = 0). 3. The same with CDA and CDB removed and 0.1 pF across the converter's
 degeneration RD (converter lag 4.7 ns): 171 ns, but the 0.8 GHz crossing oscillated (overshoot 32 points). The two
 ends pull against each other while the loop gain spreads 4.9 times; the common error of the fast crossing
-(+0.37 %) costs CKN_OUT about 40 ns of the lock time. 4. With the final amplifier, a cause of the slow start:
-at enable the source switch of the output PMOS M6 lifts M6's source by 0.33 V, and through M6's gate capacitance
-the bias line IB steps up by 0.10 V and recovers over some 30 ns (ff, 105 C, wcs, extracted core), starving the
-tail and M6, so VC first falls 20 mV below VREF and the loop starts about 15 ns late. M6 switched at its drain,
-its current parked in VSS while disabled, locked the 2 GHz crossing in 185.8 ns and the 0.8 GHz crossing in 79 ns
-(overshoot 1.1 points) on the extracted core, but failed vc_start at slow (schematic, 2 GHz, 40 % in: 32.4 mV
-against 20; the source switches give 2.5 mV there): while VC is still tied (6 ns at slow) the first stage runs
-open loop, its output drifts, and the output stage drives its current into the tie, which is weak at slow. With
-the source switches the same drift is hidden by the starved M6. Doubling or quadrupling the tie left 23 and 18 mV;
-parking M5 at its drain too changed nothing (34.7 mV). Not landed: the output stage has to be released together
-with the tie's delayed enable, which needs a new connection between the amplifier and the sense network. The row
-stays unmet with its best figure (signoff/pending, moidc_crossings:spec:xcore_lock_2g).
+(+0.37 %) costs CKN_OUT about 40 ns of the lock time.
+4. A cause of the slow start: at enable the source switch of the output PMOS M6 lifted M6's source by 0.33 V, and
+through M6's gate capacitance the bias line IB stepped up by 0.10 V and recovered over some 30 ns (ff, 105 C, wcs,
+extracted core), starving the tail and M6, so VC first fell 20 mV below VREF and the loop started about 15 ns late
+(206.8 ns with the final amplifier and source switches). M6 switched at its drain, its current parked in VSS while
+disabled, locked the 2 GHz crossing in 185.8 ns, but failed vc_start at slow (schematic, 2 GHz, 40 % in: 32.4 mV
+against 20; the source switches gave 2.5 mV): the amplifier was released at EN, 6 ns before the tie at slow, and ran
+open loop meanwhile, its output stage driving the tie, which is weak at slow; with the source switches the starved
+M6 had hidden that drift. A tie two or four times as wide left 23 and 18 mV. Fix, landed: M6 switched at its drain
+and parked, and the amplifier enabled by the sense network's delayed enable END, so that its output stage and the
+ties let go together: vc_start 2.0, 9.3 and 1.6 mV at tt, slow and fast (schematic), and on the extracted core the 2
+GHz crossing locks in 189.8 ns and the 0.8 GHz crossing in 291.7 ns (overshoot 8.2 points; loop bench on the
+extracted netlist of the layout before, with these changes edited into it, outside CI; CI's figures on the layout as
+drawn are in the README).
 
 ## vc_start over its row with the faster amplifier (loop bench, schematic, tt and fast)
 With the faster amplifier VC read 21 mV from VREF at tt and 23 mV at fast, 2 ns after EN, against 20 mV: while
 VC is still tied to VREF the output stage, now quicker to turn on, sank current through the tie and drew VREF down
 (15 mV in 2 ns on CREF). A stronger enable inverter changed it by under 1 mV, and six M4 units in M5 made it worse
 (24.8 mV at fast). Fix: M5 at 16/1 um, so that it sinks less than M6 sources at turn-on, and the tie switches
-twice as wide (about 0.5 kohm): 11.1 and 17.5 mV at tt and fast with the final amplifier (loop bench, schematic,
-outside CI).
+twice as wide (about 0.5 kohm): 11.1 and 17.5 mV at tt and fast (loop bench, schematic, outside CI). Since then
+the output stage is released together with the tie (attempt 4 of the section above), and no turn-on current flows
+through the tie.
