@@ -376,7 +376,7 @@ foreach {k side} {0 A 0 B 1 B 1 A 2 A 2 B 3 B 3 A} {
 }
 lappend bars {VSS VSS 184.4}
 # (SN- and SN+ take the zero resistors' bottom ends, so that the long Metal2 beside each bar is CFX's and CGX's)
-lappend bars {CFX SNM 86 RZF} {CGX SNP 86 RZG} {VSS VSS 86}
+lappend bars {CFX SNM 43 RZF} {CGX SNP 43 RZG} {VSS VSS 43}
 set rx [expr {$rowend + 4.5}]
 set rx0 $rx
 set n 0

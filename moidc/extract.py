@@ -17,7 +17,7 @@ STRING_BAND_HZ = (1.0, 10e3)
 STRING_SPREAD = 0.005
 STRING_PHASE_DEG = 2.0
 # Feedback branch Z_f = Rz + 1/(s Cf): Rz = Re(Z_f) and Cf = -1/(w Im(Z_f)) within this band, around the branch's zero
-# (about 26 MHz at tt) and the outer loop's crossover (a few MHz), below the strings' own distributed capacitance
+# (about 52 MHz at tt) and the outer loop's crossover (a few MHz), below the strings' own distributed capacitance
 BRANCH_BAND_HZ = (1e6, 100e6)
 BRANCH_SPREAD = 0.01
 # Amplifier: its DC gain is the level of the first two points, which must agree

@@ -124,7 +124,7 @@ C {lab_pin.sym} 1940 230 0 1 {name=l65 lab=ENB}
 C {lab_pin.sym} 1900 200 0 0 {name=l66 lab=ENR}
 C {lab_pin.sym} 1940 170 0 1 {name=l67 lab=VDD}
 C {lab_pin.sym} 1940 200 0 1 {name=l68 lab=VDD}
-T {delayed enable inverter: ENB falls about 3 ns after EN rises} 1960 235 0 0 0.15 0.15 {}
+T {delayed enable inverter: ENB falls 4.8 ns after EN rises at tt, about 6.5 ns at slow and 7 ns at ff, 105 C with wcs passives (loop bench, schematic)} 1960 235 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2240 200 0 0 {name=MIN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2260 170 0 1 {name=l69 lab=ENB}
 C {lab_pin.sym} 2220 200 0 0 {name=l70 lab=ENR}
@@ -134,7 +134,7 @@ T {delayed enable inverter} 2280 235 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1280 500 0 0 {name=RDLY w=0.5e-6 l=167e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1280 470 0 0 {name=l120 lab=EN}
 C {lab_pin.sym} 1280 530 0 1 {name=l121 lab=ENR}
-T {100 kohm with CDLY: the VC tie and the SN tie let go 3 to 7 ns after EN rises, and END, the integrator's enable of the amplifier, releases its output stage at the same moment, so that nothing drives the tie and VC starts at VREF (the amplifier released at EN drove the tie 32 mV off at slow)} 1320 535 0 0 0.15 0.15 {}
+T {100 kohm with CDLY: the VC tie and the SN tie let go 5 to 7 ns after EN rises, and END, the integrator's enable of the amplifier, releases its output stage at the same moment, so that nothing drives the tie and VC starts at VREF (the amplifier released at EN drove the tie 32 mV off at slow)} 1320 535 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 500 0 0 {name=CDLY model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 470 0 0 {name=l122 lab=ENR}
 C {lab_pin.sym} 1600 530 0 1 {name=l123 lab=VSS}
@@ -156,11 +156,11 @@ C {lab_pin.sym} 2540 500 0 0 {name=l133 lab=ENB}
 C {lab_pin.sym} 2580 530 0 1 {name=l134 lab=SNP}
 C {lab_pin.sym} 2580 500 0 1 {name=l135 lab=VSS}
 T {ties SN- to SN+ while the loop is held, so that the integrator starts from a balanced input: without it VC stepped by (Dn - Dp) VDD / 3 at release. Wide, about 1 kohm: the two sense strings drive up to 27 uA through it when the outputs are stuck, and at 1u the amplifier's inputs sat 0.1 V apart at EN} 2600 535 0 0 0.15 0.15 {}
-C {sg13g2_pr/rsil.sym} 0 800 0 0 {name=RZF w=0.5e-6 l=86e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 0 800 0 0 {name=RZF w=0.5e-6 l=43e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 770 0 0 {name=l136 lab=SNM}
 C {lab_pin.sym} 0 830 0 1 {name=l137 lab=CFX}
-T {Rz 1.2 kohm in series with Cf: the integrator's zero at 1 / (2 pi Rz Cf), 26 MHz, lends the outer loop its phase where the chain gain is steepest; on this side of Cf it also keeps the capacitor array's drops off SN-} 40 835 0 0 0.15 0.15 {}
-C {sg13g2_pr/rsil.sym} 320 800 0 0 {name=RZG w=0.5e-6 l=86e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+T {Rz 0.6 kohm in series with Cf: on this side of Cf it keeps the capacitor array's drops off SN-; its zero 1 / (2 pi Rz Cf) sits at 52 MHz, since a larger Rz rang the steep crossing more (0.9 to 2.4 kohm rang it with 9.9 to 19.9 points of overshoot; see the loop analysis)} 40 835 0 0 0.15 0.15 {}
+C {sg13g2_pr/rsil.sym} 320 800 0 0 {name=RZG w=0.5e-6 l=43e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 320 770 0 0 {name=l138 lab=SNP}
 C {lab_pin.sym} 320 830 0 1 {name=l139 lab=CGX}
 T {matched to RZF: Rz + 1/(s Cg) from SN+ equals Rz + 1/(s Cf) from SN-, so VC = (V(CKN_OUT) - V(CKP_OUT)) (Rz + 1/(s Cf)) / Rs exactly} 360 835 0 0 0.15 0.15 {}
@@ -173,9 +173,12 @@ rsil's 3100 ppm/K and the passives' corners move Rs Cf by 2.4 times and the chai
 ff, 105 C, 1.32 V with wcs passives, 2 GHz, 40 % (G 2.0 /V, Rs Cf 175 ns).
 Phase inside the loop at the highest crossover: the converter's lag from VC to the foot currents (4.5 to 7 ns, the
 foot diodes and the pair's far side through RD) about 25 deg, the amplifier with Cf (unity near 20 MHz) about 30 deg,
-the pre-filter 7 deg, chain and half a period 4 deg; the zero of Rz Cf at 26 MHz gives back about 25 deg, and
-placing Rz on the SN side keeps the array's drops (CFX to CGX 328 fF) off the amplifier's inputs. These terms leave
-about 50 deg there; the transistor loop on the extracted core rings down and locks (crossings configuration).
+the pre-filter 7 deg, chain and half a period 4 deg; placing Rz on the SN side keeps the array's drops (CFX to CGX
+328 fF) off the amplifier's inputs. The transistor loop on the extracted core rings there at about 20 MHz, near the
+amplifier's unity, and decays by about a third each period (crossings configuration), so its margin is smaller than
+these terms suggest. A larger Rz, whose zero should add phase there, rang it more: 2.4, 1.8, 1.2, 0.9 and 0.6 kohm
+gave overshoots of 19.9, 15.6, 11.7, 9.9 and 8.4 points, the first three no lock (extracted core, outside CI); that
+cause is not analysed further.
 At the lowest crossover Rs Cf / (VDD G) is about 60 ns, so the loop locks in about 2.6 of it after EN, later for the
 output that settles away from 50 % with the common error. A larger 1 / (Rs Cf) speeds that end and rings the steep
 end into a limit cycle (design-failures page): the spread, not the margin, is what bounds both.

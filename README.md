@@ -11,8 +11,8 @@ converter turns VC into the two foot currents I0 (1 + x) and I0 (1 - x), with x 
 against its own reference VREF near mid-supply. Raising VC lengthens the true output's high time and shortens the
 complement's; each chain's delay change is odd in x, and the chains balance at VC = VREF at every corner. A
 differential RC-active integrator senses both driver outputs through rsil strings and drives VC until the two duties
-are equal; a matched rsil resistor Rz in series with each of its capacitors puts a zero at 26 MHz into it, which
-keeps the loop damped where its gain is highest (slow devices, cold, with fast passives). The loop cannot see an error common to both outputs (D_p + D_n - 1), so the two output drivers hold
+are equal; a matched rsil resistor Rz in series with each of its capacitors keeps the capacitor array's wiring off the
+amplifier's inputs. The loop cannot see an error common to both outputs (D_p + D_n - 1), so the two output drivers hold
 their first nodes together with a cross-coupled inverter, which divides the chains' share of that error by about 100.
 A 5-bit sign-magnitude current DAC, set once at production test, cancels the integrator's offset.
 
@@ -23,7 +23,8 @@ A 5-bit sign-magnitude current DAC, set once at production test, cancels the int
  CKN_IN -> BUF -> [CS1 CS2 CS3 CS4] -> SH -> [DRV x1 x2 x4] -> CKN_OUT (40 fF) --Rs/2-+-Rs/2--> SN+  <- DAC
                    VGF VGC VGF VGC                                          Cp to VSS
         VC <---- two-stage Miller amplifier (PMOS pair), Rz + Cf from SN- to VC, Rz + Cg from SN+ to VSS, Rls to VSS
-   VC, VREF -> converter (PMOS pair, fold, foot diodes) -> VGC, VGF;  EN low ties VC to VREF and SN- to SN+
+   VC, VREF -> converter (PMOS pair, fold, foot diodes) -> VGC, VGF;  EN low ties VC to VREF and SN- to SN+;
+   the ties and the amplifier's output stage let go together, 5 to 7 ns after EN rises
    IBIAS -> BIAS -> amplifier bias, DAC reference, converter bias
 ```
 
@@ -248,6 +249,7 @@ layout/moidc_core.tcl, from the kit's device generators; `make layout` writes bu
   units each in a checkerboard inside a ring of dummy units, with their top plates behind Rz, so that the array's
   drops load the nodes CFX and CGX and not SN- and SN+.
 - A VSS track parts the clock-carrying sense ends from SN- and SN+, and VC and VREF from the mirror gates.
+- The sense network's delayed enable END runs down to the amplifier's enable in the channel between the two cells.
 
 In the CI run on this tree, `signoff run signoff/moidc_core.toml` passes drc (the kit's deck), lvs and pex on it:
 area 140,485 um2, wiring capacitance 3,368 fF in all (extracted, Magic, capacitance only). From that extracted
@@ -305,7 +307,7 @@ frequency or duty outside the specification's ranges run with a warning.
 |---|---|---|
 | CKP_IN, CKN_IN | in | complementary clock, 0.8 to 2 GHz |
 | CKP_OUT, CKN_OUT | out | corrected complementary clock, 40 fF load each |
-| EN | in | high: loop runs from VC = VREF, the chains' balance point; low: amplifier output off, VC held at VREF, SN- tied to SN+ |
+| EN | in | high: loop runs from VC = VREF, the chains' balance point, 5 to 7 ns after the rising edge; low: amplifier output stage parked, VC held at VREF, SN- tied to SN+ |
 | T4..T0 | in | trim code, sign-magnitude (T4 sign); 00000 and 10000 add nothing |
 | IBIAS | in | 10 uA bias current into the macro |
 | VDD, VSS | supply | 1.08 to 1.32 V |

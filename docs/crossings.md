@@ -394,9 +394,8 @@ crossings-misses, next to the slow-corner items that CI reports.
 The two crossings where the passives pull hardest against the transistors are also rows of their own in CI, on the
 drawn core extracted (signoff/moidc_crossings.toml, loop bench, whole macro): ss devices at 1.08 V and -40 C with
 bcs passives at 0.8 GHz, 40 % in, and ff devices at 1.32 V and 105 C with wcs passives at 2 GHz, 40 % in, each with
-its judged window six time constants after EN. The first locks, ringing down from an overshoot of about 8 points;
-the second enters the band later than 200 ns and stands in signoff/pending (xcore_lock_2g). Their figures are in
-the README's extracted-core section.
+its judged window six time constants after EN. Their figures, from the CI run, are in the README's extracted-core
+section.
 
 <!-- trim-sweep begin -->
 ## Frozen trim codes

@@ -9,7 +9,7 @@ Each phase passes a pulse-width chain of four current-starved inverters whose st
 A control converter turns the control voltage VC into the two foot currents I0 (1 + x) and I0 (1 - x), so one VC
 lengthens the true output's high time and shortens the complement's. A differential RC-active integrator senses both
 output drivers through rsil strings and drives VC until the two duties are equal; a matched resistor in series
-with each of its capacitors adds a zero at 26 MHz that keeps the loop damped where its gain is highest. A 5-bit sign-magnitude current DAC,
+with each of its capacitors keeps the capacitor array's wiring off the amplifier's inputs. A 5-bit sign-magnitude current DAC,
 set once at production test, cancels the integrator's offset.
 
 ```
@@ -19,7 +19,8 @@ set once at production test, cancels the integrator's offset.
  CKN_IN -> BUF -> [CS1 CS2 CS3 CS4] -> SH -> [DRV x1 x2 x4] -> CKN_OUT (40 fF) --Rs/2-+-Rs/2--> SN+  <- DAC
                    VGF VGC VGF VGC                                          Cp to VSS
         VC <---- two-stage Miller amplifier (PMOS pair), Rz + Cf from SN- to VC, Rz + Cg from SN+ to VSS, Rls to VSS
-   VC, VREF -> converter (PMOS pair, fold, foot diodes) -> VGC, VGF;  EN low ties VC to VREF and SN- to SN+
+   VC, VREF -> converter (PMOS pair, fold, foot diodes) -> VGC, VGF;  EN low ties VC to VREF and SN- to SN+;
+   the ties and the amplifier's output stage let go together, 5 to 7 ns after EN rises
    IBIAS -> BIAS -> amplifier bias, DAC reference, converter bias
 ```
 
@@ -29,7 +30,7 @@ set once at production test, cancels the integrator's offset.
 |---|---|---|
 | CKP_IN, CKN_IN | in | complementary clock, 0.8 to 2 GHz, 40 to 60 % duty |
 | CKP_OUT, CKN_OUT | out | corrected complementary clock, 40 fF load each |
-| EN | in | high: the loop runs from VC = VREF; low: amplifier output off, VC held at VREF, SN- tied to SN+, clock passed uncorrected |
+| EN | in | high: the loop runs from VC = VREF, 5 to 7 ns after the rising edge; low: amplifier output stage parked, VC held at VREF, SN- tied to SN+, clock passed uncorrected |
 | T4..T0 | in | trim code, sign-magnitude (T4 the sign); 00000 and 10000 add nothing |
 | IBIAS | in | 10 uA bias current into the macro, its only reference |
 | VDD, VSS | supply | 1.08 to 1.32 V; VSS is the substrate |

@@ -519,6 +519,13 @@ ties let go together: vc_start 2.0, 9.3 and 1.6 mV at tt, slow and fast (schemat
 GHz crossing locks in 189.8 ns and the 0.8 GHz crossing in 291.7 ns (overshoot 8.2 points; loop bench on the
 extracted netlist of the layout before, with these changes edited into it, outside CI; CI's figures on the layout as
 drawn are in the README).
+5. On the layout as drawn (CI run of c6d3998, extracted) the 2 GHz crossing locked in 192.3 ns, but the 0.8 GHz
+crossing rang from an overshoot of 11.7 points and its judged window crept by 0.051 % against 0.05 (locked = 0). Rz
+swept on that extracted netlist (loop bench, outside CI): 2.4, 1.8, 1.2, 0.9 and 0.6 kohm gave overshoots of 19.9,
+15.6, 11.7, 9.9 and 8.4 points at the 0.8 GHz crossing (the first three no lock; 254 and 259 ns for the last two)
+and locks at 214.3, 203.8, 192.3, 186.3 and 179.8 ns at the 2 GHz crossing: the zero that a larger Rz moves down did
+not damp the ring near the amplifier's unity. Rz went to 0.6 kohm (43 um bars, zero at 52 MHz); it still keeps the
+array's drops off SN- and SN+.
 
 ## vc_start over its row with the faster amplifier (loop bench, schematic, tt and fast)
 With the faster amplifier VC read 21 mV from VREF at tt and 23 mV at fast, 2 ns after EN, against 20 mV: while

@@ -66,4 +66,4 @@ that are not built in this tree; "later" marks those, and the rows that they bin
 | Q3 | a fixed window does not test the relaxation; tau against the loop's delay | loop bench tau_ns at every corner and the hot crossing; written analysis of t_d | open: the loop delay t_d is worked out beside the integrator's sizes (6.8, 7.4, 7.0 and 8.3 ns at tt, slow, fast and the hot crossing, the converter's lag from the converter bench being the larger part) and the row loop_tau (3.3 t_d = 27.4 to 60 ns at the 2 GHz lock points) is in CI: tt 23.2 / 66.8 ns, fast 29.1 / 42.2 ns (40 / 60 % in), slow and hot give none (loop bench, schematic, CI run of 1efe688); tau_ns is now fitted from the last entry into the 1-point band, with an offset, or by its envelope where it rings (docs/failures.md); pending |
 | Q4 | error gain judged at SH and at VREF only | chain bench error_gain at the outputs, at VREF and at the 2 GHz, 40 % lock point | open: built (see S3), at the outputs and at SH, at VREF and at the lock point; the lock point gives 1.28, 1.88 and 1.28 at tt, slow and fast (chain bench, schematic, CI run of 70675cc) |
 | Q5 | the hot, low-supply crossing sits outside every row | hot-crossing rows in CI; `make crossings` on the final circuit | open: the hot crossing (ss, 1.08 V, 105 C, wcs) is in CI as rows hot_locked, hot_duty, hot_tau (loop bench, 2 GHz, 40 and 60 % in: locked = 0, VC relaxing with a period of about 100 ns) and hot_error_gain, hot_window (chain bench: error gain 5.0, window 60 mV), CI run of 1efe688; all stand in signoff/pending; `make crossings` was not run again, since the circuit has not changed |
-| X1 | drawn core at the crossings of passives against transistors: no lock at ss, -40 C, bcs, 0.8 GHz; lock 225 ns at ff, 105 C, wcs, 2 GHz | signoff/moidc_crossings.toml, loop bench on the extracted core | open: 0.8 GHz crossing locks (faster amplifier, Rz zero); 2 GHz crossing 203 ns, pending |
+| X1 | drawn core at the crossings of passives against transistors: no lock at ss, -40 C, bcs, 0.8 GHz; lock 225 ns at ff, 105 C, wcs, 2 GHz | signoff/moidc_crossings.toml, loop bench on the extracted core | met: faster amplifier, Rz zero, output stage released with the ties (figures: README, extracted core) |
