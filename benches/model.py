@@ -169,7 +169,7 @@ def simulate_blocks(bench, cases, compare):
         "amplifier": found["amplifier"],
         "dac": {"step_pct": step},
     }
-    extra = {"rs_cf_s": found["rs_cf_s"], "cf_branch_f": found["cf_branch_f"], "chain_runs": len(points)}
+    extra = {"rs_cf_s": found["rs_cf_s"], "cf_slope_f": found["cf_slope_f"], "chain_runs": len(points)}
     return params, extra, (loop.result() if loop else None)
 
 
@@ -180,7 +180,7 @@ def parameter_lines(params, extra):
         ("rs_ohm", params["integrator"]["rs_ohm"], "{:.1f}"),
         ("cf_f", params["integrator"]["cf_f"], "{:.5e}"),
         ("rz_ohm", params["integrator"]["rz_ohm"], "{:.1f}"),
-        ("cf_branch_f", extra["cf_branch_f"], "{:.5e}"),
+        ("cf_slope_f", extra["cf_slope_f"], "{:.5e}"),
         ("rs_cf_ns", extra["rs_cf_s"] * 1e9, "{:.3f}"),
         ("prefilter_pole_hz", params["integrator"]["prefilter_pole_hz"], "{:.5e}"),
         ("amp_gain_db", params["amplifier"]["gain_db"], "{:.3f}"),

@@ -219,10 +219,11 @@ def _on_target(operating, output, reference, what):
 def integ_parameters(operating, ac):
     """Integrator, string and amplifier parameters from the integ bench's plots.
 
-    T = Rs Cf is the integrator's own slope, so it holds the amplifier's finite gain-bandwidth as the loop sees
-    it, (1 + Rs/Rls) / (2 pi A0 f1) (about 11 ns at tt); cf_f = T / Rs is Cf as the integrator acts, above the
-    drawn capacitor by that share. rz_ohm is Rz of the feedback branch on its own (the third sense network);
-    cf_branch_f, the branch's own Cf, is returned beside the parameters.
+    cf_f and rz_ohm are the feedback branch's own Cf and Rz (the third sense network), since the model carries the
+    amplifier's finite gain and poles in its own term. T = Rs Cf from the integrator's slope holds that finite
+    gain-bandwidth as well, (1 + Rs/Rls) / (2 pi A0 f1) (about 14 ns at tt); T / Rs is returned beside the
+    parameters as cf_slope_f, and the model does not use it, since it would count the amplifier twice (at tt the
+    model's lock came out 101 ns against the transistors' 71 ns with it).
     """
     vc = _on_target(operating, "v(vc)", "v(vref)", "VC")
     _on_target(operating, "v(vca)", "v(vrefa)", "the open amplifier's output")
@@ -233,11 +234,11 @@ def integ_parameters(operating, ac):
     gain_db, pole_hz, unity_hz = amplifier_figures(frequency, ac["v(vca)"] / (ac["v(inp)"] - ac["v(inm)"]))
     rz, cf_branch = feedback_branch(frequency, ac["v(vcz)"] / ac["i(vzcf)"])
     return {
-        "integrator": {"rs_ohm": rs, "cf_f": t / rs, "prefilter_pole_hz": prefilter_pole(frequency, admittance, rs),
+        "integrator": {"rs_ohm": rs, "cf_f": cf_branch, "prefilter_pole_hz": prefilter_pole(frequency, admittance, rs),
                        "rz_ohm": rz},
         "amplifier": {"gain_db": gain_db, "pole_hz": pole_hz, "unity_hz": unity_hz},
         "rs_cf_s": t,
-        "cf_branch_f": cf_branch,
+        "cf_slope_f": t / rs,
         "vc_op_v": vc,
     }
 

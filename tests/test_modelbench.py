@@ -262,12 +262,12 @@ def test_integ_record_gives_every_parameter(tmp_path):
     found = extract.integ_parameters(*extract.integ_record(write_integ(tmp_path / "integ.raw")))
     assert found["rs_cf_s"] == pytest.approx(RC, rel=1e-4)
     assert found["integrator"]["rs_ohm"] == pytest.approx(RS, rel=1e-6)
-    assert found["integrator"]["cf_f"] == pytest.approx(RC / RS, rel=1e-4)
+    assert found["integrator"]["cf_f"] == pytest.approx(CF_BRANCH, rel=1e-9)
+    assert found["cf_slope_f"] == pytest.approx(RC / RS, rel=1e-4)
     assert found["integrator"]["prefilter_pole_hz"] == pytest.approx(POLE, rel=0.01)
     assert found["amplifier"]["gain_db"] == pytest.approx(63.0, abs=0.01)
     assert found["amplifier"]["pole_hz"] == pytest.approx(16e3, rel=0.01)
     assert found["integrator"]["rz_ohm"] == pytest.approx(RZ, rel=1e-9)
-    assert found["cf_branch_f"] == pytest.approx(CF_BRANCH, rel=1e-9)
 
 
 def test_integ_record_with_a_reversed_branch_probe_fails(tmp_path):

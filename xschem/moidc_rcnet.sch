@@ -175,7 +175,7 @@ Phase inside the loop at the highest crossover: the converter's lag from VC to t
 foot diodes and the pair's far side through RD) about 25 deg, the amplifier with Cf (unity near 20 MHz) about 30 deg,
 the pre-filter 7 deg, chain and half a period 4 deg; placing Rz on the SN side keeps the array's drops (CFX to CGX
 328 fF) off the amplifier's inputs. The transistor loop on the extracted core rings there at about 20 MHz, near the
-amplifier's unity, and decays by about a third each period (crossings configuration), so its margin is smaller than
+amplifier's unity, with an envelope time constant of 94 ns (crossings configuration), so its margin is smaller than
 these terms suggest. A larger Rz, whose zero should add phase there, rang it more: 2.4, 1.8, 1.2, 0.9 and 0.6 kohm
 gave overshoots of 19.9, 15.6, 11.7, 9.9 and 8.4 points, the first three no lock (extracted core, outside CI); that
 cause is not analysed further.

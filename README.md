@@ -221,20 +221,26 @@ trim yield on the model (docs/trim.md gives the yield: 100 % of 1000 samples wit
 ### Extracted core
 
 signoff/moidc_core.toml runs the same loop bench with the drawn core extracted (Magic, capacitance only) in place of
-the schematic core, for its row core_lock (locked at 2 GHz, 40 % in). Figures from the CI run of `signoff run
-signoff/moidc_core.toml` on commit 95aa9aa (extracted) and of signoff/moidc.toml (schematic):
+the schematic core, for its row core_lock (locked at 2 GHz, 40 % in), and signoff/moidc_crossings.toml runs it at
+the two crossings where the passives pull hardest against the transistors, for its rows xcore_locked_0g8,
+xcore_duty_0g8 (ss devices, 1.08 V, -40 C, bcs passives, 0.8 GHz, 40 % in) and xcore_lock_2g (ff devices, 1.32 V,
+105 C, wcs passives, 2 GHz, 40 % in), each judged from 6 time constants after EN (tjudge 450 and 360 ns). Figures
+from the CI run of both on commit 6da47f8 (extracted):
 
-| figure, 2 GHz, 40 % in | schematic tt | extracted tt | extracted slow | extracted fast |
-|---|---|---|---|---|
-| locked (core_lock, min 1) | 1 | 1 | 0 | 1 |
-| duty CKP_OUT / CKN_OUT | 49.83 / 49.79 | 50.004 / 49.950 | no lock | 50.335 / 50.333 |
-| common_pct | -0.19 | -0.023 | - | +0.334 |
-| lock_ns | 97.2 | 67.7 | - | 128.3 |
-| power_mw | 2.35 | 2.462 | - | 3.165 |
+| figure, 40 % in | tt, 2 GHz | slow, 2 GHz | fast, 2 GHz | ss, 1.08 V, -40 C, bcs, 0.8 GHz | ff, 1.32 V, 105 C, wcs, 2 GHz | row |
+|---|---|---|---|---|---|---|
+| locked | 1 | 0 | 1 | 1 | 1 | core_lock, xcore_locked_0g8 |
+| duty CKP_OUT / CKN_OUT | 50.128 / 49.839 | no lock | 50.420 / 50.256 | 50.089 / 49.722 | 50.443 / 50.306 | xcore_duty_0g8 (49 to 51 %) |
+| common_pct | -0.016 | - | +0.338 | -0.095 | +0.375 | - |
+| lock_ns | 71.7 | - | 86.3 | 259.2 | 179.8 | xcore_lock_2g (200 ns) |
+| overshoot, points | 0.17 | - | 0.43 | 8.42 | 0.45 | - |
+| vc_start - VREF, mV | 2.9 | 10.1 | 0.1 | 10.3 | 0.2 | - |
+| power_mw | 2.465 | - | 3.162 | 1.016 | 3.117 | - |
 
-On the extracted core the power at tt and the common error at fast exceed their rows' limits (2.4 mW, 0.25 %), so
-signoff/moidc.toml still simulates the schematic core; see signoff/pending (moidc-extracted-core) and
-docs/failures.md.
+The slow, cold crossing rings at about 20 MHz, near the amplifier's unity, with an envelope time constant of 94 ns;
+the sense network's schematic gives the loop analysis. On the extracted core the power at tt and the common error at
+fast exceed their rows' limits (2.4 mW, 0.25 %), so signoff/moidc.toml still simulates the schematic core; see
+signoff/pending (moidc-extracted-core) and docs/failures.md.
 
 ## Layout
 
@@ -252,10 +258,11 @@ layout/moidc_core.tcl, from the kit's device generators; `make layout` writes bu
 - The sense network's delayed enable END runs down to the amplifier's enable in the channel between the two cells.
 
 In the CI run on this tree, `signoff run signoff/moidc_core.toml` passes drc (the kit's deck), lvs and pex on it:
-area 140,485 um2, wiring capacitance 3,368 fF in all (extracted, Magic, capacitance only). From that extracted
-netlist: VC 725 fF, SN- 750 fF and SN+ 720 fF, of which 413 fF lies between SN-
-and SN+ (the Metal4 drops of the Cf and Cg units run side by side). The mirror gates VGC and VGF carry 53 and
-47 fF, and each chain node 1.4 to 3.7 fF. The project's own scripts for LU.b and the wide-metal spacing rules
+area 139,380 um2, wiring capacitance 3,348 fF in all (extracted, Magic, capacitance only). From that extracted
+netlist: VC 702 fF (479 fF to VSS, most of it over the Cf array's bottom plates), SN- 195 fF and SN+ 158 fF, of
+which 71 fF lies between them; the array's drops load CFX and CGX (535 and 508 fF, 328 fF between them) behind
+the zero resistors. The mirror gates VGC and VGF carry 52 and 46 fF, and each chain node 1.4 to 3.7 fF. The
+project's own scripts for LU.b and the wide-metal spacing rules
 (rules/) run in `make layout-check`. The picture is from `make layout-plot`:
 
 ![core layout](docs/plots/moidc_core_layout.png)

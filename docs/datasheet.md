@@ -159,7 +159,7 @@ carries 0.28 to 0.32 ps rms from 5 MHz. These figures are from `make noise CORNE
 ## Layout
 
 The core (both pulse-width chains, the control converter and the integrator) is drawn by layout/moidc_core.tcl with
-Magic's device generators: 140,485 um2, DRC clean on the kit's decks and the project's two rule scripts, LVS clean,
+Magic's device generators: 139,380 um2, DRC clean on the kit's decks and the project's two rule scripts, LVS clean,
 extracted for capacitance (CI run of signoff/moidc_core.toml). The drivers, the DAC and the bias are not drawn yet.
 
 ![core layout](plots/moidc_core_layout.png)
