@@ -8,13 +8,14 @@ MOIDC loop: lock and locked duty of both outputs
 * parameters
 .param vdd=1.2 fin=2e9 din=0.40 code=0
 .param ten=20n tedge=30p ibias=10u cload=40f
-* the judged window starts about 6 tau after EN for the slowest tau seen at each frequency: 54 ns at 0.8 GHz
-* (tt, 60 % in, which also locks last, at 193 ns) and 31 ns at 2 GHz (loop bench at tt, slow and fast, schematic).
+* the judged window starts about 6 tau after EN for the slowest tau seen at each frequency: 51.5 ns at 0.8 GHz
+* (tt, 60 % in, which also locks last, at 205 ns) and 24 ns at 2 GHz (loop bench at tt, slow and fast, schematic,
+* CI run of 6da47f8).
 * Cutting the 0.8 GHz wait from 432 to 330 ns moved no duty by more than 0.011 points and no lock time (tt, 60 % in).
 * A case with a slower tau sets its own tjudge
 .param tjudge={fin < 1.4e9 ? 330n : 192n}
-* largest step: 5 ps at 2 GHz, where halving it to 2.5 ps moved each locked duty by 0.004 points and the lock
-* time by 0.5 ns (tt, 40 % in), at 1.7 times the speed; 6.25 ps at 0.8 GHz, where a longer step was no faster
+* largest step: 5 ps at 2 GHz, where halving it to 2.5 ps moved the locked duties by 0.007 and 0.017 points and not
+* the lock time (tt, 40 % in); 6.25 ps at 0.8 GHz, where a longer step was no faster
 .param per={1/fin} tstop={ten+tjudge+205/fin} tmax={fin < 1.4e9 ? per/200 : per/100}
 .param mag={abs(code)}
 .param b3={floor(mag/8)} b2={floor(mag/4) - 2*floor(mag/8)}

@@ -179,7 +179,7 @@ amplifier's unity, with an envelope time constant of 94 ns (crossings configurat
 these terms suggest. A larger Rz, whose zero should add phase there, rang it more: 2.4, 1.8, 1.2, 0.9 and 0.6 kohm
 gave overshoots of 19.9, 15.6, 11.7, 9.9 and 8.4 points, the first three no lock (extracted core, outside CI); that
 cause is not analysed further.
-At the lowest crossover Rs Cf / (VDD G) is about 60 ns, so the loop locks in about 2.6 of it after EN, later for the
+At the lowest crossover Rs Cf / (VDD G) is about 60 ns, so the loop locks in about 3 of it after EN, later for the
 output that settles away from 50 % with the common error. A larger 1 / (Rs Cf) speeds that end and rings the steep
 end into a limit cycle (design-failures page): the spread, not the margin, is what bounds both.
 Loop delay t_d, from VC to the sensed duty (the converter's mean lag, chain and half a 2 GHz period, pre-filter):

@@ -73,8 +73,8 @@ one period of delay; the analysis time constants and the power are from the cmpm
 ## Results
 
 All figures are from the schematic (xschem leaves with estimated wire loads, ngspice 45, the kit's PSP models), from
-the CI run of `signoff run signoff/moidc.toml` on commit 95aa9aa (the extracted core has its own table below), except the
-model rows, which come from the behavioural model on the same corner's block benches. The datasheet
+the CI run of `signoff run signoff/moidc.toml` on commit 6da47f8 (the extracted core has its own table below), except
+the model rows, which come from the behavioural model on the same corner's block benches. The datasheet
 (docs/datasheet.md) gives every row with its min, typ and max, the plots and the noise estimate. The loop rows come from the loop bench (code 0), the chain rows from the chain bench (the chains and drivers
 open loop, VC forced), pm from the pm bench and step_pct from the dacstep bench. "no lock" means the loop bench
 printed locked = 0; a dash means the bench printed no such figure there. At slow, 2 GHz, the chains lose every
@@ -82,40 +82,34 @@ pulse a little away from the lock point and the loop is in a limit cycle (see si
 
 | figure | tt | slow | fast | limit | row |
 |---|---|---|---|---|---|
-| duty CKP_OUT / CKN_OUT, 2 GHz, 40 % in | 49.83 / 49.79 | no lock | 50.12 / 50.08 | 49 to 51 % | duty_2g |
-| duty CKP_OUT / CKN_OUT, 2 GHz, 60 % in | 49.82 / 49.80 | no lock | 50.11 / 50.08 | 49 to 51 % | duty_2g |
-| duty CKP_OUT / CKN_OUT, 0.8 GHz, 40 % in | 49.96 / 49.91 | 49.86 / 49.83 | 50.05 / 50.05 | 49 to 51 % | duty_0g8 |
-| duty CKP_OUT / CKN_OUT, 0.8 GHz, 60 % in | 49.97 / 49.90 | 49.89 / 49.79 | 50.09 / 50.00 | 49 to 51 % | duty_0g8 |
-| common_pct, 2 GHz, 40 % in | -0.19 | - | 0.10 | -0.25 to 0.25 % (project) | common |
-| common_pct, 2 GHz, 60 % in | -0.19 | - | 0.10 | -0.25 to 0.25 % (project) | common |
-| common_pct, 0.8 GHz, 40 % in | -0.06 | -0.16 | 0.05 | -0.25 to 0.25 % (project) | common |
-| common_pct, 0.8 GHz, 60 % in | -0.06 | -0.16 | 0.05 | -0.25 to 0.25 % (project) | common |
-| lock_ns, 2 GHz, 40 % in | 97.2 | - | 105.8 | 200 ns | lock_2g |
-| overshoot_pct, 2 GHz, 40 % in | 0.22 | - | 0.13 | 2.5 points (project) | overshoot |
-| overshoot_pct, 2 GHz, 60 % in | 0.24 | - | 0.29 | 2.5 points (project) | overshoot |
-| vc_start - VREF, 2 GHz, 40 / 60 % in | 12.9 / 12.4 | 3.5 / 0.3 | 14.7 / 14.3 | 20 mV (project) | vc_start |
-| vc_ripple_mv, 0.8 GHz, 40 % in | 1.40 | 1.42 | 1.46 | (budget 2 mV) | - |
+| duty CKP_OUT / CKN_OUT, 2 GHz, 40 % in | 49.95 / 49.68 | no lock | 50.19 / 50.02 | 49 to 51 % | duty_2g |
+| duty CKP_OUT / CKN_OUT, 2 GHz, 60 % in | 49.95 / 49.68 | no lock | 50.19 / 50.01 | 49 to 51 % | duty_2g |
+| duty CKP_OUT / CKN_OUT, 0.8 GHz, 40 % in | 50.07 / 49.81 | 50.03 / 49.67 | 50.11 / 49.99 | 49 to 51 % | duty_0g8 |
+| duty CKP_OUT / CKN_OUT, 0.8 GHz, 60 % in | 50.10 / 49.78 | 50.07 / 49.63 | 50.17 / 49.92 | 49 to 51 % | duty_0g8 |
+| common_pct, 2 GHz, 40 / 60 % in | -0.18 / -0.19 | - | 0.10 / 0.10 | -0.25 to 0.25 % (project) | common |
+| common_pct, 0.8 GHz, 40 / 60 % in | -0.06 / -0.06 | -0.15 / -0.15 | 0.05 / 0.05 | -0.25 to 0.25 % (project) | common |
+| lock_ns, 2 GHz, 40 / 60 % in | 71.2 / 89.0 | - | 79.8 / 84.1 | 200 ns (40 % in) | lock_2g |
+| lock_ns, 0.8 GHz, 40 / 60 % in | 140.8 / 205.3 | 62.3 / 201.8 | 171.3 / 192.1 | - | - |
+| overshoot_pct, 2 GHz, 40 / 60 % in | 0.32 / 0.05 | - | 0.19 / 0.01 | 2.5 points (project) | overshoot |
+| vc_start - VREF, 2 GHz, 40 / 60 % in | 2.0 / 2.5 | 9.3 / 13.6 | 1.6 / 1.1 | 20 mV (project) | vc_start |
+| vc_ripple_mv, 0.8 GHz, 40 % in | 0.64 | 0.73 | 0.60 | (budget 2 mV) | - |
 | power_mw, 2 GHz, 40 % in | 2.35 | - | 3.03 | 2.4 mW at tt | power |
-| pm_deg (least of three VC points) | 66.6 | 68.5 | 64.4 | 55 deg | pm |
+| pm_deg (least of three VC points) | 68.6 | 71.6 | 64.7 | 55 deg | pm |
 | step_pct, one trim code | 0.103 | 0.092 | 0.111 | 0.06 to 0.14 % (project) | dacstep |
-| chain: sign kept, 2 GHz, 40 / 60 % in | 1 / 1 | 1 / 1 | 1 / 1 | 1 (project) | chain_sign |
-| chain: D(CKP_OUT) at 0.3 V / at VDD - 0.25 V, 0.8 GHz | 23.9 / 100.0 | 25.6 / 100.0 | 17.2 / 91.0 | <= 38 / >= 62 % (project) | chain_range_dn, chain_range_up |
-| chain: gain spread over the four lock points | 2.00 | 5.59 | 1.68 | 5 (project) | chain_spread |
-| chain: VC0 - VREF | 0.6 mV | 0.6 mV | 0.6 mV | 20 mV (project) | chain_balance |
-| chain: gain at the 2 GHz, 40 % lock point (points/V) | 300 | 925 | 237 | - | - |
-| chain: error gain at the outputs, 2 GHz, at VREF / at the 40 % lock point * | 1.306 / 1.281 | 5.000 / 1.883 | 1.273 / 1.277 | 1.3 (project) | chain_error_gain |
-| chain: error gain at SH, the same two cases * | 1.291 / 1.275 | 1.983 / 1.922 | 1.280 / 1.287 | - | - |
-| chain: window from the 2 GHz lock points to a stuck output (VC staircase) * | 120 mV | 30 mV | 168 mV | 100 mV (project) | chain_window |
-| converter: foot currents' sum error over VREF +-0.2 V * | 9.8 % | 37.3 % | 4.0 % | 10 % (project) | vtoi_sum |
-| converter: least foot current; x at 0.3 V / VDD - 0.25 V * | 27 uA; -0.63 / +0.84 | 3.1 uA; -0.55 / +0.97 | 57 uA; -0.71 / +0.74 | - | - |
-| loop tau_ns, 2 GHz, 40 / 60 % in * | 23.2 / 66.8 | no lock | 29.1 / 42.2 | 27.4 to 60 ns (project) | loop_tau |
-| loop tau_ns, 0.8 GHz, 40 / 60 % in * | 30.9 / 59.9 | 28.3 / 60.5 | 48.2 / 53.5 | - | - |
-| converter lag from VC to the VGC / VGF feet at VREF * | 4.92 / 3.92 ns | 5.89 / 3.78 ns | 5.07 / 4.16 ns | - | - |
-| start-up from zero, EN low 300 ns, 2 GHz, 40 % in * | locked, 114 ns, 49.82 / 49.80 % | - | - | 1 at tt (project) | startup |
-| hot crossing (ss, 1.08 V, 105 C): loop, 2 GHz, 40 / 60 % in * | - | locked = 0 / 0 | - | 1 (project) | hot_locked, hot_duty, hot_tau |
-| hot crossing: error gain; window * | - | 5.0; 60 mV | - | 1.3; 100 mV (project) | hot_error_gain, hot_window |
+| chain: sign kept, 2 GHz, 40 / 60 % in | 1 | 1 | 1 | 1 (project) | chain_sign |
+| chain: D(CKP_OUT) at 0.3 V / at VDD - 0.25 V, 0.8 GHz | 21.7 / 100.0 | 23.3 / 100.0 | 14.3 / 100.0 | <= 38 / >= 62 % (project) | chain_range_dn, chain_range_up |
+| chain: gain spread over the four lock points | 2.04 | 5.49 | 1.72 | 5 (project) | chain_spread |
+| chain: VC0 - VREF | 0.71 mV | 0.62 mV | 0.66 mV | 20 mV (project) | chain_balance |
+| chain: error gain at the outputs, 2 GHz, the larger of at VREF and at the 40 % lock point | 1.42 | 5.0 | 1.43 | 1.3 (project) | chain_error_gain |
+| chain: window from the 2 GHz lock points to a stuck output (VC staircase) | 120 mV | 30 mV | 163 mV | 100 mV (project) | chain_window |
+| converter: foot currents' sum error over VREF +-0.2 V | 9.8 % | 37.3 % | 4.0 % | 10 % (project) | vtoi_sum |
+| loop tau_ns, 2 GHz, 40 / 60 % in | 15.7 / 24.1 | no lock | 21.9 / 22.2 | 27.4 to 60 ns (project) | loop_tau |
+| loop tau_ns, 0.8 GHz, 40 / 60 % in | 28.2 / 51.5 | 14.3 / 51.0 | 41.0 / 47.0 | - | - |
+| start-up from zero, EN low 300 ns, 2 GHz, 40 % in | locked | - | - | 1 at tt (project) | startup |
+| hot crossing (ss, 1.08 V, 105 C): loop, 2 GHz, 40 / 60 % in | - | locked = 0 / 0 | - | 1 (project) | hot_locked, hot_duty, hot_tau |
+| hot crossing: error gain; window | - | 5.0; 30 mV | - | 1.3; 100 mV (project) | hot_error_gain, hot_window |
 
-Rows marked * are from the CI run of commit 1efe688 (schematic; the circuit is the one of 95aa9aa), the hot crossing's in its slow column. The error gain
+The hot crossing's figures stand in the slow column. The error gain
 is d(Dp - Dn)out / d(Dp - Dn)in, at VC = VREF between 40 and 60 % in and at the 2 GHz, 40 % lock point between 40
 and 42 % in; at slow both outputs stick at VREF, and count at their rails. The window is read from a VC staircase run
 down from VDD - 0.25 V to 0.3 V and back, 30 mV steps within 0.12 V of each 2 GHz lock point, each level held 22
@@ -130,65 +124,62 @@ are not first order: at 2 GHz, 60 % in the approach crosses zero within a tenth 
 slower creep, so the two inputs give different figures. The loop's delay t_d and the
 rule tau >= 3.3 t_d are worked out beside the integrator's sizes in the sense network's schematic.
 
-chainmc: 30 samples, mean 0.324, 3 sigma 0.821, from -0.247 to 0.837
 
 Power per block at tt, 2 GHz, 40 % in, over the loop bench's judged window (power bench, `make power`, one run,
-schematic): chains 0.854 mW, drivers with their loads 1.092, converter and bias 0.287, integrator 0.111, DAC 0.005;
+schematic, on the circuit before the amplifier and Rz changes of this tree): chains 0.854 mW, drivers with their loads 1.092, converter and bias 0.287, integrator 0.111, DAC 0.005;
 2.349 mW in all, as the loop bench prints. The common-error loop is not in the macro (91 uW on its own cmchain bench, schematic, outside CI).
 
-Driver pair (driver-pair bench, schematic, CI run of 95aa9aa; drivers as drawn with their coupler, 54 pairs of SH-like clocks from 20 to 80 % at
+Driver pair (driver-pair bench, schematic, CI run of 95aa9aa, the drivers unchanged since; drivers as drawn with their coupler, 54 pairs of SH-like clocks from 20 to 80 % at
 2 GHz, both start states): 34, 18 and 42 pairs follow at tt, slow and fast; drivers_follow stands in signoff/pending.
 
 Over mismatch at tt (30 or 10 fixed seeds, from the same CI run):
 
 | figure | value | limit | bench |
 |---|---|---|---|
-| residual after trim | -0.092 to +0.107 % (codes -2 to +1) | +-0.75 % | trim |
-| untrimmed offset, 3 sigma | 0.293 % | 0.6 % (project), 1.5 % (stretch) | trim |
-| trimmed loop, 2 GHz, 40 % in | 10 of 10 lock, 49.36 to 49.98 % (codes -2 to 0) | 49 to 51 %, every sample | loopmc |
-| trimmed loop, 2 GHz, 60 % in | 10 of 10 lock, 49.37 to 49.99 % (codes -2 to 0) | 49 to 51 %, every sample | loopmc |
-| common error at the chains' balance point | mean 0.32 %, 3 sigma 0.82 % (samples -0.25 to +0.84 %) | 3 sigma 0.35 % (project) | chainmc |
+| residual after trim | -0.065 to +0.092 % | +-0.75 % | trim |
+| untrimmed offset, 3 sigma | 0.407 % | 0.6 % (project), 1.5 % (stretch) | trim |
+| trimmed loop, 2 GHz, 40 and 60 % in | 20 of 20 runs lock, 49.50 to 50.35 % | 49 to 51 %, every sample | loopmc |
+| common error at the chains' balance point | mean - 3 sigma -0.50 %, mean + 3 sigma 1.15 % | 3 sigma 0.35 % (project) | chainmc |
 
 The chains' common error over mismatch is still over its own budget, but the drivers' coupler keeps it small enough
 that every trimmed sample locks at tt; away from tt a trimmed part whose common error adds to the corner's own fails
 the 50 +-1 % band (fast devices at 1.08 V and 105 C, 2 GHz).
 
-CI on commit 1efe688 (`time bash .ci/run` on a clean clone, 8 cores, one thread per ngspice run) passed in 2094 s
-(real 34 min 55 s), with 214 core-minutes of user and system time in all (12,706 s user, 120 s system). The run of
-f9a1df6 just before it, with the hot crossing's chain bench run whole and a 0.2 V fine zone in the staircases, took
-2238 s and 217 core-minutes; the last run before the start-up bench, the hot crossing's rows and the longer staircase
-levels (1b9c40c) took 1537 s and 153. `make check` runs the tests, the rule scripts and both sign-off configurations
-side by side. The benches' runs of 1efe688, each timed from its folder's first file to its last (so under the load
-of the runs beside it), add up as follows:
+CI on commit 9a392a1 (`time bash .ci/run` on a clean clone, 8 cores, one thread per ngspice run) passed in 2710 s
+(real 45 min 10 s), with 279 core-minutes of user and system time in all (16,628 s user, 101 s system); the run of
+6da47f8, the same circuit with the model's Cf from the slope, took 2583 s and 271, and the last run that completed
+every configuration before them (1efe688) 2094 s and 214. `make check` runs the tests,
+the rule scripts and the three sign-off configurations side by side. The benches' runs of 6da47f8, each timed from
+its folder's first file to its last (so under the load of the runs beside it, which is why they add up to more than
+the core-minutes), were:
 
-| configuration | bench | runs | core-minutes | per run |
+| configuration | bench | runs | minutes, summed over runs | longest run |
 |---|---|---|---|---|
-| moidc | loop (12 cases: 3 corners, 0.8 and 2 GHz, 40 and 60 % in; 2 at the hot crossing) | 14 | 73.0 | 2.5 to 7.7 |
-| moidc | loopmc (10 samples, 40 and 60 % in, trim then loop) | 20 | 61.4 | 2.7 to 3.5 |
-| moidc | chain (3 corners whole, about 60 chain runs and 4 VC staircases each; the hot crossing's lock points, error gains and staircases) | 4 | 35.8 | 5.4 to 12.0 |
-| moidc | model (3 corners, 39 chain runs, integ, DAC; the transistor loop at tt) | 3 | 12.7 | 3.3 to 6.0 |
-| moidc | chainmc (30 samples) | 30 | 7.9 | 0.21 to 0.33 |
-| moidc | startup (tt, 2 GHz, 40 % in, 595 ns of record) | 1 | 5.5 | 5.5 |
-| moidc | trim (30 samples) | 30 | 4.5 | 0.12 to 0.19 |
-| moidc | drvpair (3 corners, 54 driver pairs in one run) | 3 | 2.9 | 0.9 to 1.0 |
-| moidc | cmact (3 corners, 8 chain runs each) | 3 | 2.2 | 0.7 to 0.8 |
-| moidc | cmpm, dacstep, pm, vtoi | 45 | 1.3 | 0.01 to 0.17 |
-| moidc | faults: dacstep at 3 corners, model at tt, cmpm at tt (359 s wall) | 5 | about 8 | - |
-| moidc_core | loop on the extracted core (3 corners) | 3 | 21.4 | 7.1 to 7.2 |
-| both | pytest, layout, rule scripts, DRC, LVS, extraction, layout fault | - | about 5 | - |
+| moidc | loop (12 cases: 3 corners, 0.8 and 2 GHz, 40 and 60 % in; 2 at the hot crossing) | 14 | 95.3 | 9.7 |
+| moidc | loopmc (10 samples, 40 and 60 % in, trim then loop) | 20 | 82.7 | 5.8 |
+| moidc | chain (3 corners whole, about 60 chain runs and 4 VC staircases each; the hot crossing's lock points, error gains and staircases) | 4 | 42.6 | 14.1 |
+| moidc | model (3 corners, 39 chain runs, integ, DAC; the transistor loop at tt) | 3 | 14.7 | 7.4 |
+| moidc | chainmc (30 samples) | 30 | 9.0 | 0.4 |
+| moidc | startup (tt, 2 GHz, 40 % in, 595 ns of record) | 1 | 6.8 | 6.8 |
+| moidc | trim (30 samples) | 30 | 5.2 | 0.2 |
+| moidc | drvpair (3 corners, 54 driver pairs in one run) | 3 | 3.9 | 1.3 |
+| moidc | cmact (3 corners, 8 chain runs each) | 3 | 2.8 | 1.1 |
+| moidc | cmpm, dacstep, pm, vtoi | 45 | 1.4 | 0.2 |
+| moidc_core | loop on the extracted core (3 corners) | 3 | 29.8 | 10.1 |
+| moidc_crossings | loop on the extracted core at the two crossings (726 and 482 ns of record) | 2 | 29.4 | 15.1 |
 
-That is over the 200 core-minute aim and the 30-minute aim: the runs added (start-up, two hot loops, the hot chain
-run and staircase levels long enough for the converter) are about 30 core-minutes on their own, and with more runs
-side by side every run took longer (the extracted core's loop 7.1 minutes against 4.7 to 5.2 in the run of 1b9c40c,
-with the same deck and netlist). A 2-core machine would take at least 107 minutes, inside the 120-minute limit but
-without margin. ci-wall-time stands in signoff/pending. The loop runs are most of it. The loop deck runs at reltol 1e-3
-(against 1e-4, a locked duty moved by at most 0.014 points, tt, 2 GHz, 40 % in) and waits 432 ns instead of 600 ns
-before its 0.8 GHz window (no duty moved by more than 0.01 points, tt, 60 % in, which locks last); the chain deck
+That is over the 200 core-minute aim and the 30-minute aim, and a 2-core machine would pass the 120-minute limit:
+the crossings configuration's two extracted runs add about 25 core-minutes, and the loop and loopmc runs took longer
+than in the run of 1efe688 beside more runs. ci-wall-time stands in signoff/pending. The loop runs are most of it. The loop deck runs at reltol 1e-3
+(against 1e-4, a locked duty moved by at most 0.014 points, tt, 2 GHz, 40 % in) and waits 330 ns instead of 600 ns
+before its 0.8 GHz window (from 432 to 330 ns no duty moved by more than 0.011 points, tt, 60 % in, which locks last); the chain deck
 at reltol 1e-3 was only 8 % faster, so it keeps 1e-4. Each deck's time step was checked by halving: halving the loop bench's largest step (5 ps to 2.5 ps at 2 GHz, tt,
-40 % in) moved each locked duty by 0.004 points (49.82 and 49.80 % either way) and the lock time by 0.5 ns, while doubling it to 10 ps moved them by up to 0.11 points (49.92 and 49.68 %), and the
+40 % in, this circuit, run outside CI) moved the locked duties by 0.007 and 0.017 points (49.95 / 49.68 % against
+49.95 / 49.69 %) and not the lock time (71.2 ns), while on the circuit of 95aa9aa doubling it to 10 ps moved them by up to 0.11 points, and the
 chain deck's step of 1/200 of a period against 1 ps moved no common error by more than 0.008 points.
 
-Only `SIGNOFF PASS` from the sign-off tool is a sign-off. This tree gives `SIGNOFF OPEN`: every failing item is listed
+Only `SIGNOFF PASS` from the sign-off tool is a sign-off. This tree gives `SIGNOFF OPEN` for signoff/moidc.toml and
+signoff/moidc_core.toml (`SIGNOFF PASS` for signoff/moidc_crossings.toml): every failing item is listed
 in signoff/pending with its measured figure and reason.
 
 ### Behavioural model
@@ -197,26 +188,27 @@ moidc/model.py steps the loop once per clock cycle: each output's duty against V
 the corner, the integrator VC = (V(CKN_OUT) - V(CKP_OUT)) (Rz + 1/(s Cf)) / Rs through the pre-filter pole and the amplifier's
 finite gain, and the DAC step. The model bench (benches/model.py) simulates those blocks at each corner (39 chain
 runs, the integrator and amplifier AC deck benches/integ.sp, two DC-bench runs for the DAC), writes the parameter
-file, runs the model, and at tt also runs the transistor loop for the comparison. Figures from the same CI run:
+file, runs the model, and at tt also runs the transistor loop for the comparison:
 
 | figure | tt | slow | fast | limit | row |
 |---|---|---|---|---|---|
-| lock time, model against transistors, 2 GHz, 40 % in | 113.0 against 97.2 ns: 16.3 % | - | - | 25 % | model_lock |
-| outer phase margin, least of the four lock points | 76.2 deg | -26.1 deg (2 GHz, 40 %) | 77.0 deg | 60 deg (project) | pm_outer |
-| input duty corrected to 50 +-1 % at 0.8 GHz | 35 to 65 % | 36 to 65 % | 35 to 65 % | 35 and 65 % (stretch) | range_lo, range_hi |
-| Rs, Cf as the integrator behaves, pre-filter pole | 20.0 kohm, 7.07 pF, 85 MHz | 18.1 kohm, 7.75 pF, 87 MHz | 21.4 kohm, 6.43 pF, 87 MHz | - | - |
-| amplifier gain, pole, unity gain | 63.1 dB, 16 kHz, 13.6 MHz | 63.6 dB, 16 kHz, 14.3 MHz | 62.2 dB, 17 kHz, 12.7 MHz | - | - |
+| lock time, model against transistors, 2 GHz, 40 % in | 76.5 against 71.2 ns: 7.5 % | - | - | 25 % | model_lock |
+| model lock time, 2 GHz, 40 % in | 76.5 ns | no lock | 85.0 ns | - | - |
+| outer phase margin, least of the four lock points | 79.0 deg | -9.8 deg | 79.8 deg | 60 deg (project) | pm_outer |
+| input duty corrected to 50 +-1 % at 0.8 GHz | 35 to 65 % | 35 to 65 % | 35 to 65 % | 35 and 65 % (stretch) | range_lo, range_hi |
+| Rs, Cf of the feedback branch (the integrator's slope), pre-filter pole | 20.0 kohm, 5.08 (5.79) pF, 85 MHz | 18.1 kohm, 5.59 (6.34) pF, 87 MHz | 21.4 kohm, 4.58 (5.26) pF, 87 MHz | - | - |
+| amplifier gain, pole, unity gain | 61.1 dB, 30 kHz, 20.6 MHz | 62.1 dB, 28 kHz, 21.6 MHz | 60.2 dB, 33 kHz, 19.4 MHz | - | - |
 
-The model's negative margin at slow, 2 GHz, 40 % in is the slow chain's own gain there (12.3 /V through the lock
-point against 2.8 /V at tt, model bench, `signoff sim` outside CI), the cause of the relaxation cycle that the transistor loop shows. At tt and fast both
-range ends are where one simulated curve may be shifted no further, so the range is at least that wide. Cf is the
-value that the integrator's slope gives (7.07 pF at tt against 6.03 pF drawn): it carries the amplifier's finite
-gain-bandwidth and the level-shift divider, which the model's own amplifier term then counts a second time. The model
-does not lock at fast in the loop bench's record: its duty still creeps by 0.05 % across the window (model bench, CI
-run). Its common error is about +0.3 % (model, `make model` at tt) where the transistor loop gives -0.19 % at tt
-(schematic, loop bench, CI run), since the chain bench's curves carry the chains' and
-drivers' own common error without the sense network's load. `make model` and `make trim-yield` run the sweeps and the
-trim yield on the model (docs/trim.md gives the yield: 100 % of 1000 samples within +-0.75 %).
+The model's negative margin at slow is the slow chain's own gain at 2 GHz, the cause of the relaxation cycle that the
+transistor loop shows there. At every corner both range ends are where one simulated curve may be shifted no
+further, so the range is at least that wide. The model's Cf is the feedback branch's own, fitted from the branch's
+impedance, since its amplifier term carries the finite gain-bandwidth; the integrator's slope gives a Cf some 14 %
+larger, which holds that gain-bandwidth as well and would count it twice (with it the model locked in 101.0 ns
+against the transistors' 71.2 ns, CI run of 6da47f8). Its common error is about +0.29 % (model, tt) where the
+transistor loop gives -0.18 % at tt (schematic, loop bench), since the chain bench's curves carry the chains' and
+drivers' own common error without the sense network's load. Figures from the CI run of 9a392a1 (model bench, the
+same circuit as 6da47f8). `make model` and `make trim-yield` run the sweeps and the trim yield on the model
+(docs/trim.md gives the yield: 100 % of 1000 samples within +-0.75 %, on the model of an earlier circuit).
 
 ### Extracted core
 

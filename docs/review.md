@@ -60,10 +60,10 @@ that are not built in this tree; "later" marks those, and the rows that they bin
 | S5 | power spent where the output does not need it; 2.463 mW on the extracted core | power row on the extracted core, per-block budget in the README | later: the macro's runs still simulate the schematic core (signoff/pending, moidc-extracted-core) |
 | S6 | no replica of the switch under the foot diodes | converter DC bench reads each foot current through a replica foot and switch | open: replica switches under the foot diodes were part of the withdrawn converter (see S2); the converter as built has none |
 | S7 | loosely packed core, 413 fF between SN- and SN+ | moidc_core.area_um2 and the SN- to SN+ coupling from the core's extraction | open: the capacitor array sits at a tighter pitch with its drops behind the zero resistors (139,380 um2, SN- to SN+ 70 fF, extraction of this tree); the rest of the core is not repacked |
-| S8 | CI over 30 minutes and 200 core-minutes | run count and minutes per bench in the README; records and time steps no longer than their figures need | open: the loop deck's largest step is 5 ps at 2 GHz (10 ps moved a locked duty by 0.11 points) and the chain deck's 1/200 of a period, 1/100 for the staircases (same windows), each checked by halving or doubling; with the start-up bench, the hot crossing's rows and staircase levels long enough for the converter, CI took 2094 s and 214 core-minutes (CI run of 1efe688; 1537 s and 153 for 1b9c40c before them), over both aims: ci-wall-time stands in signoff/pending with the per-bench table in the README |
+| S8 | CI over 30 minutes and 200 core-minutes | run count and minutes per bench in the README; records and time steps no longer than their figures need | open: the loop deck's largest step is 5 ps at 2 GHz and the chain deck's 1/200 of a period, 1/100 for the staircases, each checked by halving or doubling; with the crossings configuration's two extracted loop runs CI took 2583 s and 271 core-minutes (CI run of 6da47f8), over both aims: ci-wall-time stands in signoff/pending with the per-bench table in the README |
 | Q1 | a coupler weak enough never to latch cannot hold the common error | common-error loop; chain_mc and duty_mc with it closed; driver-pair run | open: the loop's cells are built with their own benches in CI (cmact: rows cm_actuator_ratio; cmpm: cm_pm, cm_offset, the last missed at 0.93 mV); three attempts to put it in the macro are recorded (docs/failures.md, loop bench outside CI): with a replica divider for the outputs' level droop, wider pull-up stacks and a free-running loop, five of the ten cases that are not slow at 2 GHz lock with the common error within 0.07 %, and five still drift in the judged window, the loop's time constant running from 77 to 542 ns against three times the main loop's 20.9 ns (tau_ns at tt, 2 GHz, 40 % in, loop bench, schematic, CI run of 70675cc); the macro keeps the coupler; chain_mc with the loop closed waits (signoff/pending, cmloop-in-macro) |
 | Q2 | a fixed floor of 0.4 I0 removes the 0.8 GHz reach | converter bench least foot current and x at the range ends; range rows | open: the converter bench prints the least foot current and x at the range ends (27, 3.1 and 57 uA; -0.63 / +0.84, -0.55 / +0.97, -0.71 / +0.74, CI run of 1efe688); the withdrawn converter met the reach budget at fast (least foot 0.28 and 0.16 I0 against 0.285); range rows met |
-| Q3 | a fixed window does not test the relaxation; tau against the loop's delay | loop bench tau_ns at every corner and the hot crossing; written analysis of t_d | open: the loop delay t_d is worked out beside the integrator's sizes (6.8, 7.4, 7.0 and 8.3 ns at tt, slow, fast and the hot crossing, the converter's lag from the converter bench being the larger part) and the row loop_tau (3.3 t_d = 27.4 to 60 ns at the 2 GHz lock points) is in CI: tt 23.2 / 66.8 ns, fast 29.1 / 42.2 ns (40 / 60 % in), slow and hot give none (loop bench, schematic, CI run of 1efe688); tau_ns is now fitted from the last entry into the 1-point band, with an offset, or by its envelope where it rings (docs/failures.md); pending |
+| Q3 | a fixed window does not test the relaxation; tau against the loop's delay | loop bench tau_ns at every corner and the hot crossing; written analysis of t_d | open: the loop delay t_d is worked out beside the integrator's sizes and the row loop_tau (3.3 t_d = 27.4 to 60 ns at the 2 GHz lock points) is in CI: tt 15.7 / 24.1 ns, fast 21.9 / 22.2 ns (40 / 60 % in), slow and hot give none (loop bench, schematic, CI run of 6da47f8); pending |
 | Q4 | error gain judged at SH and at VREF only | chain bench error_gain at the outputs, at VREF and at the 2 GHz, 40 % lock point | open: built (see S3), at the outputs and at SH, at VREF and at the lock point; the lock point gives 1.28, 1.88 and 1.28 at tt, slow and fast (chain bench, schematic, CI run of 70675cc) |
-| Q5 | the hot, low-supply crossing sits outside every row | hot-crossing rows in CI; `make crossings` on the final circuit | open: the hot crossing (ss, 1.08 V, 105 C, wcs) is in CI as rows hot_locked, hot_duty, hot_tau (loop bench, 2 GHz, 40 and 60 % in: locked = 0, VC relaxing with a period of about 100 ns) and hot_error_gain, hot_window (chain bench: error gain 5.0, window 60 mV), CI run of 1efe688; all stand in signoff/pending; `make crossings` was not run again, since the circuit has not changed |
+| Q5 | the hot, low-supply crossing sits outside every row | hot-crossing rows in CI; `make crossings` on the final circuit | open: the hot crossing (ss, 1.08 V, 105 C, wcs) is in CI as rows hot_locked, hot_duty, hot_tau (loop bench, 2 GHz, 40 and 60 % in: locked = 0) and hot_error_gain, hot_window (chain bench: error gain 5.0, window 30 mV), CI run of 6da47f8; all stand in signoff/pending; `make crossings` was not run again on this circuit |
 | X1 | drawn core at the crossings of passives against transistors: no lock at ss, -40 C, bcs, 0.8 GHz; lock 225 ns at ff, 105 C, wcs, 2 GHz | signoff/moidc_crossings.toml, loop bench on the extracted core | met: faster amplifier, Rz zero, output stage released with the ties (figures: README, extracted core) |
