@@ -136,7 +136,9 @@ bench, the amplifier's gain and poles, and the DAC step. At tt it locks in 76.5 
 It is compared with the transistors on that figure only. Its common error is about +0.29 % (model, tt) where the
 transistor loop gives -0.18 % (schematic, loop bench, CI run of 6da47f8), because the chain bench's curves carry the
 chains' and drivers' own common error without the sense network's load. The plots below are from `make model` at
-tt (model, on the block benches' parameters).
+tt (model, on the block benches' parameters) on an earlier circuit, before the amplifier and Rz of this tree: on
+this tree `make model` stops at a chain run at 1.2 GHz, 50 % in, VC 0.33 V, whose output holds fewer than three
+whole cycles, and the plots were not redrawn (design-failures page).
 
 ![duty against input duty](plots/duty_vs_input.png)
 

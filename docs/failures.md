@@ -535,3 +535,12 @@ VC is still tied to VREF the output stage, now quicker to turn on, sank current 
 twice as wide (about 0.5 kohm): 11.1 and 17.5 mV at tt and fast (loop bench, schematic, outside CI). Since then
 the output stage is released together with the tie (attempt 4 of the section above), and no turn-on current flows
 through the tie.
+
+## `make model` stops at a chain run at 1.2 GHz (model bench, tt, outside CI)
+On this tree `make model` (chain curves at 0.8, 1.2, 1.6 and 2 GHz, tt) stops: the chain run at 1.2 GHz, 50 % in,
+VC 0.33 V gives no duty, CKP_OUT holding two whole cycles where three are needed, and the target fails (105 ngspice
+runs, 496 s). The CI model bench, which takes 0.8 and 2 GHz only, is not affected (CI run of 9a392a1). There the
+output toggles twice after the run's start and then stops, which the chain bench reads neither as a duty nor as an
+output held at a rail, so the run fails rather than give a figure. Not mended yet: the cause (a chain output that
+stops partway through a run near the low end of VC) is not analysed; the datasheet's model plots stay those of the
+earlier circuit.
